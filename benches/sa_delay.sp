@@ -153,9 +153,45 @@ foreach comparator 1 2
   end
 end
 
+* Step from as far below to 0.5 and 0.05 mV of overdrive, rising, for the regeneration time constant
+* The step is kept small because a 50 mV step still leaves about 1 mV of its settling at the edge.
+foreach comparator 1 2
+  if $comparator = 1
+    set side = upper
+  else
+    set side = lower
+  end
+  foreach overdrive 500u 50u
+    if $comparator = 1
+      let start = trip_upper - $overdrive / gain_upper
+      let target = trip_upper + $overdrive / gain_upper
+    else
+      let start = trip_lower - $overdrive / gain_lower
+      let target = trip_lower + $overdrive / gain_lower
+    end
+    alterparam before = $&start
+    alterparam level = $&target
+    reset
+    tran 0.05n $&finish
+    let delay = -1
+    meas tran delay trig v(clk) val=$&half td=$&delay_start rise=1 targ v({$side}_held) val=$&half td=$&delay_start rise=1
+    set delay_value = "$&delay"
+    setplot const
+    destroy all
+    if $delay_value < 0
+      let failures = failures + 1
+    end
+    let small_{$side}_{$overdrive} = $delay_value * 1e9
+  end
+end
+
 let delay_ns = max(max(delay_upper_rise_ns, delay_upper_fall_ns), max(delay_lower_rise_ns, delay_lower_fall_ns))
+let delay_0p5mv_ns = max(small_upper_500u, small_lower_500u)
+let delay_0p05mv_ns = max(small_upper_50u, small_lower_50u)
+let regeneration_ns = (delay_0p05mv_ns - delay_0p5mv_ns) / ln(10)
 print failures trip_upper_mv trip_lower_mv gain_upper gain_lower
 print delay_upper_rise_ns delay_upper_fall_ns delay_lower_rise_ns delay_lower_fall_ns
+print delay_0p5mv_ns delay_0p05mv_ns regeneration_ns
 if failures = 0
   print delay_ns
 end

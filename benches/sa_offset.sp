@@ -5,8 +5,8 @@
 .param period=15.625n
 .param alpha={sum_rc_ohm / 2 / (sum_rx_ohm + sum_rc_ohm / 2)}
 .param threshold=83.3m
-.param span=35m
-.param clocks=250
+.param span=24m
+.param clocks=80
 .param upper_start={threshold/alpha - span} upper_stop={threshold/alpha + span}
 .param lower_start={-threshold/alpha - span} lower_stop={-threshold/alpha + span}
 .param ramp_start={2*period} ramp_stop={ramp_start + clocks*period}

@@ -10,8 +10,10 @@ sys.path.insert(0, os.getcwd())
 from puffer.measure import power, testmode, trip, waveform  # noqa: E402
 
 PERIOD = 15.625e-9
-RAMP_CLOCKS = 80
-RAMP_SPAN = 0.008             # each ramp covers the nominal threshold +-8 mV
+COARSE_CLOCKS = 60
+COARSE_SPAN = 0.030           # first ramp, the nominal threshold +-30 mV
+FINE_CLOCKS = 80
+FINE_SPAN = 0.004             # second ramp, the first estimate +-4 mV
 THRESHOLD = 1.0 / 12          # ladder taps 11 and 13 of 24 across 1 V
 STEP = 0.002                  # distance of each test level from its trip point
 PHASE_CLOCKS = 330            # one restart of test mode: sync, 32 settle, 256 count, 18 out
@@ -137,6 +139,64 @@ echo "reset $&vrb#branch" >> {output}
 """
 
 
+QUANTIZER_DECK = """* Test-mode trip search {title}
+.include {header}
+.include {netlist}
+{quantizer}
+
+Xquant x2p x2n cp1 cp2 cn1 cn2 test_p test_n test_sel clk vrefp vrefn upper lower upper_held lower_held
++ vdd vss quantizer
+
+* Supply and references
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vrefp vrefp_source 0 1.4
+Rrefp vrefp_source vrefp 10
+Crefp vrefp 0 100p
+Vrefn vrefn_source 0 0.4
+Rrefn vrefn_source vrefn 10
+Crefn vrefn 0 100p
+
+* Second integrator held in reset at mid-rail, compensation elements at code 0 through their switches
+Vx2 x2_source 0 0.9
+Rx2p x2_source x2p 100
+Rx2n x2_source x2n 100
+Rcp1 vrefp cp1 300
+Rcp2 vrefn cp2 300
+Rcn1 vrefp cn1 300
+Rcn2 vrefn cn2 300
+
+* Clock at 64 MHz, test path selected
+Vclk clk_source 0 PULSE(0 {{vdd}} 0 100p 100p {half} {period})
+Rclk clk_source clk 50
+Vsel sel_source 0 {{vdd}}
+Rsel sel_source test_sel 50
+
+* Tester: slow ramps of the differential test level around 0.9 V
+Vtestp testp_source 0 PWL({positive})
+Rtestp testp_source test_p 50
+Vtestn testn_source 0 PWL({negative})
+Rtestn testn_source test_n 50
+
+* Loads of the retimed code (logic) and of the held decision (three DAC inputs and their wire)
+Cupper upper 0 30f
+Clower lower 0 30f
+Cupper_held upper_held 0 50f
+Clower_held lower_held 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {step} {finish}
+linearize {saves}
+wrdata {output} {saves}
+.endc
+.end
+"""
+
+
 def inline(path, root):
     """Text of a project SPICE file with its own includes written in place.
 
@@ -170,39 +230,50 @@ def run_deck(text, name, folder):
         sys.exit(f"testmode: {name} failed, see {log}")
 
 
-def ramp_deck(environment, folder):
-    """Ramp the test level slowly across both thresholds with test mode on."""
-    start = (FIRST + 8) * PERIOD
-    upper_stop = start + RAMP_CLOCKS * PERIOD
-    lower_start = upper_stop + 10 * PERIOD
-    lower_stop = lower_start + RAMP_CLOCKS * PERIOD
-    finish = lower_stop + 4 * PERIOD
-    points = [(0, THRESHOLD - RAMP_SPAN), (start, THRESHOLD - RAMP_SPAN),
-              (upper_stop, THRESHOLD + RAMP_SPAN), (upper_stop + PERIOD, -THRESHOLD - RAMP_SPAN),
-              (lower_start, -THRESHOLD - RAMP_SPAN), (lower_stop, -THRESHOLD + RAMP_SPAN),
-              (finish, -THRESHOLD + RAMP_SPAN)]
+def ramp_deck(environment, folder, name, centres, span, clocks):
+    """Ramp the test level slowly across both trip points on the quantizer level."""
+    first = 4 * PERIOD
+    upper_stop = first + clocks * PERIOD
+    lower_start = upper_stop + 4 * PERIOD
+    lower_stop = lower_start + clocks * PERIOD
+    finish = lower_stop + 2 * PERIOD
+    upper, lower = centres
+    points = [(0, upper - span), (first, upper - span), (upper_stop, upper + span),
+              (upper_stop + PERIOD, lower - span), (lower_start, lower - span),
+              (lower_stop, lower + span), (finish, lower + span)]
     positive, negative = level_sources(points)
-    return HEADER.format(title="trip search", half=PERIOD / 2 - 100e-12, period=PERIOD,
-                         reset=4.25 * PERIOD, reset_end=4.25 * PERIOD + 100e-12,
-                         enable=logic_pwl([(0, 0), (2.25 * PERIOD, 0), (2.25 * PERIOD + 100e-12, 1)]),
-                         positive=positive, negative=negative, step=PERIOD / 8, finish=finish,
-                         saves="upper lower test_p test_n", output=os.path.join(folder, "ramp.txt"),
-                         **environment), (start, upper_stop, lower_start, lower_stop)
+    text = QUANTIZER_DECK.format(title=name, half=PERIOD / 2 - 100e-12, period=PERIOD,
+                                 positive=positive, negative=negative, step=PERIOD / 16,
+                                 finish=finish, saves="clk test_p test_n upper_held lower_held",
+                                 output=os.path.join(folder, name + ".txt"), **environment)
+    return text, ((first, upper_stop), (lower_start, lower_stop))
 
 
-def trip_points(folder, supply, windows):
-    table = waveform.read_table(os.path.join(folder, "ramp.txt"), ["time", "upper", "lower", "test_p", "test_n"])
-    start, upper_stop, lower_start, lower_stop = windows
+def trip_points(folder, name, windows):
+    """Trip point of each comparator from its own ramp."""
+    table = waveform.read_table(os.path.join(folder, name + ".txt"),
+                                ["time", "clk", "test_p", "test_n", "upper_held", "lower_held"])
+    level = table["test_p"] - table["test_n"]
     result = {}
-    for name, first, last in (("upper", start, upper_stop), ("lower", lower_start, lower_stop)):
-        clocks = int(round((last - first) / PERIOD))
-        decided = waveform.clock_instants(PERIOD, round(first / PERIOD), clocks, 0.9)
-        sampled = waveform.clock_instants(PERIOD, round(first / PERIOD), clocks, 0.0)
-        level = (waveform.sample(table["time"], table["test_p"], sampled)
-                 - waveform.sample(table["time"], table["test_n"], sampled))
-        bits = testmode.logic_levels(waveform.sample(table["time"], table[name], decided), supply)
-        result[name] = trip.trip_point(level, bits)
+    for comparator, (first, last) in zip(("upper", "lower"), windows):
+        inside = (table["time"] >= first) & (table["time"] <= last + PERIOD)
+        inputs, bits = trip.sample_decisions(table["time"][inside], table["clk"][inside],
+                                             level[inside], table[comparator + "_held"][inside])
+        result[comparator] = trip.trip_point(inputs, bits)
     return result
+
+
+def search(environment, folder):
+    """Find both trip points with a coarse ramp and a fine ramp centred on its result."""
+    centres = (THRESHOLD, -THRESHOLD)
+    for name, span, clocks in (("coarse", COARSE_SPAN, COARSE_CLOCKS), ("fine", FINE_SPAN, FINE_CLOCKS)):
+        text, windows = ramp_deck(environment, folder, name, centres, span, clocks)
+        run_deck(text, name, folder)
+        trips = trip_points(folder, name, windows)
+        centres = (trips["upper"], trips["lower"])
+        print(f"testmode: {name} trip points {1e3 * trips['upper']:.3f} and {1e3 * trips['lower']:.3f} mV",
+              flush=True)
+    return trips
 
 
 def count_deck(environment, folder, levels):
@@ -245,8 +316,9 @@ def read_frames(folder, supply, phases):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
-    environment = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                   "modulator": inline("spice/modulator.spice", os.getcwd())}
+    header = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    environment = dict(header, modulator=inline("spice/modulator.spice", os.getcwd()))
+    quantizer = dict(header, quantizer=inline("spice/quantizer.spice", os.getcwd()))
 
     # Measure the mid-rail switches
     output = os.path.join(folder, "switches.txt")
@@ -256,10 +328,8 @@ def main():
     print(f"mux_ohm = {max(value for name, value in resistances.items() if name.startswith('mux')):.1f}")
     print(f"reset_ohm = {resistances['reset']:.1f}")
 
-    # Find both static trip points
-    text, windows = ramp_deck(environment, folder)
-    run_deck(text, "ramp", folder)
-    trips = trip_points(folder, supply, windows)
+    # Find both static trip points on the quantizer level
+    trips = search(quantizer, folder)
     for name, value in trips.items():
         print(f"trip_{name}_mv = {1e3 * value:.4f}")
 
