@@ -7,7 +7,8 @@
 .param record=2048
 .param finish={(settle+record+1)*period}
 .param amplitude={0.5*pwr(10,-3/20)}
-.param tone={5/(record*period)}
+.param bin=5
+.param tone={bin/(record*period)}
 .csparam vsupply={vdd}
 .csparam finish={finish}
 .csparam record_start={settle*period}
@@ -39,7 +40,7 @@ Vbias2 bias2_supply 0 {vdd}
 Ibias2 bias2_supply ibias2 20u
 Rbias2 bias2_supply ibias2 10meg
 
-* Input tone at -3 dBFS, bin 5 of the record
+* Input tone at -3 dBFS, in its bin of the record
 Vinp inp_source 0 SIN(0.9 {amplitude} {tone})
 Rinp inp_source inp 50
 Vinn inn_source 0 SIN(0.9 {-amplitude} {tone})
@@ -70,7 +71,7 @@ Ctvalid tvalid 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xquant.qp xdut.xquant.qn
 + vvdd#branch vrefp#branch vrefn#branch vcm#branch vbias1#branch vbias2#branch
 tran $&step $&finish
 
@@ -89,13 +90,14 @@ echo "vcm $&current_vcm" >> currents.txt
 echo "ibias1 $&current_bias1" >> currents.txt
 echo "ibias2 $&current_bias2" >> currents.txt
 
-* Record the integrator swing and the code
+* Record the integrator swing, the code and the quantizer input
 meas tran x1_max max v(xdut.x1p) from=$&record_start to=$&finish
 meas tran x2_max max v(xdut.x2p) from=$&record_start to=$&finish
 meas tran x1_min min v(xdut.x1p) from=$&record_start to=$&finish
 meas tran x2_min min v(xdut.x2p) from=$&record_start to=$&finish
-linearize upper lower
-wrdata sine.txt upper lower
+linearize upper lower xdut.xquant.qp xdut.xquant.qn
+let quantizer = v(xdut.xquant.qp) - v(xdut.xquant.qn)
+wrdata sine.txt upper lower quantizer
 .endc
 
 .end

@@ -6,8 +6,9 @@
 .param segment=288
 .param first=8
 .param finish={(first+3*segment+1)*period}
-.param low={0.9-0.25}
-.param high={0.9+0.25}
+.param level=0.5
+.param low={0.9-level/2}
+.param high={0.9+level/2}
 .csparam vsupply={vdd}
 .csparam finish={finish}
 .csparam step={period/8}
@@ -37,7 +38,7 @@ Rbias1 vdd ibias1 10meg
 Ibias2 vdd ibias2 20u
 Rbias2 vdd ibias2 10meg
 
-* Input steps through -0.5, 0 and +0.5 of full scale
+* Input steps through -level, 0 and +level of full scale
 Vinp inp_source 0 PWL(0 {low} {(first+segment)*period} {low} {(first+segment)*period+100p} 0.9
 + {(first+2*segment)*period} 0.9 {(first+2*segment)*period+100p} {high})
 Rinp inp_source inp 50

@@ -8,15 +8,15 @@ from puffer.measure import power, sine, spectrum, tracking, waveform
 SUPPLY = 1.8
 
 
-def write_codes(path, codes, period, first, phase_jitter=0.0):
-    """Write a wrdata-style file whose outputs hold each code for one period."""
-    lines = ["time upper lower"]
+def write_codes(path, codes, period, first, quantizer=0.0):
+    """Write a wrdata-style file whose outputs hold each code for one period, with a quantizer input."""
+    lines = ["time upper lower quantizer"]
     for index, code in enumerate(codes):
         start = (first + index) * period
         upper = SUPPLY if code > 0 else 0.0
         lower = SUPPLY if code > -1 else 0.0
         for fraction in (0.55, 0.95):
-            lines.append(f"{start + fraction * period:.9e} {upper} {lower}")
+            lines.append(f"{start + fraction * period:.9e} {upper} {lower} {quantizer}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -133,7 +133,59 @@ def test_sine_figures_from_run_folder(tmp_path):
     assert abs(result["mean_code"]) < 0.05
 
 
+def test_threshold_density_known_answer():
+    # Two of eight inputs within 0.5 mV of a threshold, one on each side and sign
+    inputs = [0.0833, -0.0836, 0.0845, -0.0820, 0.0, 0.2, -0.2, 0.05]
+    assert sine.threshold_density(inputs) == pytest.approx(2 / 8 / 1.0)
+    assert sine.threshold_density(inputs[::-1]) == pytest.approx(2 / 8 / 1.0)
+    assert sine.threshold_density(inputs, near=1.5e-3) == pytest.approx(4 / 8 / 3.0)
+
+
+def test_threshold_density_garbled_input_fails():
+    with pytest.raises(spectrum.MeasurementError):
+        sine.threshold_density([0.08, float("nan")])
+    with pytest.raises(spectrum.MeasurementError):
+        sine.threshold_density([])
+
+
 def test_sine_missing_currents_fail(tmp_path):
     write_codes(tmp_path / "sine.txt", [0.0] * 2200, sine.PERIOD, 0)
     with pytest.raises(spectrum.MeasurementError):
         sine.figures(str(tmp_path))
+
+
+def test_tracking_figures_at_wide_levels(tmp_path):
+    # Means at +-0.75 read exact against +-0.75 and a quarter scale off against +-0.5
+    pattern = {0: [-1, -1, -1, 0], 1: [1, -1], 2: [1, 1, 1, 0]}
+    codes = []
+    for index in range(3):
+        codes += [0] * tracking.SETTLE_CLOCKS
+        codes += pattern[index] * (tracking.MEAN_CLOCKS // len(pattern[index]))
+    write_codes(tmp_path / "track.txt", codes, tracking.PERIOD, tracking.FIRST_CLOCK)
+    (tmp_path / "swing.txt").write_text("supply 1.8\nxdut.x1p 0.5 1.3\n")
+    wide = tracking.figures(str(tmp_path), level=0.75)
+    assert wide["mean_low"] == pytest.approx(-0.75)
+    assert wide["mean_high"] == pytest.approx(0.75)
+    assert wide["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert tracking.figures(str(tmp_path))["error_pct"] == pytest.approx(25.0)
+
+
+def test_sine_short_record_reads_its_own_bin(tmp_path):
+    # A 1024-clock record with the tone in bin 5, against the same codes read as a 2048-clock record
+    record, tone_bin = 1024, 5
+    time = np.arange(sine.SETTLE_CLOCKS + 2 * record) - sine.SETTLE_CLOCKS
+    tone = 0.708 * np.sin(2 * np.pi * tone_bin * time / record)
+    state, codes = 0.0, []
+    for value in tone:
+        code = 1.0 if state > 0.5 else (-1.0 if state < -0.5 else 0.0)
+        codes.append(code)
+        state += value - code
+    write_codes(tmp_path / "sine.txt", codes, sine.PERIOD, 0)
+    (tmp_path / "currents.txt").write_text(
+        "supply 1.8\nvdd -1e-3\nvrefp 0\nvrefn 0\nvcm 0\nibias1 0\nibias2 0\n")
+    short = sine.figures(str(tmp_path), record=record, signal_bin=tone_bin)
+    assert short["sndr_db"] > 25
+    assert abs(short["mean_code"]) < 0.05
+    assert sine.figures(str(tmp_path))["sndr_db"] < short["sndr_db"] - 20
+    with pytest.raises(spectrum.MeasurementError):
+        sine.figures(str(tmp_path), record=record, signal_bin=9)

@@ -14,15 +14,33 @@ RECORD_CLOCKS = 2048
 SIGNAL_BIN = 5
 BAND_BINS = RECORD_CLOCKS // 128
 SAMPLE_PHASE = 0.9            # late in the period, long after the flip-flops switched
+INPUT_PHASE = -0.125          # the quantizer input one output step before each decision
+THRESHOLD_V = 1.0 / 12        # ladder taps 11 and 13 of 24 across 1 V
+NEAR_V = 0.5e-3               # half width of the window counted around each threshold
 
 
-def codes_from_run(folder):
+def codes_from_run(folder, record=RECORD_CLOCKS):
     supply = supply_of_run(folder)
     table = waveform.read_table(os.path.join(folder, "sine.txt"), ["time", "upper", "lower"])
-    instants = waveform.clock_instants(PERIOD, SETTLE_CLOCKS, RECORD_CLOCKS, SAMPLE_PHASE)
+    instants = waveform.clock_instants(PERIOD, SETTLE_CLOCKS, record, SAMPLE_PHASE)
     upper = waveform.sample(table["time"], table["upper"], instants)
     lower = waveform.sample(table["time"], table["lower"], instants)
     return waveform.thermometer_codes(upper, lower, supply), supply
+
+
+def threshold_density(inputs, threshold=THRESHOLD_V, near=NEAR_V):
+    """Share of decisions a mV whose input lies within `near` of either threshold."""
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.size == 0 or not np.all(np.isfinite(inputs)):
+        raise spectrum.MeasurementError("no quantizer input to count")
+    close = (np.abs(inputs - threshold) < near) | (np.abs(inputs + threshold) < near)
+    return float(np.count_nonzero(close)) / inputs.size / (2 * near * 1e3)
+
+
+def quantizer_inputs(folder, record=RECORD_CLOCKS):
+    table = waveform.read_table(os.path.join(folder, "sine.txt"), ["time", "quantizer"])
+    instants = waveform.clock_instants(PERIOD, SETTLE_CLOCKS + 1, record - 1, INPUT_PHASE)
+    return waveform.sample(table["time"], table["quantizer"], instants)
 
 
 def supply_of_run(folder):
@@ -32,14 +50,18 @@ def supply_of_run(folder):
     return currents["supply"]
 
 
-def figures(folder):
-    codes, supply = codes_from_run(folder)
+def figures(folder, record=RECORD_CLOCKS, signal_bin=SIGNAL_BIN):
+    codes, supply = codes_from_run(folder, record)
     currents = power.read_currents(os.path.join(folder, "currents.txt"))
+    band = record // 128
+    if not 0 < signal_bin < band:
+        raise spectrum.MeasurementError(f"bin {signal_bin} lies outside the {band} bins of the band")
     return {
-        "sndr_db": spectrum.sndr(codes, SIGNAL_BIN, BAND_BINS),
-        "hd2_dbc": spectrum.harmonic_dbc(codes, SIGNAL_BIN, 2),
-        "hd3_dbc": spectrum.harmonic_dbc(codes, SIGNAL_BIN, 3),
+        "sndr_db": spectrum.sndr(codes, signal_bin, band),
+        "hd2_dbc": spectrum.harmonic_dbc(codes, signal_bin, 2),
+        "hd3_dbc": spectrum.harmonic_dbc(codes, signal_bin, 3),
         "mean_code": float(np.mean(codes)),
+        "threshold_density_per_mv": threshold_density(quantizer_inputs(folder, record)),
         "power_mw": power.power_mw(currents, supply),
     }
 
@@ -71,13 +93,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot")
+    parser.add_argument("--record", type=int, default=RECORD_CLOCKS, help="clocks in the record")
+    parser.add_argument("--bin", type=int, default=SIGNAL_BIN, help="FFT bin of the tone")
     arguments = parser.parse_args()
     if not arguments.folder:
         sys.exit("sine: no run folder (argument or SIGNOFF_DIR)")
     if arguments.plot:
         plot(arguments.folder, arguments.plot)
         return
-    for name, value in figures(arguments.folder).items():
+    print(f"sine: reading {arguments.folder}, {arguments.record} clocks, tone in bin {arguments.bin}",
+          file=sys.stderr)
+    for name, value in figures(arguments.folder, arguments.record, arguments.bin).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -64,7 +64,7 @@ def headroom_mv(supply, extremes):
     return 1e3 * min(min(lowest, supply - highest) for lowest, highest in extremes.values())
 
 
-def figures(folder):
+def figures(folder, level=0.5):
     supply, extremes = read_swing(os.path.join(folder, "swing.txt"))
     table = waveform.read_table(os.path.join(folder, "track.txt"), ["time", "upper", "lower"])
     count = len(LEVELS) * SEGMENT_CLOCKS
@@ -74,7 +74,7 @@ def figures(folder):
                                        supply)
     means = segment_means(codes)
     result = {f"mean_{name}": mean for name, mean in zip(("low", "zero", "high"), means)}
-    result["error_pct"] = error_pct(means)
+    result["error_pct"] = error_pct(means, (-level, 0.0, level))
     result["headroom_mv"] = headroom_mv(supply, extremes)
     return result
 
@@ -82,10 +82,15 @@ def figures(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--level", type=float, default=0.5,
+                        help="outer input levels of the deck, in full scale")
     arguments = parser.parse_args()
     if not arguments.folder:
         sys.exit("tracking: no run folder (argument or SIGNOFF_DIR)")
-    for name, value in figures(arguments.folder).items():
+    if not 0 < arguments.level < 1:
+        sys.exit(f"tracking: level {arguments.level} is outside 0 to 1")
+    print(f"tracking: reading {arguments.folder} for levels of +-{arguments.level} FS", file=sys.stderr)
+    for name, value in figures(arguments.folder, arguments.level).items():
         print(f"{name} = {value:.6g}")
 
 
