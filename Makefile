@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists loop cosim test check signoff sine clean
+.PHONY: all setup netlists loop cosim test check signoff sine sine-corners crossed clean
 
 all: netlists loop cosim
 
@@ -52,6 +52,14 @@ signoff: all
 sine: all
 	signoff sim signoff/puffer.toml sine --corner tt
 	$(PYTHON) -m puffer.measure.sine --plot doc/spectrum.png build/signoff/puffer.sim.sine/spec/sine/tt
+
+# Run the transistor sine at both locked extremes, recorded outside CI
+sine-corners: all
+	signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot --out build/sine_corners
+
+# Run every block and the whole modulator at the crossed corners, recorded outside CI
+crossed: all
+	signoff run crossed/puffer_crossed.toml --out build/crossed
 
 clean:
 	rm -rf build
