@@ -153,7 +153,7 @@ foreach comparator 1 2
   end
 end
 
-* Step from as far below to 0.5 and 0.05 mV of overdrive, rising, for the regeneration time constant
+* Step from as far below to 0.5 and 0.05 mV of overdrive, rising, to show the regeneration
 * The step is kept small because a 50 mV step still leaves about 1 mV of its settling at the edge.
 foreach comparator 1 2
   if $comparator = 1
@@ -188,10 +188,9 @@ end
 let delay_ns = max(max(delay_upper_rise_ns, delay_upper_fall_ns), max(delay_lower_rise_ns, delay_lower_fall_ns))
 let delay_0p5mv_ns = max(small_upper_500u, small_lower_500u)
 let delay_0p05mv_ns = max(small_upper_50u, small_lower_50u)
-let regeneration_ns = (delay_0p05mv_ns - delay_0p5mv_ns) / ln(10)
 print failures trip_upper_mv trip_lower_mv gain_upper gain_lower
 print delay_upper_rise_ns delay_upper_fall_ns delay_lower_rise_ns delay_lower_fall_ns
-print delay_0p5mv_ns delay_0p05mv_ns regeneration_ns
+print delay_0p5mv_ns delay_0p05mv_ns
 if failures = 0
   print delay_ns
 end
