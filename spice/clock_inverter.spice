@@ -26,7 +26,7 @@ xm2p tap2 tap1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* output stage for 13 flip-flop clock inputs (about 50 fF) and the wire
+* output stage for the clock inputs of five flip-flops (about 20 fF) and the wire
 xm3n clkb tap2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

@@ -1,14 +1,14 @@
 * Feedback DAC switch sides
 
-* Every switch retimes its own drive on the rising edge of clkb, so the code
-* logic ahead of it sets no edge time. In hold every switch connects out to
-* its vrefn pin. Element b is driven with the opposite polarity and its
-* references are wired the other way round, so hold leaves one element of each
-* side at VREFP and one at VREFN.
+* Each distinct element drive is gated with hold and retimed once on the rising
+* edge of clkb, then reaches every element node through an equal driver, so the
+* code logic ahead of the flip-flop sets no edge time. A flip-flop gives its
+* drive in both polarities, and each node takes the one that puts it at its
+* code-zero level while hold is high: ep1 and en2 at VREFP, ep2 and en1 at VREFN.
 
-* Inverter ahead of an element b flip-flop
-.subckt code_inverter a y vdd vss
-* off the timed path, minimum
+* Inverter for hold
+.subckt hold_inverter a y vdd vss
+* static, minimum
 xmn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -18,25 +18,91 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-.ends code_inverter
+.ends hold_inverter
+
+* NAND ahead of a flip-flop, output high in hold
+.subckt hold_nand a hold_b y vdd vss
+* 2-stack, twice minimum
+xmn1 y a stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* matches xmn1
+xmn2 stack hold_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* parallel pull-up
+xmp1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* matches xmp1
+xmp2 y hold_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends hold_nand
+
+* NOR ahead of a flip-flop, output low in hold
+.subckt hold_nor a hold y vdd vss
+* parallel pull-down, minimum
+xmn1 y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* matches xmn1
+xmn2 y hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* 2-stack, four times the n width
+xmp1 stack a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* matches xmp1
+xmp2 y hold stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends hold_nor
 
 * DAC1 with element rotation
 .subckt dac1 clkb upper lower hold ep1 ep2 en1 en2 vrefp vrefn vdd vss
-xrotate clkb upper lower hold ea eb vdd vss dac_rotate
-xinvert eb eb_b vdd vss code_inverter
-xswitch_p1 ea clkb hold ep1 vrefn vrefp vdd vss dac_switch
-xswitch_n1 ea clkb hold en1 vrefp vrefn vdd vss dac_switch
-xswitch_p2 eb_b clkb hold ep2 vrefp vrefn vdd vss dac_switch
-xswitch_n2 eb_b clkb hold en2 vrefn vrefp vdd vss dac_switch
+xrotate clkb upper lower hold ea_b eb_b vdd vss dac_rotate
+xhold hold hold_b vdd vss hold_inverter
+
+* Gate each drive with hold
+xgate_a ea_b hold a vdd vss hold_nor
+xgate_b eb_b hold_b b_b vdd vss hold_nand
+
+* Retime each drive once
+xretime_a a clkb qa qa_b vdd vss dac_retime
+xretime_b b_b clkb qb_b qb vdd vss dac_retime
+
+* Element switches
+xswitch_p1 qa_b ep1 vrefp vrefn vdd vss dac_switch
+xswitch_n1 qa en1 vrefp vrefn vdd vss dac_switch
+xswitch_p2 qb ep2 vrefp vrefn vdd vss dac_switch
+xswitch_n2 qb_b en2 vrefp vrefn vdd vss dac_switch
 
 * estimated wire load
 cwire_upper upper vss 10f
 * estimated wire load
 cwire_lower lower vss 10f
 * estimated wire load
-cwire_ea ea vss 5f
+cwire_ea_b ea_b vss 3f
 * estimated wire load
-cwire_eb_b eb_b vss 5f
+cwire_eb_b eb_b vss 3f
+* estimated wire load
+cwire_qa qa vss 5f
+* estimated wire load
+cwire_qa_b qa_b vss 5f
+* estimated wire load
+cwire_qb qb vss 5f
+* estimated wire load
+cwire_qb_b qb_b vss 5f
 * estimated wire load
 cwire_ep1 ep1 vss 20f
 * estimated wire load
@@ -47,20 +113,31 @@ cwire_en1 en1 vss 20f
 cwire_en2 en2 vss 20f
 .ends dac1
 
-* DAC2 and compensation DAC with a fixed element pair
-.subckt dac_fixed clkb upper lower hold ep1 ep2 en1 en2 vrefp vrefn vdd vss
-xinvert lower lower_b vdd vss code_inverter
-xswitch_p1 upper clkb hold ep1 vrefn vrefp vdd vss dac_switch
-xswitch_n1 upper clkb hold en1 vrefp vrefn vdd vss dac_switch
-xswitch_p2 lower_b clkb hold ep2 vrefp vrefn vdd vss dac_switch
-xswitch_n2 lower_b clkb hold en2 vrefn vrefp vdd vss dac_switch
+* Retimed drives shared by DAC2 and the compensation DAC
+.subckt dac_fixed_drive clkb upper lower hold qu qu_b ql ql_b vdd vss
+xhold hold hold_b vdd vss hold_inverter
+
+* Gate each drive with hold
+xgate_upper upper hold_b upper_gated_b vdd vss hold_nand
+xgate_lower lower hold lower_gated_b vdd vss hold_nor
+
+* Retime each drive once
+xretime_upper upper_gated_b clkb qu_b qu vdd vss dac_retime
+xretime_lower lower_gated_b clkb ql ql_b vdd vss dac_retime
 
 * estimated wire load
 cwire_upper upper vss 10f
 * estimated wire load
 cwire_lower lower vss 10f
-* estimated wire load
-cwire_lower_b lower_b vss 3f
+.ends dac_fixed_drive
+
+* DAC2 and compensation DAC with a fixed element pair
+.subckt dac_fixed qu qu_b ql ql_b ep1 ep2 en1 en2 vrefp vrefn vdd vss
+xswitch_p1 qu_b ep1 vrefp vrefn vdd vss dac_switch
+xswitch_n1 qu en1 vrefp vrefn vdd vss dac_switch
+xswitch_p2 ql ep2 vrefp vrefn vdd vss dac_switch
+xswitch_n2 ql_b en2 vrefp vrefn vdd vss dac_switch
+
 * estimated wire load
 cwire_ep1 ep1 vss 20f
 * estimated wire load

@@ -17,14 +17,21 @@ Xint2 x1p x1n d2p1 d2p2 d2n1 d2n2 x2p x2n vcm ibias2 loop_open vdd vss integrato
 Xquant x2p x2n dcp1 dcp2 dcn1 dcn2 test_p test_n test_sel clk vrefp vrefn upper lower upper_held lower_held
 + vdd vss quantizer
 
-* Feedback DACs, each element retimed on clkb from the held decisions
+* Feedback DACs, each element drive retimed once on clkb from the held decisions
 Xclock clk clkb vdd vss clock_inverter
 Xdac1 clkb upper_held lower_held loop_open d1p1 d1p2 d1n1 d1n2 vrefp vrefn vdd vss dac1
-Xdac2 clkb upper_held lower_held loop_open d2p1 d2p2 d2n1 d2n2 vrefp vrefn vdd vss dac_fixed
-Xdacc clkb upper_held lower_held loop_open dcp1 dcp2 dcn1 dcn2 vrefp vrefn vdd vss dac_fixed
+Xdrive clkb upper_held lower_held loop_open upper_q upper_q_b lower_q lower_q_b vdd vss dac_fixed_drive
+Xdac2 upper_q upper_q_b lower_q lower_q_b d2p1 d2p2 d2n1 d2n2 vrefp vrefn vdd vss dac_fixed
+Xdacc upper_q upper_q_b lower_q lower_q_b dcp1 dcp2 dcn1 dcn2 vrefp vrefn vdd vss dac_fixed
 
 * Test logic
 Xlogic clk rst_n test_en upper lower loop_open test_sel tdo tvalid vdd vss test_logic
+
+* Retimed drives from their flip-flops to both DACs
+cwire_upper_q upper_q vss 10f $ estimated wire load
+cwire_upper_q_b upper_q_b vss 10f $ estimated wire load
+cwire_lower_q lower_q vss 10f $ estimated wire load
+cwire_lower_q_b lower_q_b vss 10f $ estimated wire load
 
 * Wire from the retimed code to the logic and the pins
 cwire_upper upper vss 10f $ estimated wire load

@@ -7,293 +7,37 @@ E {}
 T {DAC element switch} 0 -220 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -300 -150 0 0 {name=p1 lab=d}
 C {devices/lab_pin.sym} -300 -150 0 1 {name=l1 sig_type=std_logic lab=d}
-C {devices/ipin.sym} -300 -110 0 0 {name=p2 lab=clkb}
-C {devices/lab_pin.sym} -300 -110 0 1 {name=l2 sig_type=std_logic lab=clkb}
-C {devices/ipin.sym} -300 -70 0 0 {name=p3 lab=hold}
-C {devices/lab_pin.sym} -300 -70 0 1 {name=l3 sig_type=std_logic lab=hold}
-C {devices/opin.sym} -300 -30 0 0 {name=p4 lab=out}
-C {devices/lab_pin.sym} -300 -30 0 1 {name=l4 sig_type=std_logic lab=out}
-C {devices/iopin.sym} -300 10 0 0 {name=p5 lab=vrefp}
-C {devices/lab_pin.sym} -300 10 0 1 {name=l5 sig_type=std_logic lab=vrefp}
-C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=vrefn}
-C {devices/lab_pin.sym} -300 50 0 1 {name=l6 sig_type=std_logic lab=vrefn}
-C {devices/iopin.sym} -300 90 0 0 {name=p7 lab=vdd}
-C {devices/lab_pin.sym} -300 90 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/iopin.sym} -300 130 0 0 {name=p8 lab=vss}
-C {devices/lab_pin.sym} -300 130 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {static, so minimum size} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l13 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l14 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {static, so minimum size} 420 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MAN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l17 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l18 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l19 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {off the timed path, 2-stack} 680 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MAN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l21 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l22 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {matches MAN1} 940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MAP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 30 0 1 {name=l25 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 1260 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {off the timed path} 1200 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MAP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l29 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l30 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {matches MAP1} 1460 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MCBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 190 0 1 {name=l33 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 180 220 0 0 {name=l34 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 220 250 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 220 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {small load on clkb, drives ck and 4 TG gates} 160 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 220 0 0 {name=MCBP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 250 0 1 {name=l37 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 440 220 0 0 {name=l38 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 480 190 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 220 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {2x n for equal edges} 420 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=MCKN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l41 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l42 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 740 250 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {drives 5 TG gates} 680 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 220 0 0 {name=MCKP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 250 0 1 {name=l45 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 960 220 0 0 {name=l46 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 220 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {2x n for equal edges} 940 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=MMIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 190 0 1 {name=l49 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l50 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l51 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 1260 220 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {input TG, minimum} 1200 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 220 0 0 {name=MMIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 250 0 1 {name=l53 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1480 220 0 0 {name=l54 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1520 190 0 1 {name=l55 sig_type=std_logic lab=data_b}
-C {devices/lab_pin.sym} 1520 220 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {input TG, 2x n} 1460 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MMVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 410 0 1 {name=l57 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 180 440 0 0 {name=l58 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {minimum} 160 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 440 0 0 {name=MMVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 470 0 1 {name=l61 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 440 440 0 0 {name=l62 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 480 410 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 440 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {2x n} 420 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=MMFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 410 0 1 {name=l65 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 700 440 0 0 {name=l66 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 740 470 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 440 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {equal to MMVN, drives slave a} 680 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=MMFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 470 0 1 {name=l69 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 960 440 0 0 {name=l70 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 1000 410 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {equal to MMVP} 940 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 440 0 0 {name=MMKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 410 0 1 {name=l73 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 440 0 0 {name=l74 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1260 470 0 1 {name=l75 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1260 440 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {feedback TG, minimum} 1200 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MMKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 1 {name=l77 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1480 440 0 0 {name=l78 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1520 410 0 1 {name=l79 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1520 440 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {feedback TG, 2x n} 1460 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MSAIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l81 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 180 660 0 0 {name=l82 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 220 690 0 1 {name=l83 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 220 660 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {input TG, minimum} 160 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 660 0 0 {name=MSAIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 690 0 1 {name=l85 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 440 660 0 0 {name=l86 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 480 630 0 1 {name=l87 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 480 660 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {input TG, 2x n} 420 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=MSAVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l89 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 700 660 0 0 {name=l90 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 740 690 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 660 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {minimum, equal to MSBVN} 680 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 660 0 0 {name=MSAVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 690 0 1 {name=l93 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 960 660 0 0 {name=l94 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 660 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {2x n} 940 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 660 0 0 {name=MSAFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 630 0 1 {name=l97 sig_type=std_logic lab=slave_a_back}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l98 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 1260 690 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 660 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {feedback, minimum} 1200 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 660 0 0 {name=MSAFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 690 0 1 {name=l101 sig_type=std_logic lab=slave_a_back}
-C {devices/lab_pin.sym} 1480 660 0 0 {name=l102 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 660 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {2x n} 1460 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MSAKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 850 0 1 {name=l105 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 180 880 0 0 {name=l106 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 220 910 0 1 {name=l107 sig_type=std_logic lab=slave_a_back}
-C {devices/lab_pin.sym} 220 880 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {feedback TG, minimum} 160 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 880 0 0 {name=MSAKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 910 0 1 {name=l109 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 440 880 0 0 {name=l110 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 480 850 0 1 {name=l111 sig_type=std_logic lab=slave_a_back}
-C {devices/lab_pin.sym} 480 880 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {feedback TG, 2x n} 420 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MDA1N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 850 0 1 {name=l113 sig_type=std_logic lab=drive_a}
-C {devices/lab_pin.sym} 700 880 0 0 {name=l114 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 740 910 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 880 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {fanout 3 into the driver} 680 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 880 0 0 {name=MDA1P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 910 0 1 {name=l117 sig_type=std_logic lab=drive_a}
-C {devices/lab_pin.sym} 960 880 0 0 {name=l118 sig_type=std_logic lab=slave_a_b}
-C {devices/lab_pin.sym} 1000 850 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 880 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {2x n} 940 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 880 0 0 {name=MDA2N L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 850 0 1 {name=l121 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 1220 880 0 0 {name=l122 sig_type=std_logic lab=drive_a}
-C {devices/lab_pin.sym} 1260 910 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 880 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {drives 40 fF of switch gates, equal to MDB2N} 1200 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 880 0 0 {name=MDA2P L=0.15 W=6.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 910 0 1 {name=l125 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 1480 880 0 0 {name=l126 sig_type=std_logic lab=drive_a}
-C {devices/lab_pin.sym} 1520 850 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 880 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {sets the rise against the fall at out} 1460 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MSBIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l129 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l130 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l131 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {input TG, minimum} 160 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1100 0 0 {name=MSBIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 1130 0 1 {name=l133 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 440 1100 0 0 {name=l134 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 480 1070 0 1 {name=l135 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 480 1100 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {input TG, 2x n} 420 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=MSBVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1070 0 1 {name=l137 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 700 1100 0 0 {name=l138 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 740 1130 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 1100 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {minimum, equal to MSAVN} 680 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1100 0 0 {name=MSBVP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1130 0 1 {name=l141 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 960 1100 0 0 {name=l142 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 1000 1070 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 1100 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {2x n} 940 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1100 0 0 {name=MSBFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 1070 0 1 {name=l145 sig_type=std_logic lab=slave_b_back}
-C {devices/lab_pin.sym} 1220 1100 0 0 {name=l146 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 1260 1130 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1100 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {feedback, minimum} 1200 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=MSBFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1130 0 1 {name=l149 sig_type=std_logic lab=slave_b_back}
-C {devices/lab_pin.sym} 1480 1100 0 0 {name=l150 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 1520 1070 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 1100 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {2x n} 1460 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MSBKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1290 0 1 {name=l153 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 180 1320 0 0 {name=l154 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 220 1350 0 1 {name=l155 sig_type=std_logic lab=slave_b_back}
-C {devices/lab_pin.sym} 220 1320 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {feedback TG, minimum} 160 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1320 0 0 {name=MSBKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 1350 0 1 {name=l157 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 440 1320 0 0 {name=l158 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 480 1290 0 1 {name=l159 sig_type=std_logic lab=slave_b_back}
-C {devices/lab_pin.sym} 480 1320 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {feedback TG, 2x n} 420 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1320 0 0 {name=MDB1N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1290 0 1 {name=l161 sig_type=std_logic lab=drive_b}
-C {devices/lab_pin.sym} 700 1320 0 0 {name=l162 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 740 1350 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {fanout 3 into the driver} 680 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1320 0 0 {name=MDB1P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1350 0 1 {name=l165 sig_type=std_logic lab=drive_b}
-C {devices/lab_pin.sym} 960 1320 0 0 {name=l166 sig_type=std_logic lab=slave_b_b}
-C {devices/lab_pin.sym} 1000 1290 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 1320 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {2x n} 940 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1320 0 0 {name=MDB2N L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 1290 0 1 {name=l169 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 1220 1320 0 0 {name=l170 sig_type=std_logic lab=drive_b}
-C {devices/lab_pin.sym} 1260 1350 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1320 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {drives 40 fF of switch gates, equal to MDA2N} 1200 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1320 0 0 {name=MDB2P L=0.15 W=6.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1350 0 1 {name=l173 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 1480 1320 0 0 {name=l174 sig_type=std_logic lab=drive_b}
-C {devices/lab_pin.sym} 1520 1290 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 1320 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {sets the rise against the fall at out} 1460 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MPN L=0.15 W=4.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1510 0 1 {name=l177 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 180 1540 0 0 {name=l178 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 220 1570 0 1 {name=l179 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 220 1540 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {passes 0.4 V, 363 ohm at ss_cold} 160 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1540 0 0 {name=MPP L=0.15 W=20.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 1570 0 1 {name=l181 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 440 1540 0 0 {name=l182 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 480 1510 0 1 {name=l183 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 480 1540 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {passes 1.4 V, 348 ohm at ss_cold} 420 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=MNN L=0.15 W=4.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1510 0 1 {name=l185 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 700 1540 0 0 {name=l186 sig_type=std_logic lab=sel_b}
-C {devices/lab_pin.sym} 740 1570 0 1 {name=l187 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 740 1540 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {passes 0.4 V, 363 ohm at ss_cold} 680 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1540 0 0 {name=MNP L=0.15 W=20.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1570 0 1 {name=l189 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 960 1540 0 0 {name=l190 sig_type=std_logic lab=sel}
-C {devices/lab_pin.sym} 1000 1510 0 1 {name=l191 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 1000 1540 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {passes 1.4 V, 348 ohm at ss_cold} 940 1585 0 0 0.2 0.2 {}
+C {devices/opin.sym} -300 -110 0 0 {name=p2 lab=out}
+C {devices/lab_pin.sym} -300 -110 0 1 {name=l2 sig_type=std_logic lab=out}
+C {devices/iopin.sym} -300 -70 0 0 {name=p3 lab=vrefp}
+C {devices/lab_pin.sym} -300 -70 0 1 {name=l3 sig_type=std_logic lab=vrefp}
+C {devices/iopin.sym} -300 -30 0 0 {name=p4 lab=vrefn}
+C {devices/lab_pin.sym} -300 -30 0 1 {name=l4 sig_type=std_logic lab=vrefn}
+C {devices/iopin.sym} -300 10 0 0 {name=p5 lab=vdd}
+C {devices/lab_pin.sym} -300 10 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=vss}
+C {devices/lab_pin.sym} -300 50 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MDN L=0.15 W=3.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {sets the gate fall, so the rise at out} 160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MDP L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l11 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l12 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {sets the gate rise, so the fall at out} 420 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPP L=0.15 W=20.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l16 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l17 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {passes 1.4 V} 680 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MNN L=0.15 W=12.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l19 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 960 0 0 0 {name=l20 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1000 30 0 1 {name=l21 sig_type=std_logic lab=vrefn}
+C {devices/lab_pin.sym} 1000 0 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {passes 0.4 V, wide to keep the fall at ss_cold} 940 45 0 0 0.2 0.2 {}
