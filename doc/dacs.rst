@@ -236,9 +236,10 @@ which shows that the NMOS of those gates added nothing at 1.4 V.
      - 38657
      - 2.13
 
-Both runs shared the machine with about ten other simulations, which roughly
-doubles the time of each (3.94 against 1.7 CPU s a clock for the same design). The ratio, 0.54, applied to the 1.7 CPU s a clock
-measured before on a quiet machine gives about 0.92 CPU s a clock. The cost
+Both runs shared the machine with about ten other simulations, which more
+than doubles the time of each (3.94 against 1.7 CPU s a clock for the same
+design). The ratio, 0.54, applied to the 1.7 CPU s a clock measured before on
+a quiet machine gives about 0.92 CPU s a clock, above the 0.8 CPU s goal. The cost
 follows the transistor count times the time points. The DACs went from about
 610 to 198 transistors, while the rest of the modulator keeps about 180, and
 the record needs 11% more time points than before.
