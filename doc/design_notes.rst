@@ -115,7 +115,40 @@ Trip points taken after the kickback
    Fix: the input is read at the last point before the edge.
 
 Systematic trip points inside the thresholds
-   Cause: not analysed yet. Without mismatch the trip points sit at 75 to
-   80 mV against the ideal 83.3 mV at the quantizer input (sa_delay, testmode).
-   Fix: none yet. It scales the quantizer thresholds by about 0.91 and moves
-   the test-mode trip points with them.
+   Cause: each evaluation kicks the common mode of qp and qn up by about
+   40 mV through the 9 kohm summer, while the threshold taps are bypassed.
+   The signal pair then has more gain than the threshold pair. A trip search
+   with both q nodes bypassed like the taps read 83.35 mV against 76.31 mV
+   at tt (scratch copies of sa_delay's search, schematic).
+   Fix: three attempts, kept in doc/quantizer.rst. A replica of the summer's
+   source network on the threshold side fixed the trip points but raised the
+   offset sigma at ff_hot to 5.89 and 6.65 mV, and wider replica resistors
+   did worse. Kickback cancellation through two 5.5/0.15 um MOS capacitors
+   driven by a falling copy of clk brings the trip points to 83.39 mV at tt,
+   83.48 and -84.14 mV at ss_cold and 83.21 mV at ff_hot (sa_delay,
+   schematic), and lowers the offset sigma at ff_hot to 4.61 and 3.69 mV
+   (sa_offset, 30 samples, schematic).
+
+Larger input pair raised the offset
+   Cause: a 12/0.5 um input pair with a 6/0.5 um latch, meant to gain 20%
+   margin at ff_hot, read 5.98 mV at tt over 12 samples against 4.22 mV
+   before. The larger gates add kickback, and the mismatch of the source
+   network turns it into offset.
+   Fix: the pair stays at 8/0.5 um. The margin comes from the kickback
+   cancellation instead.
+
+Late decisions at ss_cold
+   Cause: one held decision in a 256-clock record at ss_cold came about
+   5.6 ns after clk. sa_delay now also steps to 0.5 and 0.05 mV of
+   overdrive from as far below. At ss_cold it reads 1.68, 2.42 and 2.85 ns
+   at 5, 0.5 and 0.05 mV (schematic), about 0.18 ns a factor of e between
+   the two small steps. At tt the three delays lie within 0.05 ns of each
+   other, so a step from below leaves the comparator an effective overdrive
+   of well over 0.05 mV there. Regeneration alone would need an input
+   within about 1e-12 mV of a threshold to last until clkb, less its setup,
+   at ss_cold, far rarer than once a day at 64 MHz. The 5.6 ns decision
+   was not reproduced, and its cause is not known.
+   Fix: none needed for regeneration. The sine bench now prints how many
+   decisions a clock fall within 0.5 mV of a threshold
+   (threshold_density_per_mv), which with the delays above gives the chance
+   per clock.

@@ -88,3 +88,87 @@ the pending list (signoff/pending).
      - sa_offset and sa_delay drive qcore through the real summer and
        test_mux, with thresholds from the real ladder, at each corner.
      - sa_offset and sa_delay at every corner.
+
+First modulator on transistors
+------------------------------
+
+After the first modulator ran on transistors, its netlists, benches and
+measurements and two whole CI runs were read again against the requirements.
+These cases came from that reading. Each names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - One modulator clock cost about 1.7 CPU s with twelve element
+       flip-flops. CI took 59 minutes and 281 CPU-minutes on 8 cores, and a
+       second machine stopped the track, testmode and sine runs at their
+       limits.
+     - major
+     - One flip-flop for each distinct element drive (four), fanned out
+       through equal drivers. The test-mode trip search moved to the
+       quantizer level and the offset ramps were shortened.
+     - doc/cpu_time.rst, from the CI log.
+   * - 10
+     - The trip points without mismatch sat 3 to 8 mV inside the 83.3 mV
+       thresholds, and moved with corner.
+     - minor
+     - A run that bypassed qp and qn like the ladder taps isolated the
+       cause (kickback on the soft summer node only). Kickback cancellation
+       on qp and qn brings them within 1 mV at every corner.
+     - sa_delay's trip figures at every corner.
+   * - 11
+     - Rows passed at ff_hot with little margin (offset sigma 5.06 mV,
+       OTA1 gain 53.6 dB, CMFB phase margins 48.0 and 48.4 degrees).
+     - major
+     - The OTA was resized for the margins. A larger sense-amplifier input
+       pair raised the offset through its kickback and was not kept.
+     - ota1_ac, int1_loop, int2_loop at every corner, sa_offset on the
+       extracted core.
+   * - 12
+     - The OTA bias reference was L = 4 um while its sinks were L = 1 um.
+     - minor
+     - The bias is mirrored at equal length.
+     - The startup bench prints each OTA's supply current at every corner.
+   * - 13
+     - No noise figure existed for OTA1's input pair. A .noise run of the
+       first integrator gave 49, 45 and 55 uV rms in band (80.1, 81.0 and
+       79.1 dB below the -3 dBFS tone at tt, ss_cold and ff_hot), an
+       estimate, since ngspice has no periodic noise analysis.
+     - checked, no fault
+     - None.
+     - The model's .noise block run, which is not built yet (pending).
+   * - 14
+     - No run crossed the corners.
+     - major
+     - A configuration of crossed corners runs each block's shortest bench,
+       and the whole modulator at the crossing with the slowest switches and
+       the highest integrator gain.
+     - ``make crossed`` and doc/corners.rst.
+   * - 15
+     - The test-mode trip search ramped only +-8 mV around 83.3 mV, so a
+       trip point a little away from it was missed.
+     - minor
+     - A coarse ramp of +-30 mV finds each trip point, then a fine ramp of
+       +-4 mV is centred on it.
+     - testmode at every corner.
+   * - 16
+     - A held decision came 5.6 ns after clk in one record at ss_cold,
+       against 1.68 ns at 5 mV of overdrive, with no run to explain it.
+     - minor
+     - sa_delay also steps to 0.5 and 0.05 mV of overdrive, and the sine
+       bench counts the quantizer input near each threshold.
+     - sa_delay at every corner, the sine records, doc/design_notes.rst.
+   * - 17
+     - Short scratch records put the in-band floor 11 to 14 dB above tt's
+       on the slow-RC side, so the SNDR at ss_cold was at risk.
+     - major
+     - The transistor sine runs at ss_cold and ff_hot (``make
+       sine-corners``).
+     - doc/corners.rst. The model's SNDR row is not built yet (pending).

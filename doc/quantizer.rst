@@ -16,6 +16,15 @@ edge of clkb and drives ``upper`` or ``lower``. Local inverters make
 ``clk_sense`` (both sense amplifiers), ``clk_retime`` and ``clkb`` (the
 flip-flops) from the ``clk`` pin.
 
+The quantizer level (``spice/quantizer.spice``) cancels the kickback of both
+sense amplifiers on the quantizer input. An inverter twice the minimum size
+makes a falling copy of ``clk``, which drives one MOS capacitor (nfet_01v8,
+5.5/0.15 um, gate on the input, source and drain on the inverter) on each of
+qp and qn. Each evaluation lifts the common mode of qp and qn by about 40 mV
+through the 9 kohm summer, while the bypassed threshold taps stay where they
+are. The capacitors take the same charge back at the same edge, so both pairs
+see the same common mode and the trip points sit at the ladder's thresholds.
+
 ``ladder`` is 24 units of res_high_po, 0.69 um by 3.13 um (about 2 kohm each).
 thn is tap 11 and thp is tap 13, counted from vrefn, and each of them has a
 1.3 pF MIM capacitor to vss. ``test_mux`` uses nfet_01v8_lvt (5/0.15 um) and
@@ -91,6 +100,38 @@ Design problems
      - The maximum step was 5 ps.
      - sa_delay uses a 50 ps step and sa_offset a step of 1/16 of a clock.
      -
+   * - Nominal trip points 3 to 8 mV inside the thresholds (76.3 mV at tt,
+       74.8 and -75.6 mV at ss_cold, 79.5 mV at ff_hot, sa_delay).
+     - A trip search on the quantizer level with 1.3 pF from qp and from qn
+       to ground, as on the ladder taps, read 83.35 mV at tt against 76.31 mV
+       without them (scratch copies of sa_delay's search). The evaluation
+       kick lifts the common mode of the soft summer node only, so the
+       signal pair has more gain than the threshold pair.
+     - First attempt: the threshold pair driven through a replica of the
+       summer's source resistance and mux. The trip points came to 83.4 mV
+       at tt and 81.6 and -85.0 mV at ss_cold, but the offset sigma at ff_hot
+       rose to 5.89 mV (upper) and 6.65 mV (lower) over 30 samples. The
+       mismatch of the replica's resistors and switches turns the 40 mV kick
+       into offset.
+     - Rejected.
+   * - Offset with the replica and wider (1.41 um) summer and replica
+       resistors.
+     - Second attempt, to cut that mismatch.
+     - 6.66 mV (upper) and 9.55 mV (lower) at ff_hot over 12 samples.
+     - Rejected. Why the wider resistors did worse was not analysed.
+   * - Offset margin with a larger input pair (12/0.5 um) and latch
+       (6/0.5 um), tried for the 20% margin at ff_hot.
+     - A larger input pair adds gate charge and so kickback.
+     - 5.98 mV (upper) at tt over 12 samples without the replica, 7.5 mV
+       with it.
+     - Rejected. The devices stay at 8/0.5 and 4/0.5 um.
+   * - Trip points with kickback cancellation on qp and qn (third attempt).
+     - A minimum inverter and 6 um capacitors gave 81.4 mV at tt and
+       80.5 mV at ss_cold. 8 um with the same inverter gave 80.9 mV at
+       ss_cold, so a slow edge limits the cancellation.
+     - The inverter is twice the minimum and the capacitors are 5.5 um.
+     - 83.39 mV at tt, 83.48 and -84.14 mV at ss_cold, 83.21 mV at ff_hot
+       (sa_delay, schematic).
 
 Results
 -------
