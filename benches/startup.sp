@@ -4,8 +4,8 @@ Integrator start-up after a supply ramp
 .csparam vsupply={vdd}
 
 * both integrators, reset released, first driving the second
-xint1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 x1p x1n vcm ibias1 rst vdd vss integrator1
-xint2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 x2p x2n vcm ibias2 rst vdd vss integrator2
+xint1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 x1p x1n vcm ibias1 rst vdd1 vss integrator1
+xint2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 x2p x2n vcm ibias2 rst vdd2 vss integrator2
 
 * summer and quantizer input as load
 xsummerp x2p qp vss loop_resistor w={sum_rx_w} l={sum_rx_l}
@@ -42,6 +42,8 @@ rreset resetsource rst 50
 
 * supply ramp, references and bias
 vsupply vdd 0 pwl(0 0 1u {vdd})
+vsense1 vdd vdd1 0
+vsense2 vdd vdd2 0
 vground vss 0 0
 vcommon vcmsource 0 0.9
 rcommon vcmsource vcm 10
@@ -59,7 +61,7 @@ rbias2 vdd ibias2 10meg
 
 .control
 set num_threads=1
-save x1p x1n x2p x2n vcm
+save x1p x1n x2p x2n vcm vsense1#branch vsense2#branch
 * start from an unpowered circuit
 tran 2n 5u uic
 let offset1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
@@ -75,5 +77,13 @@ if error2 > error1
   let cm_error_mv = 1000 * error2
 end
 echo "cm_error_mv = $&cm_error_mv"
+
+* idle supply current of each integrator, OTA and reset switch, bias input excluded
+meas tran ota1_current avg i(vsense1) from=4.5u to=5u
+meas tran ota2_current avg i(vsense2) from=4.5u to=5u
+let ota1_supply_ua = 1e6 * ota1_current
+let ota2_supply_ua = 1e6 * ota2_current
+echo "ota1_supply_ua = $&ota1_supply_ua"
+echo "ota2_supply_ua = $&ota2_supply_ua"
 .endc
 .end
