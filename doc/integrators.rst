@@ -145,6 +145,8 @@ Output common-mode error (mV)          startup    0.52     0.55     0.34     max
 
 The gbw_mhz figure is the unity-gain frequency of the loaded open-loop gain. At ss_cold it includes the lift from the left-half-plane zero of the nulling resistor, so it reads higher than gm1/Cc.
 
+The unity crossing of the differential loop gain, read by a scratch script from the loop-gain files of the same runs, is 126, 200 and 100 MHz for integrator 1 and 100, 141 and 79 MHz for integrator 2 at tt, ss_cold and ff_hot. It sets each integrator's lag, 1.6 ns at 100 MHz. Integrator 2 lags up to 2.0 ns at ff_hot, as it did before this resizing.
+
 The startup bench also prints the idle supply current of each integrator (``ota1_supply_ua`` and ``ota2_supply_ua``). It is averaged from 4.5 to 5 us of the transient through a zero-volt source in each integrator's supply. It covers the OTA and the leakage of the reset switch, and leaves out the 20 uA bias input. No row judges it.
 
 ========================  =====  =======  =======
