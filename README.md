@@ -78,6 +78,14 @@ Run these two commands from the project root:
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+Two longer runs stay outside CI. Their results, failures too, are kept in
+`doc/corners.rst`.
+
+| Command | What it does |
+|---|---|
+| `make sine-corners` | runs the transistor sine at ss_cold and ff_hot |
+| `make crossed` | runs `signoff run crossed/puffer_crossed.toml`: each block's shortest bench at six crossed corners, offsets at sf and fs, and the whole modulator at the crossing with the slowest switches and the highest integrator gain |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -111,20 +119,24 @@ loop reaches the netlists through `make`.
 |---|---|---|
 | ota | `xschem/ota.sch` | two-stage Miller OTA, NMOS input, resistive-sense CMFB; its sense output and common-mode gate are ports (cmsense, cmgate) so that the loop benches can open the common-mode loop |
 | int_reset | `xschem/int_reset.sch` | low-threshold transmission gate across an integrating capacitor |
-| qcore | `xschem/qcore.sch` | clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held, for the DACs), retiming flip-flops on clkb (upper, lower) |
+| qcore | `xschem/qcore.sch`, `layout/qcore.tcl` | clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held, for the DACs), retiming flip-flops on clkb (upper, lower); drawn in Magic |
 | ladder | `xschem/ladder.sch` | 24 res_high_po units between the references, bypassed taps |
 | test_mux | `xschem/test_mux.sch` | low-threshold transmission gates, summer or test pins to qcore |
-| dac_switch | `xschem/dac_switch.sch` | retimes its drive on clkb with a flip-flop of its own, then connects one DAC element to VREFP or VREFN, or to its code-zero state in hold |
+| dac_retime | `xschem/dac_retime.sch` | retimes one element drive on clkb and gives it in both polarities; four serve the three DACs |
+| dac_switch | `xschem/dac_switch.sch` | one driver and a PMOS to VREFP and an NMOS to VREFN on one DAC element node |
 | dac_rotate | `xschem/dac_rotate.sch` | alternates DAC1's element pair at each code-0 decision |
 | integrators | `spice/integrator.spice` | OTA, segmented input and DAC resistors, MIM capacitors, reset |
-| DACs | `spice/dacs.spice`, `spice/clock_inverter.spice` | switch sides of DAC1, DAC2 and the compensation DAC, and the clkb driver of their flip-flops |
-| quantizer | `spice/quantizer.spice` | summer, test_mux, ladder, qcore |
+| DACs | `spice/dacs.spice`, `spice/clock_inverter.spice` | hold gating, the four retiming flip-flops and the switch sides of DAC1, DAC2 and the compensation DAC, and the clkb driver of their flip-flops |
+| quantizer | `spice/quantizer.spice` | summer, test_mux, ladder, qcore, and the kickback cancellation on the quantizer input |
 | test logic | `rtl/test_ctrl.sv`, `spice/test_logic.spice` | SystemVerilog test controller, run in ngspice through d_cosim (Icarus) |
 | modulator | `spice/modulator.spice` | the IP |
 
 `doc/design_review.rst` holds the review of the plan with the run that covers
 each case, `doc/design_notes.rst` each design failure with its cause and fix,
-and `doc/cpu_time.rst` the measured CPU time of the benches.
+`doc/corners.rst` the crossed corners and the transistor sine at both
+extremes, and `doc/cpu_time.rst` the measured CPU time of the benches. The
+block notes are `doc/integrators.rst`, `doc/quantizer.rst`, `doc/dacs.rst` and
+`doc/qcore_layout.rst`.
 
 ## Packages
 
