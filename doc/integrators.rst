@@ -156,7 +156,7 @@ ota1_supply_ua            451.8  450.1    453.3
 ota2_supply_ua            451.7  450.0    453.3
 ========================  =====  =======  =======
 
-This is 0.45 mA for each OTA against a budget of 0.60 mA for OTA1 and 0.50 mA for OTA2. The second stage takes 0.30 mA of it.
+This is 0.45 mA for each OTA against a budget of 0.60 mA for OTA1 and 0.50 mA for OTA2. The second stage takes 0.30 mA of it. The same bench on the previous sizes (run folder ``wt_ota_runs/old_supply``) gave 346.9, 326.2 and 366.4 uA. Each OTA therefore draws 105 uA more at tt, which adds about 0.38 mW to the 1.71 mW of the whole modulator, about 2.1 mW in all. This is an estimate. A sine run at tt to measure it (run folder ``wt_ota_runs/sine_s8``) was stopped at its 90 minute limit before it wrote a figure.
 
 Crossed corners
 ---------------
@@ -278,7 +278,7 @@ Differential margin after the larger sinks
    The 144/2 um output sinks cut the first integrator's margin to 48.7 degrees at ff_hot. The sinks went back to 72/1 um, and with the larger Miller capacitor the margin was 72.1 degrees.
 
 Sink current set by the short-channel threshold
-   The 72/1 um sinks were mirrored from the 16/4 um diode, so their current followed the threshold and output conductance of the short device. At the operating point it was 104 uA at tt, 95 uA at ss_cold and 113 uA at ff_hot, against the 180 uA that the ratio of W/L suggests. The sinks are now 15 units of 16/4 um and carry 152 uA at every corner.
+   The 72/1 um sinks were mirrored from the 16/4 um diode, so their current followed the threshold and output conductance of the short device. At the operating point it was 104 uA at tt, 95 uA at ss_cold and 113 uA at ff_hot, against the 180 uA that the ratio of W/L suggests. The sinks are now 15 units of 16/4 um and carry 152 uA at every corner. The OTA supply current from the startup bench moved from 326 to 366 uA over the three corners before the change and moves from 450 to 453 uA now.
 
 Common-mode margin of 48 degrees at ff_hot
    The steered loads and the common-mode diode (24/1.5 um each) put about 0.5 pF on the cmfb node, which made a pole near 36 MHz against a common-mode crossover near 26 MHz. The three devices were made 12/0.75 um, at the same W/L. The common-mode margin rose from 48.6 to 72.5 degrees at ff_hot.
