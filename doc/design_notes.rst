@@ -53,9 +53,31 @@ Modulator runs past the time limit
    every clock, and the modulator's cost rose from about 0.65 to about 1.7
    CPU seconds a clock. The sine run then stopped at signoff's default limit
    of 30 minutes, and so did a testmode run.
-   Fix: the modulator benches have their own limits (sine 90, testmode 75,
-   track 45 minutes). Sharing one flip-flop between the switches that take
-   the same drive would cut the cost again (doc/cpu_time.rst).
+   Fix: one ``dac_retime`` flip-flop for each of the four distinct element
+   drives, fanned out to equal switch drivers, in place of twelve. The DACs
+   went from about 610 to 198 transistors. Side by side on the same loaded
+   machine a 273-clock record at tt took 582 s against 1076 s before (0.54),
+   which makes about 0.92 CPU s a clock on a quiet machine against the
+   0.8 s goal (scratch short-record runs, schematic, doc/dacs.rst). The
+   test-mode trip search moved to the quantizer level and the offset ramps
+   were shortened (doc/cpu_time.rst).
+
+DAC1 edge spread at ss_cold after the shared retiming
+   Cause: the rise of an element node against its fall moves by about 35 ps
+   from tt to ss_cold, because the NMOS to VREFN loses gate drive with the
+   supply while the PMOS to VREFP does not. In the short ss_cold record the
+   DAC1 nodes spread by 24 ps and the others by 19 ps, against a 20 ps goal
+   (14 ps at tt, 16 ps at ff_hot).
+   Fix: not reached. Sizing centres the balance between the corners but
+   cannot remove the drift. The tracking and sine figures at ss_cold carry
+   whatever error this leaves.
+
+Transmission gates as DAC switches
+   Cause: at 1.4 V the NMOS of a transmission gate has about 0.4 V of gate
+   drive, and at 0.4 V the PMOS has as little. The PMOS alone to VREFP read
+   292 ohm against 293 ohm with the gate at tt.
+   Fix: a PMOS to VREFP and a 12 um NMOS to VREFN on one driver. The DAC1
+   switch reads at most 347 ohm (ss_cold), under the 480 ohm budget.
 
 Integrators
 -----------
@@ -86,6 +108,35 @@ Low common-mode phase margin
    Fix: a longer mirror, a split first-stage load, a 0.66 pF Miller capacitor
    with a 2.4 kohm nulling resistor and a 0.1 pF sense bypass (48 to 69
    degrees).
+
+Sink current set by the short-channel threshold
+   Cause: the 72/1 um output sinks were mirrored from a 16/4 um diode, so
+   their current followed the short device's threshold and output
+   conductance: 104, 95 and 113 uA at tt, ss_cold and ff_hot against 180 uA
+   from the W/L ratio.
+   Fix: every NMOS source of the OTA is a whole number of the same 16/4 um
+   unit. The sinks carry 150 uA and each OTA draws 450 to 453 uA at every
+   corner and crossing (startup bench, schematic).
+
+Common-mode phase margin of 48 degrees at ff_hot
+   Cause: the steered loads and the common-mode diode put about 0.5 pF on
+   the cmfb node, a pole near 36 MHz against a crossover near 26 MHz.
+   Fix: those devices at 12/0.75 um, the same W/L. The margins are now 72.3
+   and 72.9 degrees at ff_hot (int1_loop, int2_loop, schematic).
+
+OTA1 gain at ff_hot after the shorter loads
+   Cause: the shorter steered loads halved their output resistance, and the
+   gain fell to 52.0 dB at ff_hot.
+   Fix: 150 uA sinks raise the driver's gm and source-gate voltage, which
+   keeps the fixed loads out of triode. 55.6 dB at ff_hot (ota1_ac,
+   schematic). A 1.9 kohm nulling resistor keeps integrator 1 at 85.2
+   degrees at ss_cold and 70.3 at ff_hot.
+
+Start-up error read as a missing unit
+   Cause: with the balanced loads the common-mode error after start-up fell
+   to 0.34 to 0.55 mV, and signoff takes a figure under 0.63 mV against a
+   20 mV limit for one printed without its unit prefix.
+   Fix: the startup bench lists cm_error_mv in as_printed.
 
 Quantizer
 ---------
