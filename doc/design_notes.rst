@@ -189,17 +189,24 @@ Larger input pair raised the offset
    cancellation instead.
 
 Late decisions at ss_cold
-   Cause: one held decision in a 256-clock record at ss_cold came about
-   5.6 ns after clk. sa_delay now also steps to 0.5 and 0.05 mV of
-   overdrive from as far below. At ss_cold it reads 1.68, 2.42 and 2.85 ns
-   at 5, 0.5 and 0.05 mV (schematic), about 0.18 ns a factor of e between
-   the two small steps. At tt the three delays lie within 0.05 ns of each
-   other, so a step from below leaves the comparator an effective overdrive
-   of well over 0.05 mV there. Regeneration alone would need an input
-   within about 1e-12 mV of a threshold to last until clkb, less its setup,
-   at ss_cold, far rarer than once a day at 64 MHz. The 5.6 ns decision
-   was not reproduced, and its cause is not known.
-   Fix: none needed for regeneration. The sine bench now prints how many
-   decisions a clock fall within 0.5 mV of a threshold
-   (threshold_density_per_mv), which with the delays above gives the chance
-   per clock.
+   Cause: a held decision in a 256-clock record at ss_cold came about
+   5.6 ns after clk, and one in a 273-clock record 8.4 ns after it, past
+   clkb. sa_delay now also steps to 0.5 and 0.05 mV of overdrive from as far
+   below, and reads 1.68, 2.42 and 2.85 ns at 5, 0.5 and 0.05 mV at ss_cold
+   (schematic). Regeneration from a static input cannot explain 8 ns. A
+   273-clock sine record at ss_cold of the present design, which saved the
+   quantizer input and both sense-amplifier outputs (scratch deck, schematic),
+   showed the cause. Of its 504 decisions one took 8.04 ns and two took
+   about 4 ns, each with the input 1.7 to 2.6 mV from its threshold 0.2 ns
+   before the edge. The loop filter keeps the quantizer input moving, so an
+   input that crosses the threshold during the evaluation leaves a net
+   overdrive near zero. By that record the chance of a decision after clkb
+   less its setup is about one in 250 clocks at ss_cold. The median
+   decision took 0.68 ns.
+   Fix: the four shared retiming flip-flops and the output flip-flops of
+   qcore all take the older held level in such a clock, so the three DACs
+   and the output code agree. The late decision then acts as a larger
+   quantization error, which the loop shapes like any other. The sine bench
+   prints how many decisions a clock fall within 0.5 mV of a threshold
+   (threshold_density_per_mv), so that the rate can be followed at each
+   corner.
