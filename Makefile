@@ -5,9 +5,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists loop cosim test check signoff sine clean
+.PHONY: all setup netlists loop cosim layout test check signoff sine clean
 
-all: netlists loop cosim
+all: netlists loop cosim layout
 
 # Netlist leaf cells
 # xschem exits with no netlist when HOME has no .xschem folder, so one is made first.
@@ -31,6 +31,18 @@ cosim: build/cosim/test_ctrl.vvp
 build/cosim/test_ctrl.vvp: rtl/test_ctrl.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $<
+
+# Draw the quantizer core
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/qcore.gds
+
+# Magic echoes every box, so its output goes to a log and only the summary is shown.
+build/layout/qcore.gds: layout/qcore.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
+	@grep '^qcore:' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 
 # Install what the project uses
 setup:

@@ -1,0 +1,573 @@
+# Quantizer core layout
+
+set build_dir build/layout
+file mkdir $build_dir
+
+# Routing pitches (um)
+set track_pitch 0.7
+set channel_margin 0.6
+
+proc um {value} {
+    return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Device geometry of the kit generator with its guard ring and a top gate contact only
+proc ring_half_width {length} {
+    if {$length > 0.3} {return 1.05}
+    return 0.875
+}
+
+proc stripe_offset {length} {
+    if {$length > 0.3} {return 0.395}
+    return 0.22
+}
+
+proc ring_height {width} {
+    return [expr {$width + 1.43}]
+}
+
+# Draw each device size once into its own cell
+# Rings overlap their neighbours, so only the last ring of a row has contacts on its right side.
+proc device_cell {model width length right_contacts} {
+    set name [string map {. p} "qcore_${model}_w${width}_l${length}_r${right_contacts}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        box values 0 0 0 0
+        set params [sky130::sky130_fd_pr__${model}_01v8_defaults]
+        dict set params w $width
+        dict set params l $length
+        dict set params topc 1
+        dict set params botc 0
+        dict set params grc $right_contacts
+        sky130::sky130_fd_pr__${model}_01v8_draw $params
+        load qcore -silent
+    }
+    return $name
+}
+
+# Net names of one half
+proc net_of {token side} {
+    switch -- $token {
+        vss - vdd - clk - clk_n - clk_sense - clk_retime - clkb - qp - qn - dummy {return $token}
+        out {return $side}
+        threshold_p_gate {return [expr {$side eq "upper" ? "thn" : "thp"}]}
+        threshold_n_gate {return [expr {$side eq "upper" ? "thp" : "thn"}]}
+        default {return "${side}_$token"}
+    }
+}
+
+proc role_of {net} {
+    if {$net eq "upper" || $net eq "lower"} {return out}
+    regsub {^(upper|lower)_} $net {} role
+    return $role
+}
+
+# Device lists: {name model width length inner gate outer}, inner being the stripe nearer the spine.
+# Each comparator core is mirror-symmetric about its own axis, p side inner and n side outer.
+set quad_unit {nfet 4 0.5}
+set quad_rows {
+    {{dummy_a dummy} {signal_p input_p qp vss} {signal_n input_n qn vss}
+     {threshold_p vss threshold_p_gate input_p} {threshold_n vss threshold_n_gate input_n} {dummy_b dummy}}
+    {{dummy_c dummy} {threshold_n input_n threshold_n_gate vss} {threshold_p input_p threshold_p_gate vss}
+     {signal_n vss qn input_n} {signal_p vss qp input_p} {dummy_d dummy}}
+}
+
+set nmos_core {
+    {buffer_pn nfet 0.42 0.15 buffer_p out_p vss}
+    {latch_np nfet 4 0.5 out_p out_n drain_p}
+    {switch_p nfet 4 0.5 drain_p clk_sense input_p}
+    {switch_n nfet 4 0.5 input_n clk_sense drain_n}
+    {latch_nn nfet 4 0.5 drain_n out_p out_n}
+    {buffer_nn nfet 0.42 0.15 vss out_n buffer_n}
+}
+
+set nmos_logic {
+    {set_drivern nfet 0.42 0.15 set_b buffer_p vss}
+    {reset_drivern nfet 0.42 0.15 reset_b buffer_n vss}
+    {set_nb nfet 1 0.15 vss set_b set_stack}
+    {set_na nfet 1 0.15 set_stack held_b held}
+    {reset_na nfet 1 0.15 held_b held reset_stack}
+    {reset_nb nfet 1 0.15 reset_stack reset_b vss}
+    {master_passn nfet 0.42 0.15 held clk_retime master}
+    {master_holdn nfet 0.42 0.15 master clkb master_feedback}
+    {master_invn nfet 0.42 0.15 master_b master vss}
+    {master_keepn nfet 0.42 0.15 master_feedback master_b vss}
+    {slave_passn nfet 0.42 0.15 master_b clkb slave}
+    {slave_holdn nfet 0.42 0.15 slave clk_retime slave_feedback}
+    {slave_invn nfet 0.42 0.15 slave_b slave vss}
+    {slave_keepn nfet 0.42 0.15 slave_feedback slave_b vss}
+    {outn nfet 1 0.15 out slave vss}
+}
+
+set pmos_core {
+    {buffer_pp pfet 0.84 0.15 buffer_p out_p vdd}
+    {reset_drain_p pfet 1 0.15 drain_p clk_sense vdd}
+    {reset_out_p pfet 1 0.15 vdd clk_sense out_p}
+    {latch_pp pfet 4 0.5 out_p out_n vdd}
+    {latch_pn pfet 4 0.5 vdd out_p out_n}
+    {reset_out_n pfet 1 0.15 out_n clk_sense vdd}
+    {reset_drain_n pfet 1 0.15 vdd clk_sense drain_n}
+    {buffer_np pfet 0.84 0.15 vdd out_n buffer_n}
+}
+
+set pmos_logic {
+    {set_driverp pfet 0.84 0.15 set_b buffer_p vdd}
+    {reset_driverp pfet 0.84 0.15 reset_b buffer_n vdd}
+    {set_pb pfet 1 0.15 vdd set_b held}
+    {set_pa pfet 1 0.15 held held_b vdd}
+    {reset_pa pfet 1 0.15 vdd held held_b}
+    {reset_pb pfet 1 0.15 held_b reset_b vdd}
+    {master_passp pfet 0.42 0.15 held clkb master}
+    {master_holdp pfet 0.42 0.15 master clk_retime master_feedback}
+    {master_invp pfet 0.84 0.15 master_b master vdd}
+    {master_keepp pfet 0.42 0.15 master_feedback master_b vdd}
+    {slave_passp pfet 0.42 0.15 master_b clk_retime slave}
+    {slave_holdp pfet 0.42 0.15 slave clkb slave_feedback}
+    {slave_invp pfet 0.84 0.15 slave_b slave vdd}
+    {slave_keepp pfet 0.42 0.15 slave_feedback slave_b vdd}
+    {outp pfet 2 0.15 out slave vdd}
+}
+
+# Clock spine, left to right: {name model width length left gate right}
+set nmos_spine {
+    {clkbn nfet 1 0.15 clkb clk_retime vss}
+    {clkretimen nfet 1 0.15 clk_retime clk_n vss}
+    {clkinn nfet 1 0.15 clk_n clk vss}
+    {clksensen nfet 4 0.15 clk_sense clk_n vss}
+}
+set pmos_spine {
+    {clkbp pfet 2 0.15 clkb clk_retime vdd}
+    {clkretimep pfet 2 0.15 clk_retime clk_n vdd}
+    {clkinp pfet 2 0.15 clk_n clk vdd}
+    {clksensep pfet 8 0.15 clk_sense clk_n vdd}
+}
+
+# Risers of the nets with tracks in more than one band: the core's at an offset from its axis
+# (mirrored p to n), the logic's at the centre of one of its devices, the shared nets at a fixed x
+set riser_offset {
+    input_p -0.35 input_n 0.35 out_p -1.4 out_n 1.4 drain_p -2.6 drain_n 2.6
+}
+set riser_device {
+    buffer_p buffer_pn buffer_n buffer_nn set_b set_drivern reset_b reset_drivern held set_na
+    held_b reset_na master master_passn master_b master_invn master_feedback master_keepn
+    slave slave_passn slave_b slave_invn slave_feedback slave_keepn out outn
+}
+set riser_fixed {
+    qp -1.5 qn -0.5 thp 0.5 thn 1.5
+    clkb -2.37 clk_retime -0.79 clk 0 clk_n 0.79 clk_sense 2.37
+}
+
+# Nets that run up to the latch-node capacitors
+set capacitor_nets {drain_p drain_n}
+
+# Place one row: every device becomes {name cell x row width length left gate right}
+set devices {}
+proc add_device {name model width length x row left gate right} {
+    global devices
+    lappend devices [list $name $model $x $row $width $length $left $gate $right]
+}
+
+proc place_half {specs row start side {overlap 0}} {
+    set direction [expr {$side eq "upper" ? 1 : -1}]
+    set edge $start
+    foreach spec $specs {
+        lassign $spec name model width length inner gate outer
+        set half_width [ring_half_width $length]
+        set x [expr {$edge + $direction * ($half_width - $overlap)}]
+        set edge [expr {$x + $direction * $half_width}]
+        set overlap 0.17
+        set inner [net_of $inner $side]
+        set outer [net_of $outer $side]
+        set gate [net_of $gate $side]
+        if {$direction > 0} {
+            add_device ${side}_$name $model $width $length $x $row $inner $gate $outer
+        } else {
+            add_device ${side}_$name $model $width $length $x $row $outer $gate $inner
+        }
+    }
+    return $edge
+}
+
+proc place_spine {specs row} {
+    set total 0
+    foreach spec $specs {
+        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3]] - 0.17}]
+    }
+    set edge [expr {-($total + 0.17) / 2.0}]
+    set overlap 0
+    foreach spec $specs {
+        lassign $spec name model width length left gate right
+        set half_width [ring_half_width $length]
+        set x [expr {$edge + $half_width - $overlap}]
+        set edge [expr {$x + $half_width}]
+        set overlap 0.17
+        add_device $name $model $width $length $x $row $left $gate $right
+    }
+    return $edge
+}
+
+proc row_width {specs} {
+    set total 0.17
+    foreach spec $specs {
+        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3]] - 0.17}]
+    }
+    return $total
+}
+
+load qcore -silent
+
+# Quad specs in the form of the other rows
+set quad_specs {}
+set row 0
+foreach quad $quad_rows {
+    set specs {}
+    foreach unit $quad {
+        set name [lindex $unit 0]
+        if {[lindex $unit 1] eq "dummy"} {
+            lappend specs [list $name {*}$quad_unit dummy dummy dummy]
+        } else {
+            lappend specs [list ${name}@$row {*}$quad_unit {*}[lrange $unit 1 end]]
+        }
+    }
+    lappend quad_specs $specs
+    incr row
+}
+
+# Core axis: the widest core clears the spine by 0.7 um
+set spine_edge [expr {[row_width $nmos_spine] / 2.0}]
+set core_width 0
+foreach specs [list {*}$quad_specs $nmos_core $pmos_core] {
+    set core_width [expr {max($core_width, [row_width $specs])}]
+}
+set axis [expr {$spine_edge + 0.7 + $core_width / 2.0}]
+
+# Quad rows
+set row 0
+foreach specs $quad_specs {
+    set start [expr {$axis - [row_width $specs] / 2.0}]
+    place_half $specs $row $start upper
+    place_half $specs $row [expr {-$start}] lower
+    incr row
+}
+
+# Comparator rows: spine, core on the axis, then the logic beside it
+foreach {spine core logic} [list $nmos_spine $nmos_core $nmos_logic $pmos_spine $pmos_core $pmos_logic] {
+    place_spine $spine $row
+    set start [expr {$axis - [row_width $core] / 2.0}]
+    foreach side {upper lower} sign {1 -1} {
+        set edge [place_half $core $row [expr {$sign * $start}] $side]
+        place_half $logic $row $edge $side 0.17
+    }
+    incr row
+}
+set row_count $row
+set row_supply {vss vss vss vdd}
+
+# Pins: S/D stripes go down to the band below their row, gates up to the band above
+set pins {}
+foreach device $devices {
+    lassign $device name model x row width length left gate right
+    if {$left eq "dummy"} {continue}
+    set offset [stripe_offset $length]
+    foreach {net pin_x kind} [list $left [expr {$x - $offset}] stripe $right [expr {$x + $offset}] stripe $gate $x gate] {
+        if {$net eq "vss" || $net eq "vdd"} {continue}
+        if {$kind eq "stripe"} {
+            set channel $row
+            set band upper
+        } else {
+            set channel [expr {$row + 1}]
+            set band lower
+        }
+        lappend pins [list $net $pin_x $kind $device $channel $band]
+    }
+}
+
+# Track index of each role in each band
+array set band_roles {}
+foreach pin $pins {
+    lassign $pin net pin_x kind device channel band
+    set key $channel,$band
+    if {![info exists band_roles($key)]} {set band_roles($key) {}}
+    if {[lsearch -exact $band_roles($key) [role_of $net]] < 0} {
+        lappend band_roles($key) [role_of $net]
+    }
+}
+
+# Vertical plan: channel, row, channel, ..., then the capacitor row
+set row_height {}
+for {set row 0} {$row < $row_count} {incr row} {
+    set height 0
+    foreach device $devices {
+        if {[lindex $device 3] == $row} {
+            set height [expr {max($height, [ring_height [lindex $device 4]])}]
+        }
+    }
+    lappend row_height $height
+}
+
+array set track_y {}
+set y 0
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    set y [expr {$y + $channel_margin}]
+    foreach band {lower upper} {
+        if {![info exists band_roles($channel,$band)]} {continue}
+        foreach role $band_roles($channel,$band) {
+            set track_y($channel,$band,$role) $y
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    set y [expr {$y - $track_pitch + 0.18 + $channel_margin}]
+    if {$channel < $row_count} {
+        lappend row_bottom $y
+        set y [expr {$y + [lindex $row_height $channel]}]
+    }
+}
+set capacitor_y [expr {$y + 1.0 + 2.2}]
+
+# Devices
+proc has_right_neighbour {device} {
+    global devices
+    lassign $device name model x row width length
+    set shared_edge [expr {$x + [ring_half_width $length] - 0.17}]
+    foreach other $devices {
+        lassign $other - - other_x other_row - other_length
+        if {$other_row == $row && abs($other_x - [ring_half_width $other_length] - $shared_edge) < 0.001} {
+            return 1
+        }
+    }
+    return 0
+}
+
+foreach device $devices {
+    lassign $device name model x row width length
+    set cell [device_cell $model $width $length [expr {![has_right_neighbour $device]}]]
+    set center_y [expr {[lindex $row_bottom $row] + [ring_height $width] / 2.0}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $center_y]
+}
+
+# Extent of the block
+set x_min 0
+set x_max 0
+foreach device $devices {
+    set half_width [ring_half_width [lindex $device 5]]
+    set x_min [expr {min($x_min, [lindex $device 2] - $half_width)}]
+    set x_max [expr {max($x_max, [lindex $device 2] + $half_width)}]
+}
+set vss_trunk_x [expr {$x_min - 2.5}]
+set vdd_trunk_x [expr {$x_max + 2.5}]
+
+# Supply rails along the bottom side of each row's guard rings, tied to the trunk
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [lindex $row_bottom $row]
+    set supply [lindex $row_supply $row]
+    foreach device $devices {
+        if {[lindex $device 3] != $row} {continue}
+        set half_width [ring_half_width [lindex $device 5]]
+        set x [lindex $device 2]
+        rect mcon [expr {$x - $half_width}] $y [expr {$x + $half_width}] [expr {$y + 0.17}]
+    }
+    set trunk_x [expr {$supply eq "vss" ? $vss_trunk_x : $vdd_trunk_x}]
+    rect m1 [expr {min($trunk_x - 0.5, $x_min - 0.06)}] [expr {$y - 0.03}] \
+        [expr {max($trunk_x + 0.5, $x_max + 0.06)}] [expr {$y + 0.2}]
+    rect m1 [expr {$trunk_x - 0.5}] [expr {$y - 0.2}] [expr {$trunk_x + 0.5}] [expr {$y + 0.4}]
+    rect via1 [expr {$trunk_x - 0.4}] [expr {$y - 0.14}] [expr {$trunk_x + 0.4}] [expr {$y + 0.34}]
+}
+
+# One well over the whole PMOS row, to leave no notches between rings of different height
+for {set row 0} {$row < $row_count} {incr row} {
+    if {[lindex $row_supply $row] ne "vdd"} {continue}
+    set y [lindex $row_bottom $row]
+    set low 1e9
+    set high -1e9
+    foreach device $devices {
+        if {[lindex $device 3] != $row} {continue}
+        set half_width [ring_half_width [lindex $device 5]]
+        set low [expr {min($low, [lindex $device 2] - $half_width)}]
+        set high [expr {max($high, [lindex $device 2] + $half_width)}]
+    }
+    rect nwell [expr {$low - 0.3}] [expr {$y - 0.3}] [expr {$high + 0.3}] [expr {$y + [lindex $row_height $row] + 0.3}]
+}
+
+# Sources on a supply reach the rail, and dummies tie their gates to the ring
+foreach device $devices {
+    lassign $device name model x row width length left gate right
+    set bottom [lindex $row_bottom $row]
+    set diff_bottom [expr {$bottom + 0.56}]
+    set diff_top [expr {$diff_bottom + $width}]
+    set offset [stripe_offset $length]
+    foreach net [list $left $right] side {-1 1} {
+        if {$net in {vss vdd dummy}} {
+            set stripe_x [expr {$x + $side * $offset}]
+            rect m1 [expr {$stripe_x - 0.115}] [expr {$bottom + 0.1}] [expr {$stripe_x + 0.115}] [expr {$diff_bottom + 0.01}]
+        }
+    }
+    if {$gate eq "dummy"} {
+        rect li [expr {$x - 0.085}] [expr {$diff_top + 0.3}] [expr {$x + 0.085}] [expr {$diff_top + 0.75}]
+    }
+}
+
+# Tracks: each net spans its stubs and its riser
+array set track_span {}
+proc widen {key x} {
+    global track_span
+    if {[info exists track_span($key)]} {
+        lassign $track_span($key) low high
+        set track_span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set track_span($key) [list $x $x]
+    }
+}
+
+# Stubs from each pin to its track
+foreach pin $pins {
+    lassign $pin net pin_x kind device channel band
+    lassign $device name model x row width length
+    set y_track $track_y($channel,$band,[role_of $net])
+    set bottom [lindex $row_bottom $row]
+    set diff_bottom [expr {$bottom + 0.56}]
+    set diff_top [expr {$diff_bottom + $width}]
+    if {$kind eq "stripe"} {
+        set y_pin [expr {$diff_bottom + $width / 2.0}]
+        rect m1 [expr {$pin_x - 0.13}] [expr {$y_pin - 0.16}] [expr {$pin_x + 0.13}] [expr {$y_pin + 0.16}]
+        rect via1 [expr {$pin_x - 0.13}] [expr {$y_pin - 0.13}] [expr {$pin_x + 0.13}] [expr {$y_pin + 0.13}]
+        rect m2 [expr {$pin_x - 0.14}] [expr {$y_track - 0.19}] [expr {$pin_x + 0.14}] [expr {$y_pin + 0.17}]
+    } else {
+        set y_pin [expr {$diff_top + 0.16}]
+        rect m1 [expr {$pin_x - 0.16}] $y_pin [expr {$pin_x + 0.16}] [expr {$y_pin + 0.26}]
+        rect via1 [expr {$pin_x - 0.13}] $y_pin [expr {$pin_x + 0.13}] [expr {$y_pin + 0.26}]
+        rect m2 [expr {$pin_x - 0.14}] [expr {$y_pin - 0.03}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.19}]
+    }
+    rect via2 [expr {$pin_x - 0.14}] [expr {$y_track - 0.14}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.14}]
+    widen $net,$channel,$band $pin_x
+}
+
+# Device centres by name, for the riser table
+array set device_x {}
+foreach device $devices {
+    set device_x([lindex $device 0]) [lindex $device 2]
+}
+
+# Risers: one m4 line a net, through every band that holds one of its tracks
+array set net_bands {}
+foreach pin $pins {
+    lassign $pin net pin_x kind device channel band
+    if {![info exists net_bands($net)]} {set net_bands($net) {}}
+    if {[lsearch -exact $net_bands($net) $channel,$band] < 0} {lappend net_bands($net) $channel,$band}
+}
+
+set risers {}
+foreach net [lsort [array names net_bands]] {
+    set role [role_of $net]
+    set to_capacitor [expr {[lsearch -exact $capacitor_nets $role] >= 0}]
+    if {[llength $net_bands($net)] < 2 && !$to_capacitor} {continue}
+    set sign [expr {[string match lower* $net] ? -1 : 1}]
+    if {[dict exists $riser_fixed $net]} {
+        set riser_x [dict get $riser_fixed $net]
+    } elseif {[dict exists $riser_offset $role]} {
+        set riser_x [expr {$sign * ($axis + [dict get $riser_offset $role])}]
+    } elseif {[dict exists $riser_device $role]} {
+        set side [expr {$sign > 0 ? "upper" : "lower"}]
+        set riser_x $device_x(${side}_[dict get $riser_device $role])
+    } else {
+        error "net $net needs a riser"
+    }
+    set low 1e9
+    set high -1e9
+    foreach key $net_bands($net) {
+        set y $track_y($key,$role)
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+        widen $net,$key $riser_x
+        rect via3 [expr {$riser_x - 0.16}] [expr {$y - 0.16}] [expr {$riser_x + 0.16}] [expr {$y + 0.16}]
+    }
+    if {$to_capacitor} {set high $capacitor_y}
+    rect m4 [expr {$riser_x - 0.17}] [expr {$low - 0.17}] [expr {$riser_x + 0.17}] [expr {$high + 0.17}]
+    lappend risers [list $net $riser_x $low $high]
+}
+
+# Stop on two risers closer than the metal4 pitch
+foreach first $risers {
+    foreach second $risers {
+        lassign $first net_a x_a low_a high_a
+        lassign $second net_b x_b low_b high_b
+        if {$net_a >= $net_b} {continue}
+        if {abs($x_a - $x_b) < 0.66 && $low_a - 0.64 < $high_b && $low_b - 0.64 < $high_a} {
+            error "risers of $net_a and $net_b collide"
+        }
+    }
+}
+
+# Tracks on metal3, long enough for the minimum area
+foreach key [array names track_span] {
+    lassign [split $key ,] net channel band
+    lassign $track_span($key) low high
+    if {$high - $low < 0.4} {
+        set middle [expr {($low + $high) / 2.0}]
+        set low [expr {$middle - 0.2}]
+        set high [expr {$middle + 0.2}]
+    }
+    set y $track_y($channel,$band,[role_of $net])
+    rect m3 [expr {$low - 0.25}] [expr {$y - 0.18}] [expr {$high + 0.25}] [expr {$y + 0.18}]
+}
+
+# Latch-node capacitors above the top channel, bottom plates joined to the ground trunk
+set capacitor_cell qcore_cap_mim_m3_1_w4_l4
+load $capacitor_cell -silent
+box values 0 0 0 0
+set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set params w 4
+dict set params l 4
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+load qcore -silent
+
+set capacitor_right 0
+foreach riser $risers {
+    lassign $riser net riser_x
+    if {[lsearch -exact $capacitor_nets [role_of $net]] < 0} {continue}
+    set sign [expr {[string match lower* $net] ? -1 : 1}]
+    set offset [dict get $riser_offset [role_of $net]]
+    set outward [expr {$sign * ($offset > 0 ? 1 : -1)}]
+    set center_x [expr {$riser_x + 0.5 * $outward}]
+    box 0 0 0 0
+    if {$outward > 0} {
+        getcell $capacitor_cell h child 0 0 parent [um $center_x] [um $capacitor_y]
+    } else {
+        getcell $capacitor_cell child 0 0 parent [um $center_x] [um $capacitor_y]
+    }
+    set capacitor_right [expr {max($capacitor_right, $center_x + 2.93)}]
+}
+rect m3 [expr {$vss_trunk_x - 0.5}] [expr {$capacitor_y - 2.2}] $capacitor_right [expr {$capacitor_y + 2.2}]
+rect via2 [expr {$vss_trunk_x - 0.4}] [expr {$capacitor_y - 0.5}] [expr {$vss_trunk_x + 0.4}] [expr {$capacitor_y + 0.5}]
+
+# Supply trunks on metal2
+set top_y [expr {$capacitor_y + 2.2}]
+rect m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] $top_y
+rect m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] $top_y
+
+# Port labels
+proc port_label {net layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make
+}
+
+port_label vss m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] 1
+port_label vdd m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] 1
+foreach net {clk qp qn thp thn upper lower upper_held lower_held} {
+    set key [lindex [lsort [array names track_span $net,*]] 0]
+    lassign [split $key ,] net channel band
+    set y $track_y($channel,$band,[role_of $net])
+    set x [lindex $track_span($key) 0]
+    port_label $net m3 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x - 0.18}] [expr {$y + 0.1}]
+}
+
+# Write the layout
+puts "qcore: [llength $devices] devices, [llength $risers] risers, block [format %.1f [expr {$vdd_trunk_x - $vss_trunk_x + 1}]] x [format %.1f $top_y] um"
+gds write $build_dir/qcore.gds
+quit -noprompt
