@@ -68,7 +68,8 @@ proc role_of {net} {
 }
 
 # Device lists: {name model width length inner gate outer}, inner being the stripe nearer the spine.
-# Each comparator core is mirror-symmetric about its own axis, p side inner and n side outer.
+# Each comparator core is mirror-symmetric about its own axis, p side inner and n side outer,
+# and its logic lies beyond it, away from the spine.
 set quad_unit {nfet 4 0.5}
 set quad_rows {
     {{dummy_a dummy} {signal_p input_p qp vss} {signal_n input_n qn vss}
@@ -78,15 +79,15 @@ set quad_rows {
 }
 
 set nmos_core {
-    {buffer_pn nfet 0.42 0.15 buffer_p out_p vss}
     {latch_np nfet 4 0.5 out_p out_n drain_p}
     {switch_p nfet 4 0.5 drain_p clk_sense input_p}
     {switch_n nfet 4 0.5 input_n clk_sense drain_n}
     {latch_nn nfet 4 0.5 drain_n out_p out_n}
-    {buffer_nn nfet 0.42 0.15 vss out_n buffer_n}
 }
 
 set nmos_logic {
+    {buffer_pn nfet 0.42 0.15 buffer_p out_p vss}
+    {buffer_nn nfet 0.42 0.15 buffer_n out_n vss}
     {set_drivern nfet 0.42 0.15 set_b buffer_p vss}
     {reset_drivern nfet 0.42 0.15 reset_b buffer_n vss}
     {set_nb nfet 1 0.15 vss set_b set_stack}
@@ -105,17 +106,17 @@ set nmos_logic {
 }
 
 set pmos_core {
-    {buffer_pp pfet 0.84 0.15 buffer_p out_p vdd}
     {reset_drain_p pfet 1 0.15 drain_p clk_sense vdd}
     {reset_out_p pfet 1 0.15 vdd clk_sense out_p}
     {latch_pp pfet 4 0.5 out_p out_n vdd}
     {latch_pn pfet 4 0.5 vdd out_p out_n}
     {reset_out_n pfet 1 0.15 out_n clk_sense vdd}
     {reset_drain_n pfet 1 0.15 vdd clk_sense drain_n}
-    {buffer_np pfet 0.84 0.15 vdd out_n buffer_n}
 }
 
 set pmos_logic {
+    {buffer_pp pfet 0.84 0.15 buffer_p out_p vdd}
+    {buffer_np pfet 0.84 0.15 buffer_n out_n vdd}
     {set_driverp pfet 0.84 0.15 set_b buffer_p vdd}
     {reset_driverp pfet 0.84 0.15 reset_b buffer_n vdd}
     {set_pb pfet 1 0.15 vdd set_b held}
@@ -144,7 +145,8 @@ set pmos_spine {
     {clkbp pfet 2 0.15 clkb clk_retime vdd}
     {clkretimep pfet 2 0.15 clk_retime clk_n vdd}
     {clkinp pfet 2 0.15 clk_n clk vdd}
-    {clksensep pfet 8 0.15 clk_sense clk_n vdd}
+    {clksensep_a pfet 4 0.15 clk_sense clk_n vdd}
+    {clksensep_b pfet 4 0.15 vdd clk_n clk_sense}
 }
 
 # Risers of the nets with tracks in more than one band: the core's at an offset from its axis
@@ -153,6 +155,7 @@ set riser_offset {
     input_p -0.35 input_n 0.35 out_p -1.4 out_n 1.4 drain_p -2.6 drain_n 2.6
 }
 set riser_device {
+    clk_retime_far master_holdn clkb_far slave_holdn
     buffer_p buffer_pn buffer_n buffer_nn set_b set_drivern reset_b reset_drivern held set_na
     held_b reset_na master master_passn master_b master_invn master_feedback master_keepn
     slave slave_passn slave_b slave_invn slave_feedback slave_keepn out outn
@@ -239,7 +242,7 @@ foreach quad $quad_rows {
 }
 
 # Core axis: the widest core clears the spine by 0.7 um
-set spine_edge [expr {[row_width $nmos_spine] / 2.0}]
+set spine_edge [expr {max([row_width $nmos_spine], [row_width $pmos_spine]) / 2.0}]
 set core_width 0
 foreach specs [list {*}$quad_specs $nmos_core $pmos_core] {
     set core_width [expr {max($core_width, [row_width $specs])}]
@@ -265,10 +268,24 @@ foreach {spine core logic} [list $nmos_spine $nmos_core $nmos_logic $pmos_spine 
     }
     incr row
 }
+
+# Device centres by name
+array set device_x {}
+foreach device $devices {
+    set device_x([lindex $device 0]) [lindex $device 2]
+}
+
+# Core region of each half, with the buffers that load the latch outputs
+set core_low [expr {$axis - $core_width / 2.0 - 1.0}]
+set core_high [expr {max($device_x(upper_buffer_np), $device_x(upper_buffer_nn)) + 1.5}]
 set row_count $row
 set row_supply {vss vss vss vdd}
 
-# Pins: S/D stripes go down to the band below their row, gates up to the band above
+# Pins: S/D stripes go down to the band below their row, gates up to the band above.
+# The flip-flop clocks switch while the comparators decide, so they must not run beside the latch
+# outputs. Their pins in the logic get a net of their own here, joined to the spine over the
+# capacitors by a bridge track far above the core.
+set bridged_nets {clk_retime clkb}
 set pins {}
 foreach device $devices {
     lassign $device name model x row width length left gate right
@@ -283,19 +300,153 @@ foreach device $devices {
             set channel [expr {$row + 1}]
             set band lower
         }
+        if {$net in $bridged_nets && abs($pin_x) > $core_high} {
+            set net [expr {$pin_x > 0 ? "upper" : "lower"}]_${net}_far
+        }
         lappend pins [list $net $pin_x $kind $device $channel $band]
     }
 }
 
-# Track index of each role in each band
-array set band_roles {}
+# Bands of each net
+array set net_bands {}
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
-    set key $channel,$band
-    if {![info exists band_roles($key)]} {set band_roles($key) {}}
-    if {[lsearch -exact $band_roles($key) [role_of $net]] < 0} {
-        lappend band_roles($key) [role_of $net]
+    if {![info exists net_bands($net)]} {set net_bands($net) {}}
+    if {[lsearch -exact $net_bands($net) $channel,$band] < 0} {lappend net_bands($net) $channel,$band}
+}
+
+# Riser x of each net that has tracks in more than one band or reaches a capacitor
+array set riser_x {}
+foreach net [lsort [array names net_bands]] {
+    set role [role_of $net]
+    set to_capacitor [expr {[lsearch -exact $capacitor_nets $role] >= 0}]
+    if {[llength $net_bands($net)] < 2 && !$to_capacitor} {continue}
+    set sign [expr {[string match lower* $net] ? -1 : 1}]
+    if {[dict exists $riser_fixed $net]} {
+        set riser_x($net) [dict get $riser_fixed $net]
+    } elseif {[dict exists $riser_offset $role]} {
+        set riser_x($net) [expr {$sign * ($axis + [dict get $riser_offset $role])}]
+    } elseif {[dict exists $riser_device $role]} {
+        set side [expr {$sign > 0 ? "upper" : "lower"}]
+        set riser_x($net) $device_x(${side}_[dict get $riser_device $role])
+    } else {
+        error "net $net needs a riser"
     }
+}
+
+# Tracks of the core nets in a fixed order, p and n side by side and an empty track between
+# groups, so that each p net crosses and runs beside the same nets as its n twin
+set band_order {
+    0,upper {input_p input_n}
+    1,lower {qp qn thp thn}
+    1,upper {input_p input_n}
+    2,lower {qp qn thp thn}
+    2,upper {out_p out_n - drain_p drain_n - input_p input_n}
+    3,lower {out_p - clk_sense - out_n}
+    3,upper {out_p out_n - drain_p drain_n}
+    4,lower {out_p - clk_sense - out_n}
+}
+
+# Span of each track: its stubs and its riser, at least 0.4 um between the outer vias
+array set track_span {}
+proc widen {key x} {
+    global track_span
+    if {[info exists track_span($key)]} {
+        lassign $track_span($key) low high
+        set track_span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set track_span($key) [list $x $x]
+    }
+}
+foreach pin $pins {
+    lassign $pin net pin_x kind device channel band
+    widen $net,$channel,$band $pin_x
+    if {[info exists riser_x($net)]} {widen $net,$channel,$band $riser_x($net)}
+}
+# Shared nets that switch while the comparators decide run over each core from end to end, so
+# that they load the p and n sides alike
+foreach key [array names track_span] {
+    lassign [split $key ,] net channel band
+    if {[role_of $net] ni {clk_sense qp qn thp thn}} {continue}
+    if {![dict exists $band_order $channel,$band]} {continue}
+    if {[role_of $net] ni [dict get $band_order $channel,$band]} {continue}
+    widen $key [expr {$axis + $core_width / 2.0}]
+    widen $key [expr {-$axis - $core_width / 2.0}]
+}
+
+# The latch outputs reach their buffers beyond the core, so each p and n pair shares one span
+foreach key [array names track_span] {
+    lassign [split $key ,] net channel band
+    if {![string match *_out_p $net]} {continue}
+    set twin [string range $net 0 end-1]n,$channel,$band
+    if {![info exists track_span($twin)]} {continue}
+    foreach x [concat $track_span($key) $track_span($twin)] {
+        widen $key $x
+        widen $twin $x
+    }
+}
+
+foreach key [array names track_span] {
+    lassign $track_span($key) low high
+    if {$high - $low < 0.4} {
+        set middle [expr {($low + $high) / 2.0}]
+        set track_span($key) [list [expr {$middle - 0.2}] [expr {$middle + 0.2}]]
+    }
+}
+
+# Every other net takes the first track where it keeps the metal3 spacing, leftmost span first
+proc fits {intervals low high} {
+    foreach interval $intervals {
+        lassign $interval other_low other_high
+        if {$low < $other_high + 0.8 && $other_low < $high + 0.8} {return 0}
+    }
+    return 1
+}
+
+array set band_tracks {}
+array set track_index {}
+foreach {band order} $band_order {
+    set band_tracks($band) {}
+    foreach role $order {
+        if {$role eq "-"} {
+            lappend band_tracks($band) [list [list $core_low $core_high] [list [expr {-$core_high}] [expr {-$core_low}]]]
+        } else {
+            lappend band_tracks($band) {}
+        }
+    }
+}
+set free_keys {}
+foreach key [lsort -command {apply {{a b} {
+    global track_span
+    expr {[lindex $track_span($a) 0] < [lindex $track_span($b) 0] ? -1 : 1}
+}}} [array names track_span]] {
+    lassign [split $key ,] net channel band
+    set index -1
+    if {[dict exists $band_order $channel,$band] && [role_of $net] ne "-"} {
+        set index [lsearch -exact [dict get $band_order $channel,$band] [role_of $net]]
+    }
+    if {$index >= 0} {
+        set track_index($key) $index
+        lset band_tracks($channel,$band) $index end+1 $track_span($key)
+    } else {
+        lappend free_keys $key
+    }
+}
+foreach key $free_keys {
+    lassign [split $key ,] net channel band
+    lassign $track_span($key) low high
+    if {![info exists band_tracks($channel,$band)]} {set band_tracks($channel,$band) {}}
+    set index 0
+    foreach intervals $band_tracks($channel,$band) {
+        if {[fits $intervals $low $high]} {break}
+        incr index
+    }
+    if {$index == [llength $band_tracks($channel,$band)]} {
+        lappend band_tracks($channel,$band) [list $track_span($key)]
+    } else {
+        lset band_tracks($channel,$band) $index end+1 $track_span($key)
+    }
+    set track_index($key) $index
 }
 
 # Vertical plan: channel, row, channel, ..., then the capacitor row
@@ -311,23 +462,27 @@ for {set row 0} {$row < $row_count} {incr row} {
 }
 
 array set track_y {}
+array set band_y {}
 set y 0
 for {set channel 0} {$channel <= $row_count} {incr channel} {
     set y [expr {$y + $channel_margin}]
     foreach band {lower upper} {
-        if {![info exists band_roles($channel,$band)]} {continue}
-        foreach role $band_roles($channel,$band) {
-            set track_y($channel,$band,$role) $y
-            set y [expr {$y + $track_pitch}]
-        }
+        if {![info exists band_tracks($channel,$band)]} {continue}
+        set band_y($channel,$band) $y
+        set y [expr {$y + $track_pitch * ([llength $band_tracks($channel,$band)] + 1)}]
     }
-    set y [expr {$y - $track_pitch + 0.18 + $channel_margin}]
+    set y [expr {$y - 2 * $track_pitch + 0.18 + $channel_margin}]
     if {$channel < $row_count} {
         lappend row_bottom $y
         set y [expr {$y + [lindex $row_height $channel]}]
     }
 }
-set capacitor_y [expr {$y + 1.0 + 2.2}]
+set bridge_y [expr {$y + 2.2}]
+set capacitor_y [expr {$bridge_y + $track_pitch * ([llength $bridged_nets] - 1) + 0.18 + 1.6 + 2.2}]
+foreach key [array names track_index] {
+    lassign [split $key ,] net channel band
+    set track_y($key) [expr {$band_y($channel,$band) + $track_pitch * $track_index($key)}]
+}
 
 # Devices
 proc has_right_neighbour {device} {
@@ -412,23 +567,11 @@ foreach device $devices {
     }
 }
 
-# Tracks: each net spans its stubs and its riser
-array set track_span {}
-proc widen {key x} {
-    global track_span
-    if {[info exists track_span($key)]} {
-        lassign $track_span($key) low high
-        set track_span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set track_span($key) [list $x $x]
-    }
-}
-
 # Stubs from each pin to its track
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
     lassign $device name model x row width length
-    set y_track $track_y($channel,$band,[role_of $net])
+    set y_track $track_y($net,$channel,$band)
     set bottom [lindex $row_bottom $row]
     set diff_bottom [expr {$bottom + 0.56}]
     set diff_top [expr {$diff_bottom + $width}]
@@ -444,51 +587,36 @@ foreach pin $pins {
         rect m2 [expr {$pin_x - 0.14}] [expr {$y_pin - 0.03}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.19}]
     }
     rect via2 [expr {$pin_x - 0.14}] [expr {$y_track - 0.14}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.14}]
-    widen $net,$channel,$band $pin_x
-}
-
-# Device centres by name, for the riser table
-array set device_x {}
-foreach device $devices {
-    set device_x([lindex $device 0]) [lindex $device 2]
 }
 
 # Risers: one m4 line a net, through every band that holds one of its tracks
-array set net_bands {}
-foreach pin $pins {
-    lassign $pin net pin_x kind device channel band
-    if {![info exists net_bands($net)]} {set net_bands($net) {}}
-    if {[lsearch -exact $net_bands($net) $channel,$band] < 0} {lappend net_bands($net) $channel,$band}
-}
-
 set risers {}
-foreach net [lsort [array names net_bands]] {
-    set role [role_of $net]
-    set to_capacitor [expr {[lsearch -exact $capacitor_nets $role] >= 0}]
-    if {[llength $net_bands($net)] < 2 && !$to_capacitor} {continue}
-    set sign [expr {[string match lower* $net] ? -1 : 1}]
-    if {[dict exists $riser_fixed $net]} {
-        set riser_x [dict get $riser_fixed $net]
-    } elseif {[dict exists $riser_offset $role]} {
-        set riser_x [expr {$sign * ($axis + [dict get $riser_offset $role])}]
-    } elseif {[dict exists $riser_device $role]} {
-        set side [expr {$sign > 0 ? "upper" : "lower"}]
-        set riser_x $device_x(${side}_[dict get $riser_device $role])
-    } else {
-        error "net $net needs a riser"
-    }
+foreach net [lsort [array names riser_x]] {
+    set x $riser_x($net)
     set low 1e9
     set high -1e9
     foreach key $net_bands($net) {
-        set y $track_y($key,$role)
+        set y $track_y($net,$key)
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
-        widen $net,$key $riser_x
-        rect via3 [expr {$riser_x - 0.16}] [expr {$y - 0.16}] [expr {$riser_x + 0.16}] [expr {$y + 0.16}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }
-    if {$to_capacitor} {set high $capacitor_y}
-    rect m4 [expr {$riser_x - 0.17}] [expr {$low - 0.17}] [expr {$riser_x + 0.17}] [expr {$high + 0.17}]
-    lappend risers [list $net $riser_x $low $high]
+    if {[lsearch -exact $capacitor_nets [role_of $net]] >= 0} {set high $capacitor_y}
+    regsub {_far$} [role_of $net] {} bridged
+    set bridge_index [lsearch -exact $bridged_nets $bridged]
+    if {$bridge_index >= 0} {
+        set high [expr {$bridge_y + $track_pitch * $bridge_index}]
+        rect via3 [expr {$x - 0.16}] [expr {$high - 0.16}] [expr {$x + 0.16}] [expr {$high + 0.16}]
+    }
+    rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+    lappend risers [list $net $x $low $high]
+}
+
+# Bridge tracks from the far riser of one half to that of the other, through the spine riser
+foreach net $bridged_nets index {0 1} {
+    set y [expr {$bridge_y + $track_pitch * $index}]
+    set reach [expr {abs($riser_x(upper_${net}_far))}]
+    rect m3 [expr {-$reach - 0.25}] [expr {$y - 0.18}] [expr {$reach + 0.25}] [expr {$y + 0.18}]
 }
 
 # Stop on two risers closer than the metal4 pitch
@@ -507,12 +635,7 @@ foreach first $risers {
 foreach key [array names track_span] {
     lassign [split $key ,] net channel band
     lassign $track_span($key) low high
-    if {$high - $low < 0.4} {
-        set middle [expr {($low + $high) / 2.0}]
-        set low [expr {$middle - 0.2}]
-        set high [expr {$middle + 0.2}]
-    }
-    set y $track_y($channel,$band,[role_of $net])
+    set y $track_y($key)
     rect m3 [expr {$low - 0.25}] [expr {$y - 0.18}] [expr {$high + 0.25}] [expr {$y + 0.18}]
 }
 
@@ -528,12 +651,12 @@ load qcore -silent
 
 set capacitor_right 0
 foreach riser $risers {
-    lassign $riser net riser_x
+    lassign $riser net x
     if {[lsearch -exact $capacitor_nets [role_of $net]] < 0} {continue}
     set sign [expr {[string match lower* $net] ? -1 : 1}]
     set offset [dict get $riser_offset [role_of $net]]
     set outward [expr {$sign * ($offset > 0 ? 1 : -1)}]
-    set center_x [expr {$riser_x + 0.5 * $outward}]
+    set center_x [expr {$x + 0.5 * $outward}]
     box 0 0 0 0
     if {$outward > 0} {
         getcell $capacitor_cell h child 0 0 parent [um $center_x] [um $capacitor_y]
@@ -562,7 +685,7 @@ port_label vdd m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] 1
 foreach net {clk qp qn thp thn upper lower upper_held lower_held} {
     set key [lindex [lsort [array names track_span $net,*]] 0]
     lassign [split $key ,] net channel band
-    set y $track_y($channel,$band,[role_of $net])
+    set y $track_y($key)
     set x [lindex $track_span($key) 0]
     port_label $net m3 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x - 0.18}] [expr {$y + 0.1}]
 }
