@@ -17,9 +17,9 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Device geometry of the kit generator with its guard ring and a top gate contact only
-proc ring_half_width {length} {
-    if {$length > 0.3} {return 1.05}
-    return 0.875
+proc ring_half_width {length {fingers 1}} {
+    set half_width [expr {$length > 0.3 ? 1.05 : 0.875}]
+    return [expr {$half_width + ($fingers - 1) * [stripe_offset $length]}]
 }
 
 proc stripe_offset {length} {
@@ -27,20 +27,26 @@ proc stripe_offset {length} {
     return 0.22
 }
 
-proc ring_height {width} {
-    return [expr {$width + 1.43}]
+proc ring_height {model width} {
+    return [expr {$width + ($model eq "pfet" ? 1.48 : 1.43)}]
+}
+
+# Gap from the top of the diffusion to the gate contact
+proc gate_gap {model} {
+    return [expr {$model eq "pfet" ? 0.205 : 0.16}]
 }
 
 # Draw each device size once into its own cell
 # Rings overlap their neighbours, so only the last ring of a row has contacts on its right side.
-proc device_cell {model width length right_contacts} {
-    set name [string map {. p} "qcore_${model}_w${width}_l${length}_r${right_contacts}"]
+proc device_cell {model width length fingers right_contacts} {
+    set name [string map {. p} "qcore_${model}_w${width}_l${length}_f${fingers}_r${right_contacts}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name -silent
         box values 0 0 0 0
         set params [sky130::sky130_fd_pr__${model}_01v8_defaults]
-        dict set params w $width
+        dict set params w [expr {$width / $fingers}]
         dict set params l $length
+        dict set params nf $fingers
         dict set params topc 1
         dict set params botc 0
         dict set params grc $right_contacts
@@ -67,7 +73,9 @@ proc role_of {net} {
     return $role
 }
 
-# Device lists: {name model width length inner gate outer}, inner being the stripe nearer the spine.
+# Device lists: {name model width length inner gate outer ?fingers?}, inner being the stripe nearer
+# the spine. A device of two fingers (L = 0.5 um only, where the kit puts every gate contact on
+# top) has its first net on both edges and its second in the middle.
 # Each comparator core is mirror-symmetric about its own axis, p side inner and n side outer,
 # and its logic lies beyond it, away from the spine.
 set quad_unit {nfet 4 0.5}
@@ -79,10 +87,10 @@ set quad_rows {
 }
 
 set nmos_core {
-    {latch_np nfet 4 0.5 out_p out_n drain_p}
-    {switch_p nfet 4 0.5 drain_p clk_sense input_p}
-    {switch_n nfet 4 0.5 input_n clk_sense drain_n}
-    {latch_nn nfet 4 0.5 drain_n out_p out_n}
+    {latch_np nfet 4 0.5 drain_p out_n out_p 2}
+    {switch_p nfet 4 0.5 input_p clk_sense drain_p 2}
+    {switch_n nfet 4 0.5 input_n clk_sense drain_n 2}
+    {latch_nn nfet 4 0.5 drain_n out_p out_n 2}
 }
 
 set nmos_logic {
@@ -108,8 +116,8 @@ set nmos_logic {
 set pmos_core {
     {reset_drain_p pfet 1 0.15 drain_p clk_sense vdd}
     {reset_out_p pfet 1 0.15 vdd clk_sense out_p}
-    {latch_pp pfet 4 0.5 out_p out_n vdd}
-    {latch_pn pfet 4 0.5 vdd out_p out_n}
+    {latch_pp pfet 4 0.5 vdd out_n out_p 2}
+    {latch_pn pfet 4 0.5 vdd out_p out_n 2}
     {reset_out_n pfet 1 0.15 out_n clk_sense vdd}
     {reset_drain_n pfet 1 0.15 vdd clk_sense drain_n}
 }
@@ -139,14 +147,17 @@ set nmos_spine {
     {clkbn nfet 1 0.15 clkb clk_retime vss}
     {clkretimen nfet 1 0.15 clk_retime clk_n vss}
     {clkinn nfet 1 0.15 clk_n clk vss}
-    {clksensen nfet 4 0.15 clk_sense clk_n vss}
+    {clksensen_a nfet 2 0.15 clk_sense clk_n vss}
+    {clksensen_b nfet 2 0.15 vss clk_n clk_sense}
 }
 set pmos_spine {
     {clkbp pfet 2 0.15 clkb clk_retime vdd}
     {clkretimep pfet 2 0.15 clk_retime clk_n vdd}
     {clkinp pfet 2 0.15 clk_n clk vdd}
-    {clksensep_a pfet 4 0.15 clk_sense clk_n vdd}
-    {clksensep_b pfet 4 0.15 vdd clk_n clk_sense}
+    {clksensep_a pfet 2 0.15 clk_sense clk_n vdd}
+    {clksensep_b pfet 2 0.15 vdd clk_n clk_sense}
+    {clksensep_c pfet 2 0.15 clk_sense clk_n vdd}
+    {clksensep_d pfet 2 0.15 vdd clk_n clk_sense}
 }
 
 # Risers of the nets with tracks in more than one band: the core's at an offset from its axis
@@ -162,7 +173,7 @@ set riser_device {
 }
 set riser_fixed {
     qp -1.5 qn -0.5 thp 0.5 thn 1.5
-    clkb -2.37 clk_retime -0.79 clk 0 clk_n 0.79 clk_sense 2.37
+    clkb -1.4 clk_retime -0.7 clk 0 clk_n 0.7 clk_sense 1.4
 }
 
 # Nets that run up to the latch-node capacitors
@@ -170,27 +181,46 @@ set capacitor_nets {drain_p drain_n}
 
 # Place one row: every device becomes {name cell x row width length left gate right}
 set devices {}
-proc add_device {name model width length x row left gate right} {
+proc add_device {name model width length x row left gate right fingers} {
     global devices
-    lappend devices [list $name $model $x $row $width $length $left $gate $right]
+    lappend devices [list $name $model $x $row $width $length $left $gate $right $fingers]
+}
+
+proc device_half_width {device} {
+    return [ring_half_width [lindex $device 5] [lindex $device 9]]
+}
+
+proc device_height {device} {
+    return [ring_height [lindex $device 1] [expr {[lindex $device 4] / [lindex $device 9]}]]
+}
+
+# Stripes as {net x}: a folded device has its first net on both edges and its second in the middle
+proc device_stripes {device} {
+    lassign $device name model x row width length left gate right fingers
+    set offset [stripe_offset $length]
+    if {$fingers == 2} {
+        return [list [list $left [expr {$x - 2 * $offset}]] [list $right $x] [list $left [expr {$x + 2 * $offset}]]]
+    }
+    return [list [list $left [expr {$x - $offset}]] [list $right [expr {$x + $offset}]]]
 }
 
 proc place_half {specs row start side {overlap 0}} {
     set direction [expr {$side eq "upper" ? 1 : -1}]
     set edge $start
     foreach spec $specs {
-        lassign $spec name model width length inner gate outer
-        set half_width [ring_half_width $length]
+        lassign $spec name model width length inner gate outer fingers
+        if {$fingers eq ""} {set fingers 1}
+        set half_width [ring_half_width $length $fingers]
         set x [expr {$edge + $direction * ($half_width - $overlap)}]
         set edge [expr {$x + $direction * $half_width}]
         set overlap 0.17
         set inner [net_of $inner $side]
         set outer [net_of $outer $side]
         set gate [net_of $gate $side]
-        if {$direction > 0} {
-            add_device ${side}_$name $model $width $length $x $row $inner $gate $outer
+        if {$direction > 0 || $fingers == 2} {
+            add_device ${side}_$name $model $width $length $x $row $inner $gate $outer $fingers
         } else {
-            add_device ${side}_$name $model $width $length $x $row $outer $gate $inner
+            add_device ${side}_$name $model $width $length $x $row $outer $gate $inner $fingers
         }
     }
     return $edge
@@ -199,17 +229,18 @@ proc place_half {specs row start side {overlap 0}} {
 proc place_spine {specs row} {
     set total 0
     foreach spec $specs {
-        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3]] - 0.17}]
+        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3] [expr {[llength $spec] > 7 ? [lindex $spec 7] : 1}]] - 0.17}]
     }
     set edge [expr {-($total + 0.17) / 2.0}]
     set overlap 0
     foreach spec $specs {
-        lassign $spec name model width length left gate right
-        set half_width [ring_half_width $length]
+        lassign $spec name model width length left gate right fingers
+        if {$fingers eq ""} {set fingers 1}
+        set half_width [ring_half_width $length $fingers]
         set x [expr {$edge + $half_width - $overlap}]
         set edge [expr {$x + $half_width}]
         set overlap 0.17
-        add_device $name $model $width $length $x $row $left $gate $right
+        add_device $name $model $width $length $x $row $left $gate $right $fingers
     }
     return $edge
 }
@@ -217,7 +248,7 @@ proc place_spine {specs row} {
 proc row_width {specs} {
     set total 0.17
     foreach spec $specs {
-        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3]] - 0.17}]
+        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3] [expr {[llength $spec] > 7 ? [lindex $spec 7] : 1}]] - 0.17}]
     }
     return $total
 }
@@ -241,13 +272,18 @@ foreach quad $quad_rows {
     incr row
 }
 
-# Core axis: the widest core clears the spine by 0.7 um
+# Core axis: the widest core clears the spine by 4.7 um, because Magic couples a riser to the
+# spine's clock risers over several microns, and the p side of the core is the nearer one
+set core_clearance 4.7
 set spine_edge [expr {max([row_width $nmos_spine], [row_width $pmos_spine]) / 2.0}]
 set core_width 0
 foreach specs [list {*}$quad_specs $nmos_core $pmos_core] {
     set core_width [expr {max($core_width, [row_width $specs])}]
 }
-set axis [expr {$spine_edge + 0.7 + $core_width / 2.0}]
+set axis [expr {$spine_edge + $core_clearance + $core_width / 2.0}]
+
+# The logic keeps the same distance from the n side of the core
+set logic_clearance 3.0
 
 # Quad rows
 set row 0
@@ -264,7 +300,7 @@ foreach {spine core logic} [list $nmos_spine $nmos_core $nmos_logic $pmos_spine 
     set start [expr {$axis - [row_width $core] / 2.0}]
     foreach side {upper lower} sign {1 -1} {
         set edge [place_half $core $row [expr {$sign * $start}] $side]
-        place_half $logic $row $edge $side 0.17
+        place_half $logic $row [expr {$edge + $sign * $logic_clearance}] $side
     }
     incr row
 }
@@ -290,8 +326,11 @@ set pins {}
 foreach device $devices {
     lassign $device name model x row width length left gate right
     if {$left eq "dummy"} {continue}
-    set offset [stripe_offset $length]
-    foreach {net pin_x kind} [list $left [expr {$x - $offset}] stripe $right [expr {$x + $offset}] stripe $gate $x gate] {
+    set terminals {}
+    foreach stripe [device_stripes $device] {
+        lappend terminals {*}$stripe stripe
+    }
+    foreach {net pin_x kind} [list {*}$terminals $gate $x gate] {
         if {$net eq "vss" || $net eq "vdd"} {continue}
         if {$kind eq "stripe"} {
             set channel $row
@@ -334,17 +373,17 @@ foreach net [lsort [array names net_bands]] {
     }
 }
 
-# Tracks of the core nets in a fixed order, p and n side by side and an empty track between
-# groups, so that each p net crosses and runs beside the same nets as its n twin
+# Tracks of the core nets in a fixed order, p beside n and an empty track between groups, so
+# that each p net runs beside and crosses nearly the same nets as its n twin
 set band_order {
     0,upper {input_p input_n}
     1,lower {qp qn thp thn}
     1,upper {input_p input_n}
     2,lower {qp qn thp thn}
     2,upper {out_p out_n - drain_p drain_n - input_p input_n}
-    3,lower {out_p - clk_sense - out_n}
+    3,lower {out_p clk_sense out_n}
     3,upper {out_p out_n - drain_p drain_n}
-    4,lower {out_p - clk_sense - out_n}
+    4,lower {out_p clk_sense out_n}
 }
 
 # Span of each track: its stubs and its riser, at least 0.4 um between the outer vias
@@ -394,7 +433,8 @@ foreach key [array names track_span] {
     }
 }
 
-# Every other net takes the first track where it keeps the metal3 spacing, leftmost span first
+# Every other net takes the track nearest its row where it keeps the metal3 spacing, leftmost
+# span first, which keeps the risers short
 proc fits {intervals low high} {
     foreach interval $intervals {
         lassign $interval other_low other_high
@@ -436,12 +476,16 @@ foreach key $free_keys {
     lassign [split $key ,] net channel band
     lassign $track_span($key) low high
     if {![info exists band_tracks($channel,$band)]} {set band_tracks($channel,$band) {}}
-    set index 0
-    foreach intervals $band_tracks($channel,$band) {
-        if {[fits $intervals $low $high]} {break}
-        incr index
+    set count [llength $band_tracks($channel,$band)]
+    set index $count
+    for {set candidate 0} {$candidate < $count} {incr candidate} {
+        set try [expr {$band eq "upper" ? $count - 1 - $candidate : $candidate}]
+        if {[fits [lindex $band_tracks($channel,$band) $try] $low $high]} {
+            set index $try
+            break
+        }
     }
-    if {$index == [llength $band_tracks($channel,$band)]} {
+    if {$index == $count} {
         lappend band_tracks($channel,$band) [list $track_span($key)]
     } else {
         lset band_tracks($channel,$band) $index end+1 $track_span($key)
@@ -455,7 +499,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     set height 0
     foreach device $devices {
         if {[lindex $device 3] == $row} {
-            set height [expr {max($height, [ring_height [lindex $device 4]])}]
+            set height [expr {max($height, [device_height $device])}]
         }
     }
     lappend row_height $height
@@ -487,11 +531,11 @@ foreach key [array names track_index] {
 # Devices
 proc has_right_neighbour {device} {
     global devices
-    lassign $device name model x row width length
-    set shared_edge [expr {$x + [ring_half_width $length] - 0.17}]
+    lassign $device name model x row
+    set shared_edge [expr {$x + [device_half_width $device] - 0.17}]
     foreach other $devices {
-        lassign $other - - other_x other_row - other_length
-        if {$other_row == $row && abs($other_x - [ring_half_width $other_length] - $shared_edge) < 0.001} {
+        lassign $other - - other_x other_row
+        if {$other_row == $row && abs($other_x - [device_half_width $other] - $shared_edge) < 0.001} {
             return 1
         }
     }
@@ -499,9 +543,9 @@ proc has_right_neighbour {device} {
 }
 
 foreach device $devices {
-    lassign $device name model x row width length
-    set cell [device_cell $model $width $length [expr {![has_right_neighbour $device]}]]
-    set center_y [expr {[lindex $row_bottom $row] + [ring_height $width] / 2.0}]
+    lassign $device name model x row width length left gate right fingers
+    set cell [device_cell $model $width $length $fingers [expr {![has_right_neighbour $device]}]]
+    set center_y [expr {[lindex $row_bottom $row] + [device_height $device] / 2.0}]
     box 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $center_y]
 }
@@ -510,7 +554,7 @@ foreach device $devices {
 set x_min 0
 set x_max 0
 foreach device $devices {
-    set half_width [ring_half_width [lindex $device 5]]
+    set half_width [device_half_width $device]
     set x_min [expr {min($x_min, [lindex $device 2] - $half_width)}]
     set x_max [expr {max($x_max, [lindex $device 2] + $half_width)}]
 }
@@ -523,7 +567,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     set supply [lindex $row_supply $row]
     foreach device $devices {
         if {[lindex $device 3] != $row} {continue}
-        set half_width [ring_half_width [lindex $device 5]]
+        set half_width [device_half_width $device]
         set x [lindex $device 2]
         rect mcon [expr {$x - $half_width}] $y [expr {$x + $half_width}] [expr {$y + 0.17}]
     }
@@ -542,35 +586,41 @@ for {set row 0} {$row < $row_count} {incr row} {
     set high -1e9
     foreach device $devices {
         if {[lindex $device 3] != $row} {continue}
-        set half_width [ring_half_width [lindex $device 5]]
+        set half_width [device_half_width $device]
         set low [expr {min($low, [lindex $device 2] - $half_width)}]
         set high [expr {max($high, [lindex $device 2] + $half_width)}]
     }
     rect nwell [expr {$low - 0.3}] [expr {$y - 0.3}] [expr {$high + 0.3}] [expr {$y + [lindex $row_height $row] + 0.3}]
 }
 
-# Sources on a supply reach the rail, and dummies tie their gates to the ring
+# Sources on a supply reach the rail, dummies tie their gates to the ring, and the two gates of a
+# folded device are joined on metal1
 foreach device $devices {
-    lassign $device name model x row width length left gate right
+    lassign $device name model x row width length left gate right fingers
     set bottom [lindex $row_bottom $row]
     set diff_bottom [expr {$bottom + 0.56}]
-    set diff_top [expr {$diff_bottom + $width}]
-    set offset [stripe_offset $length]
-    foreach net [list $left $right] side {-1 1} {
+    set diff_top [expr {$diff_bottom + $width / $fingers}]
+    foreach stripe [device_stripes $device] {
+        lassign $stripe net stripe_x
         if {$net in {vss vdd dummy}} {
-            set stripe_x [expr {$x + $side * $offset}]
             rect m1 [expr {$stripe_x - 0.115}] [expr {$bottom + 0.1}] [expr {$stripe_x + 0.115}] [expr {$diff_bottom + 0.01}]
         }
     }
     if {$gate eq "dummy"} {
         rect li [expr {$x - 0.085}] [expr {$diff_top + 0.3}] [expr {$x + 0.085}] [expr {$diff_top + 0.75}]
     }
+    if {$fingers == 2} {
+        set reach [expr {[stripe_offset $length] + 0.23}]
+        set pad [expr {$diff_top + [gate_gap $model]}]
+        rect m1 [expr {$x - $reach}] $pad [expr {$x + $reach}] [expr {$pad + 0.23}]
+    }
 }
 
 # Stubs from each pin to its track
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
-    lassign $device name model x row width length
+    lassign $device name model x row width length left gate right fingers
+    set width [expr {$width / $fingers}]
     set y_track $track_y($net,$channel,$band)
     set bottom [lindex $row_bottom $row]
     set diff_bottom [expr {$bottom + 0.56}]
@@ -581,7 +631,7 @@ foreach pin $pins {
         rect via1 [expr {$pin_x - 0.13}] [expr {$y_pin - 0.13}] [expr {$pin_x + 0.13}] [expr {$y_pin + 0.13}]
         rect m2 [expr {$pin_x - 0.14}] [expr {$y_track - 0.19}] [expr {$pin_x + 0.14}] [expr {$y_pin + 0.17}]
     } else {
-        set y_pin [expr {$diff_top + 0.16}]
+        set y_pin [expr {$diff_top + [gate_gap $model]}]
         rect m1 [expr {$pin_x - 0.16}] $y_pin [expr {$pin_x + 0.16}] [expr {$y_pin + 0.26}]
         rect via1 [expr {$pin_x - 0.13}] $y_pin [expr {$pin_x + 0.13}] [expr {$y_pin + 0.26}]
         rect m2 [expr {$pin_x - 0.14}] [expr {$y_pin - 0.03}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.19}]
@@ -649,7 +699,6 @@ dict set params l 4
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
 load qcore -silent
 
-set capacitor_right 0
 foreach riser $risers {
     lassign $riser net x
     if {[lsearch -exact $capacitor_nets [role_of $net]] < 0} {continue}
@@ -663,9 +712,8 @@ foreach riser $risers {
     } else {
         getcell $capacitor_cell child 0 0 parent [um $center_x] [um $capacitor_y]
     }
-    set capacitor_right [expr {max($capacitor_right, $center_x + 2.93)}]
 }
-rect m3 [expr {$vss_trunk_x - 0.5}] [expr {$capacitor_y - 2.2}] $capacitor_right [expr {$capacitor_y + 2.2}]
+rect m3 [expr {$vss_trunk_x - 0.5}] [expr {$capacitor_y - 2.2}] [expr {0.5 - $vss_trunk_x}] [expr {$capacitor_y + 2.2}]
 rect via2 [expr {$vss_trunk_x - 0.4}] [expr {$capacitor_y - 0.5}] [expr {$vss_trunk_x + 0.4}] [expr {$capacitor_y + 0.5}]
 
 # Supply trunks on metal2
