@@ -16,7 +16,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Device geometry of the kit generator with its guard ring and a top gate contact only
+# Device geometry of the kit generator, with its guard ring and a top gate contact only
 proc ring_half_width {length {fingers 1}} {
     set half_width [expr {$length > 0.3 ? 1.05 : 0.875}]
     return [expr {$half_width + ($fingers - 1) * [stripe_offset $length]}]
@@ -37,7 +37,8 @@ proc gate_gap {model} {
 }
 
 # Draw each device size once into its own cell
-# Rings overlap their neighbours, so only the last ring of a row has contacts on its right side.
+# A ring overlaps the left side of its right neighbour, so it gets right-side contacts only where
+# there is no neighbour, or the two rows of contacts would be too close.
 proc device_cell {model width length fingers right_contacts} {
     set name [string map {. p} "qcore_${model}_w${width}_l${length}_f${fingers}_r${right_contacts}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
@@ -56,7 +57,7 @@ proc device_cell {model width length fingers right_contacts} {
     return $name
 }
 
-# Net names of one half
+# Map a token to the net name of one half
 proc net_of {token side} {
     switch -- $token {
         vss - vdd - clk - clk_n - clk_sense - clk_retime - clkb - qp - qn - dummy {return $token}
@@ -179,7 +180,7 @@ set riser_fixed {
 # Nets that run up to the latch-node capacitors
 set capacitor_nets {drain_p drain_n}
 
-# Place one row: every device becomes {name cell x row width length left gate right}
+# Place devices: each becomes {name model x row width length left gate right fingers}
 set devices {}
 proc add_device {name model width length x row left gate right fingers} {
     global devices
@@ -255,7 +256,7 @@ proc row_width {specs} {
 
 load qcore -silent
 
-# Quad specs in the form of the other rows
+# Expand the quads into row specs
 set quad_specs {}
 set row 0
 foreach quad $quad_rows {
@@ -282,10 +283,10 @@ foreach specs [list {*}$quad_specs $nmos_core $pmos_core] {
 }
 set axis [expr {$spine_edge + $core_clearance + $core_width / 2.0}]
 
-# The logic keeps the same distance from the n side of the core
+# Leave a gap between each core and its logic
 set logic_clearance 3.0
 
-# Quad rows
+# Place the quad rows
 set row 0
 foreach specs $quad_specs {
     set start [expr {$axis - [row_width $specs] / 2.0}]
@@ -294,7 +295,7 @@ foreach specs $quad_specs {
     incr row
 }
 
-# Comparator rows: spine, core on the axis, then the logic beside it
+# Place the comparator rows: spine, core on the axis, then the logic beside it
 foreach {spine core logic} [list $nmos_spine $nmos_core $nmos_logic $pmos_spine $pmos_core $pmos_logic] {
     place_spine $spine $row
     set start [expr {$axis - [row_width $core] / 2.0}]
@@ -305,13 +306,13 @@ foreach {spine core logic} [list $nmos_spine $nmos_core $nmos_logic $pmos_spine 
     incr row
 }
 
-# Device centres by name
+# Index device centres by name
 array set device_x {}
 foreach device $devices {
     set device_x([lindex $device 0]) [lindex $device 2]
 }
 
-# Core region of each half, with the buffers that load the latch outputs
+# Mark the core region of each half, with the buffers that load the latch outputs
 set core_low [expr {$axis - $core_width / 2.0 - 1.0}]
 set core_high [expr {max($device_x(upper_buffer_np), $device_x(upper_buffer_nn)) + 1.5}]
 set row_count $row
@@ -346,7 +347,7 @@ foreach device $devices {
     }
 }
 
-# Bands of each net
+# Collect the bands of each net
 array set net_bands {}
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
@@ -354,7 +355,7 @@ foreach pin $pins {
     if {[lsearch -exact $net_bands($net) $channel,$band] < 0} {lappend net_bands($net) $channel,$band}
 }
 
-# Riser x of each net that has tracks in more than one band or reaches a capacitor
+# Choose the riser x of each net that has tracks in more than one band or reaches a capacitor
 array set riser_x {}
 foreach net [lsort [array names net_bands]] {
     set role [role_of $net]
@@ -386,7 +387,7 @@ set band_order {
     4,lower {out_p clk_sense out_n}
 }
 
-# Span of each track: its stubs and its riser, at least 0.4 um between the outer vias
+# Span each track over its stubs and its riser, at least 0.4 um between the outer vias
 array set track_span {}
 proc widen {key x} {
     global track_span
@@ -493,7 +494,7 @@ foreach key $free_keys {
     set track_index($key) $index
 }
 
-# Vertical plan: channel, row, channel, ..., then the capacitor row
+# Stack the channels and rows, then the bridge and the capacitor row
 set row_height {}
 for {set row 0} {$row < $row_count} {incr row} {
     set height 0
@@ -528,7 +529,7 @@ foreach key [array names track_index] {
     set track_y($key) [expr {$band_y($channel,$band) + $track_pitch * $track_index($key)}]
 }
 
-# Devices
+# Instance the devices
 proc has_right_neighbour {device} {
     global devices
     lassign $device name model x row
@@ -550,7 +551,7 @@ foreach device $devices {
     getcell $cell child 0 0 parent [um $x] [um $center_y]
 }
 
-# Extent of the block
+# Find the extent of the block
 set x_min 0
 set x_max 0
 foreach device $devices {
@@ -561,7 +562,7 @@ foreach device $devices {
 set vss_trunk_x [expr {$x_min - 2.5}]
 set vdd_trunk_x [expr {$x_max + 2.5}]
 
-# Supply rails along the bottom side of each row's guard rings, tied to the trunk
+# Run supply rails along the bottom side of each row's guard rings, tied to the trunk
 for {set row 0} {$row < $row_count} {incr row} {
     set y [lindex $row_bottom $row]
     set supply [lindex $row_supply $row]
@@ -578,7 +579,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     rect via1 [expr {$trunk_x - 0.4}] [expr {$y - 0.14}] [expr {$trunk_x + 0.4}] [expr {$y + 0.34}]
 }
 
-# One well over the whole PMOS row, to leave no notches between rings of different height
+# Cover the whole PMOS row with one well, to leave no notches between rings of different height
 for {set row 0} {$row < $row_count} {incr row} {
     if {[lindex $row_supply $row] ne "vdd"} {continue}
     set y [lindex $row_bottom $row]
@@ -593,8 +594,8 @@ for {set row 0} {$row < $row_count} {incr row} {
     rect nwell [expr {$low - 0.3}] [expr {$y - 0.3}] [expr {$high + 0.3}] [expr {$y + [lindex $row_height $row] + 0.3}]
 }
 
-# Sources on a supply reach the rail, dummies tie their gates to the ring, and the two gates of a
-# folded device are joined on metal1
+# Tie supply sources to the rail and dummy gates to the ring, and join the two gates of a folded
+# device on metal1
 foreach device $devices {
     lassign $device name model x row width length left gate right fingers
     set bottom [lindex $row_bottom $row]
@@ -616,7 +617,7 @@ foreach device $devices {
     }
 }
 
-# Stubs from each pin to its track
+# Drop a stub from each pin to its track
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
     lassign $device name model x row width length left gate right fingers
@@ -639,7 +640,7 @@ foreach pin $pins {
     rect via2 [expr {$pin_x - 0.14}] [expr {$y_track - 0.14}] [expr {$pin_x + 0.14}] [expr {$y_track + 0.14}]
 }
 
-# Risers: one m4 line a net, through every band that holds one of its tracks
+# Draw one metal4 riser a net, through every band that holds one of its tracks
 set risers {}
 foreach net [lsort [array names riser_x]] {
     set x $riser_x($net)
@@ -662,7 +663,7 @@ foreach net [lsort [array names riser_x]] {
     lappend risers [list $net $x $low $high]
 }
 
-# Bridge tracks from the far riser of one half to that of the other, through the spine riser
+# Draw the bridge tracks from the far riser of one half to that of the other
 foreach net $bridged_nets index {0 1} {
     set y [expr {$bridge_y + $track_pitch * $index}]
     set reach [expr {abs($riser_x(upper_${net}_far))}]
@@ -681,7 +682,7 @@ foreach first $risers {
     }
 }
 
-# Tracks on metal3, long enough for the minimum area
+# Draw the tracks on metal3
 foreach key [array names track_span] {
     lassign [split $key ,] net channel band
     lassign $track_span($key) low high
@@ -689,7 +690,7 @@ foreach key [array names track_span] {
     rect m3 [expr {$low - 0.25}] [expr {$y - 0.18}] [expr {$high + 0.25}] [expr {$y + 0.18}]
 }
 
-# Latch-node capacitors above the top channel, bottom plates joined to the ground trunk
+# Place the latch-node capacitors above the bridge, bottom plates joined to the ground trunk
 set capacitor_cell qcore_cap_mim_m3_1_w4_l4
 load $capacitor_cell -silent
 box values 0 0 0 0
@@ -716,12 +717,12 @@ foreach riser $risers {
 rect m3 [expr {$vss_trunk_x - 0.5}] [expr {$capacitor_y - 2.2}] [expr {0.5 - $vss_trunk_x}] [expr {$capacitor_y + 2.2}]
 rect via2 [expr {$vss_trunk_x - 0.4}] [expr {$capacitor_y - 0.5}] [expr {$vss_trunk_x + 0.4}] [expr {$capacitor_y + 0.5}]
 
-# Supply trunks on metal2
+# Draw the supply trunks on metal2
 set top_y [expr {$capacitor_y + 2.2}]
 rect m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] $top_y
 rect m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] $top_y
 
-# Port labels
+# Label the ports
 proc port_label {net layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
