@@ -114,8 +114,8 @@ Results
 
 Every figure below comes from the extracted layout, capacitance only, unless
 the row says otherwise. The run is
-``signoff run signoff/qcore.toml -j 2 --out /work/runs/wt_layout_runs/qcore_signoff``
-unless another run is named.
+``signoff run signoff/qcore.toml -j 2 --out /work/runs/wt_layout_runs/qcore_signoff_final``
+(SIGNOFF PASS) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -153,14 +153,20 @@ unless another run is named.
      - 78.2, -75.7
      - 84.3, -80.0
    * - Decision delay with the planted fault, extracted, ns
-     - 2.15
+     - 2.35
      - 3.23
+     - 1.89
+   * - Offset sigma upper and lower, extracted, mV (limit 6)
      - not run
+     - not run
+     - 6.02, 5.74
 
-The fault rows come from ``signoff sim signoff/qcore.toml sa_delay`` on a
-patched copy (runs ``fault_tt`` and ``fault_ss2`` under
-``/work/runs/wt_layout_runs``). The tt figure was taken with 70 um straps
-before they were lengthened to 150 um, so it is a lower bound.
+The fault row comes from the faults check of the same run. The offset row
+comes from
+``signoff sim signoff/puffer.toml sa_offset --corner ff_hot --samples 30 -j 2``
+(run ``puffer_offset_ff`` under ``/work/runs/wt_layout_runs``), 30 mismatch
+samples with the schematic of ``test_mux`` and ``ladder``. The schematic read
+5.06 mV and 3.96 mV there, so the upper row is missed on the extracted core.
 
 The extracted delay is slower than the schematic's at every corner. At
 ss_cold the latch outputs carry about 16 fF of wire each, and the minimum-size
@@ -230,7 +236,8 @@ Open points
 - The margin of the decision delay at ss_cold is 0.09 ns. Most of the extra
   delay is wire on the latch outputs and on the minimum-size logic, which the
   row-and-channel scheme routes through two channels and both rows.
-- The extracted offset sigma at tt and ss_cold has not been run. The ff_hot
-  run is reported with the models configuration.
+- The upper offset sigma at ff_hot is 6.02 mV on the extracted core, just over
+  the 6 mV limit, against 5.06 mV on the schematic. Its cause has not been
+  analysed. The extracted offset sigma at tt and ss_cold has not been run.
 - The ``lock`` check reads N/A in the worktree run, which has no
   ``../shared/lock`` beside it.
