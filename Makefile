@@ -54,11 +54,11 @@ test: all
 
 # Run the tests, then the whole sign-off
 check: test
-	signoff run signoff/puffer.toml
+	status=0; signoff run signoff/qcore.toml || status=1; signoff run signoff/puffer.toml || status=1; exit $$status
 
 # Run the whole sign-off
 signoff: all
-	signoff run signoff/puffer.toml
+	status=0; signoff run signoff/qcore.toml || status=1; signoff run signoff/puffer.toml || status=1; exit $$status
 
 # Run the main job: the modulator on transistors at typical
 sine: all
