@@ -5,7 +5,7 @@ set -euo pipefail
 # Check the tools that the machine image provides
 echo "setup: checking the simulation and sign-off tools"
 missing=0
-for tool in ngspice xschem iverilog vvp signoff python3; do
+for tool in ngspice xschem iverilog vvp magic netgen klayout signoff python3; do
   if command -v "$tool" >/dev/null; then
     echo "setup:   $tool $(command -v "$tool")"
   else
