@@ -65,14 +65,15 @@ or not built yet stands in `signoff/pending` with its reason.
 ## Quick start
 
 You need the machine image that carries ngspice 45 (with d_cosim and ivlng),
-xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the
+xschem, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT` and `signoff`, the
 project's sign-off tool, which judges every figure against the locked limits.
 Run these two commands from the project root:
 
 | Command | What it does |
 |---|---|
 | `make setup sine` | installs the Python and Debian packages, builds everything, runs the modulator on transistors at tt and writes `doc/spectrum.png` |
-| `make check` | builds everything, runs the Python tests, then `signoff run signoff/puffer.toml` whole |
+| `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed
