@@ -180,6 +180,22 @@ Systematic trip points inside the thresholds
    schematic), and lowers the offset sigma at ff_hot to 4.61 and 3.69 mV
    (sa_offset, 30 samples, schematic).
 
+Trip points of the drawn core
+   Cause: on the extracted core, with the kickback cancellation, the trip
+   points read 86.31 and -81.09 mV at tt, 85.63 and -81.75 mV at ss_cold and
+   87.00 and -81.42 mV at ff_hot (sa_delay). Both comparators trip about
+   2.6 mV high, an offset that they share. In a second layout the latch
+   outputs of each comparator sat nearer one drain track than the other, and
+   0.16 fF more coupling on out_n than on out_p accounted for most of it.
+   Fix: a second layout placed the drain tracks either side of the latch
+   outputs and trimmed one output track by 3 um. Its trip points read 84.73
+   and -82.66 mV at tt, 85.09 and -82.67 mV at ss_cold and 83.71 and
+   -83.84 mV at ff_hot, but its offset sigma at ff_hot read 4.75 mV (upper)
+   and 6.60 mV (lower) over 30 samples, past the 6 mV limit, so it was not
+   kept. The first layout stays, at 5.44 and 5.37 mV there (sa_offset,
+   extracted). The upper trip point of the drawn core stays on the pending
+   list.
+
 Larger input pair raised the offset
    Cause: a 12/0.5 um input pair with a 6/0.5 um latch, meant to gain 20%
    margin at ff_hot, read 5.98 mV at tt over 12 samples against 4.22 mV
