@@ -229,15 +229,29 @@ Problems met
      - Below a minimum length it cannot fit a contact on every finger.
      - Only the L = 0.5 um devices are folded. The clock inverters use
        parallel devices instead.
+   * - Both comparators tripped about 2.6 mV high on the extracted core
+       with the kickback cancellation of the quantizer level (86.31 and
+       -81.09 mV at tt).
+     - A second layout found 0.16 fF more coupling from ``out_n`` than from
+       ``out_p`` to its own drain node, because the drain tracks sat on one
+       side of the latch outputs.
+     - Drain tracks either side of the outputs and a 3 um trim of one lower
+       output brought the trip points within 1.8 mV of 83.3 mV, but that
+       layout read a lower offset sigma of 6.60 mV at ff_hot over 30 samples.
+       It was not kept (doc/design_notes.rst).
 
 Open points
 -----------
 
-- The margin of the decision delay at ss_cold is 0.09 ns. Most of the extra
+- With the kickback cancellation of the quantizer level the extracted core
+  reads a decision delay of 1.88, 2.84 and 1.50 ns and trip points of 86.31
+  and -81.09, 85.63 and -81.75, and 87.00 and -81.42 mV at tt, ss_cold and
+  ff_hot, and an offset sigma of 5.44 mV (upper) and 5.37 mV (lower) at
+  ff_hot over 30 samples (``signoff sim signoff/puffer.toml sa_delay`` and
+  ``sa_offset``, extracted). The CI run gives the figures at every corner.
+- The margin of the decision delay at ss_cold is 0.16 ns. Most of the extra
   delay is wire on the latch outputs and on the minimum-size logic, which the
-  row-and-channel scheme routes through two channels and both rows.
-- The upper offset sigma at ff_hot is 6.02 mV on the extracted core, just over
-  the 6 mV limit, against 5.06 mV on the schematic. Its cause has not been
-  analysed. The extracted offset sigma at tt and ss_cold has not been run.
-- The ``lock`` check reads N/A in the worktree run, which has no
-  ``../shared/lock`` beside it.
+  row-and-channel scheme routes through two channels and both rows. Every
+  logic net climbs two channels on its own metal4 riser, and neighbouring
+  risers couple about 1.8 fF. Routing the logic within its rows is the next
+  step toward the 20% margin (2.4 ns).
