@@ -58,7 +58,123 @@ bench, and a 1024-clock sine record at -3 dBFS in bin 5 (312 kHz, so its
 harmonics fall out of band). The track bench also runs with DC levels of -0.75,
 0 and +0.75 of full scale at ss_cold and ff_hot, beyond the -3 dBFS peak.
 
-CROSSED_RESULTS
+Every figure below comes from one run of ``signoff run
+crossed/puffer_crossed.toml -j 3`` on the schematic (qcore was not yet drawn
+in that snapshot of the design, but the kickback cancellation, the shared DAC
+retiming and the resized OTA were in). It ended in SIGNOFF PASS after 67
+minutes of wall time and 8607 CPU seconds, with three other long runs beside
+it. Nothing failed.
+
+.. list-table:: Blocks at the crossed corners (schematic)
+   :header-rows: 1
+
+   * - Figure (bench), limit
+     - ss_hot_lowrc
+     - ff_cold_highrc
+     - ff_hot_lowvdd
+     - ss_cold_highvdd
+     - sf
+     - fs
+   * - OTA1 DC gain, dB (ota1_ac), at least 50
+     - 58.6
+     - 62.0
+     - 55.8
+     - 61.8
+     - 60.7
+     - 59.7
+   * - Integrator 1 phase margin, deg (int1_loop), at least 55
+     - 71.5
+     - 79.9
+     - 77.1
+     - 85.1
+     - 84.2
+     - 76.3
+   * - Integrator 1 CMFB phase margin, deg (int1_loop), at least 45
+     - 70.3
+     - 87.3
+     - 76.8
+     - 84.2
+     - 82.3
+     - 75.5
+   * - Integrator 2 phase margin, deg (int2_loop), at least 45
+     - 76.8
+     - 92.6
+     - 81.4
+     - 91.0
+     - 88.6
+     - 81.3
+   * - Integrator 2 CMFB phase margin, deg (int2_loop), at least 45
+     - 71.8
+     - 87.6
+     - 77.3
+     - 84.9
+     - 82.7
+     - 76.4
+   * - Common-mode error after start-up, mV (startup), at most 20
+     - 0.27
+     - 2.40
+     - 1.38
+     - 2.15
+     - 1.22
+     - 0.16
+   * - Decision delay at 5 mV, ns (sa_delay), at most 3
+     - 2.06
+     - 0.92
+     - 1.63
+     - 1.15
+     - 1.15
+     - 1.34
+   * - Nominal trip points, mV (sa_delay)
+     - 84.9, -84.9
+     - 83.7, -83.7
+     - 85.0, -85.0
+     - 83.5, -83.5
+     - 83.6, -83.6
+     - 83.3, -83.3
+   * - Offset sigma upper, lower, mV (sa_offset, 30 samples), at most 6
+     - not run
+     - not run
+     - not run
+     - not run
+     - 4.57, 3.65
+     - 3.93, 3.26
+
+The startup bench also printed each OTA's supply current, 451 to 452 uA at
+every crossing.
+
+.. list-table:: Whole modulator at the crossings (schematic)
+   :header-rows: 1
+
+   * - Figure (bench), limit
+     - ss_hot_lowrc
+     - ss_cold
+     - ff_hot
+   * - DC tracking error at +-0.5 FS, % FS (track), at most 1
+     - 0.39
+     - 
+     - 
+   * - Least integrator headroom at +-0.5 FS, mV (track), at least 250
+     - 439
+     - 
+     - 
+   * - DC tracking error at +-0.75 FS, % FS (track_wide), at most 1
+     - 
+     - 0.39
+     - 0.39
+   * - Least integrator headroom at +-0.75 FS, mV (track_wide), at least 250
+     - 
+     - 464
+     - 587
+   * - SNDR of a 1024-clock record at -3 dBFS, dB (sine_short), at least 62
+     - 83.7
+     - 
+     - 
+
+The 1024-clock record at ss_hot_lowrc read HD2 at -67.3 dBc and HD3 at
+-54.8 dBc, both out of band at 625 and 937 kHz, and 1.85 mW. Its SNDR counts
+eight bins of band, so it is a coarse figure beside the 2048-clock records.
+An error of 0.39% of full scale is one count in 256, the truncation of the
+256-clock mean.
 
 Transistor sine at ss_cold and ff_hot
 -------------------------------------
