@@ -184,4 +184,40 @@ Transistor sine at ss_cold and ff_hot
 so these records gate nothing. They hold no device noise, because ngspice's
 devices are silent in transient.
 
-SINE_RESULTS
+One run of ``signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot
+-j 2`` on the schematic (qcore not yet drawn in that snapshot, the rest as
+delivered), with about eight other runs on the eight cores:
+
+.. list-table:: Transistor sine records (schematic, no device noise)
+   :header-rows: 1
+
+   * - Figure
+     - tt (CI)
+     - ss_cold
+     - ff_hot
+   * - SNDR in 500 kHz, dB
+     - TT_SNDR
+     - SS_SNDR
+     - 73.6
+   * - HD2, dBc
+     - TT_HD2
+     - SS_HD2
+     - -80.9
+   * - HD3, dBc
+     - TT_HD3
+     - SS_HD3
+     - -74.0
+   * - Power, mW
+     - TT_POWER
+     - SS_POWER
+     - 2.36
+   * - x1 a side, V (least to greatest)
+     - TT_X1
+     - SS_X1
+     - 0.60 to 1.19
+   * - x2 a side, V (least to greatest)
+     - TT_X2
+     - SS_X2
+     - 0.64 to 1.15
+
+SS_NOTE

@@ -121,14 +121,19 @@ These cases came from that reading. Each names the run that now covers it.
      - minor
      - A run that bypassed qp and qn like the ladder taps isolated the
        cause (kickback on the soft summer node only). Kickback cancellation
-       on qp and qn brings them within 1 mV at every corner.
+       on qp and qn brings them within 1 mV at every corner on the
+       schematic. The drawn core adds a shared offset of about 2.6 mV, and
+       its upper trip point stays on the pending list.
      - sa_delay's trip figures at every corner.
    * - 11
      - Rows passed at ff_hot with little margin (offset sigma 5.06 mV,
        OTA1 gain 53.6 dB, CMFB phase margins 48.0 and 48.4 degrees).
      - major
-     - The OTA was resized for the margins. A larger sense-amplifier input
-       pair raised the offset through its kickback and was not kept.
+     - The OTA was resized for 20% margin on every row (OTA1 gain 55.6 dB,
+       CMFB phase margins 72.3 and 72.9 degrees at ff_hot). A larger
+       sense-amplifier input pair raised the offset through its kickback and
+       was not kept. The kickback cancellation lowered the offset sigma at
+       ff_hot, but on the extracted core it stays above the 4.8 mV aim.
      - ota1_ac, int1_loop, int2_loop at every corner, sa_offset on the
        extracted core.
    * - 12
@@ -163,7 +168,11 @@ These cases came from that reading. Each names the run that now covers it.
        against 1.68 ns at 5 mV of overdrive, with no run to explain it.
      - minor
      - sa_delay also steps to 0.5 and 0.05 mV of overdrive, and the sine
-       bench counts the quantizer input near each threshold.
+       bench counts the quantizer input near each threshold. A record that
+       saved the sense-amplifier outputs showed the cause, an input that
+       crosses the threshold during the evaluation, at about one clock in
+       250 at ss_cold. The shared retiming makes every DAC and the output
+       take the same code then.
      - sa_delay at every corner, the sine records, doc/design_notes.rst.
    * - 17
      - Short scratch records put the in-band floor 11 to 14 dB above tt's
