@@ -19,6 +19,28 @@ STEP = 0.002                  # distance of each test level from its trip point
 PHASE_CLOCKS = 330            # one restart of test mode: sync, 32 settle, 256 count, 18 out
 FIRST = 8
 
+SUPPLIES = """Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vrefp vrefp_source 0 1.4
+Rrefp vrefp_source vrefp 10
+Crefp vrefp 0 100p
+Vrefn vrefn_source 0 0.4
+Rrefn vrefn_source vrefn 10
+Crefn vrefn 0 100p
+"""
+
+RECORD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {step} {finish}
+linearize {saves}
+wrdata {output} {saves}
+.endc
+.end
+"""
+
 HEADER = """* Test mode {title}
 .include {header}
 .include {netlist}
@@ -28,15 +50,7 @@ Xdut inp inn clk vcm vrefp vrefn ibias1 ibias2 test_en test_p test_n rst_n upper
 + vdd vss modulator
 
 * Supply, references and bias
-Vvdd vdd 0 {{vdd}}
-Vvss vss 0 0
-Vrefp vrefp_source 0 1.4
-Rrefp vrefp_source vrefp 10
-Crefp vrefp 0 100p
-Vrefn vrefn_source 0 0.4
-Rrefn vrefn_source vrefn 10
-Crefn vrefn 0 100p
-Vcm vcm_source 0 0.9
+""" + SUPPLIES + """Vcm vcm_source 0 0.9
 Rcm vcm_source vcm 10
 Ccm vcm 0 100p
 Ibias1 vdd ibias1 20u
@@ -70,17 +84,7 @@ Ctvalid tvalid 0 10f
 
 .options klu
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saves}
-tran {step} {finish}
-linearize {saves}
-wrdata {output} {saves}
-.endc
-.end
-"""
+""" + RECORD
 
 
 def pwl(points):
@@ -148,15 +152,7 @@ Xquant x2p x2n cp1 cp2 cn1 cn2 test_p test_n test_sel clk vrefp vrefn upper lowe
 + vdd vss quantizer
 
 * Supply and references
-Vvdd vdd 0 {{vdd}}
-Vvss vss 0 0
-Vrefp vrefp_source 0 1.4
-Rrefp vrefp_source vrefp 10
-Crefp vrefp 0 100p
-Vrefn vrefn_source 0 0.4
-Rrefn vrefn_source vrefn 10
-Crefn vrefn 0 100p
-
+""" + SUPPLIES + """
 * Second integrator held in reset at mid-rail, compensation elements at code 0 through their switches
 Vx2 x2_source 0 0.9
 Rx2p x2_source x2p 100
@@ -184,17 +180,7 @@ Clower lower 0 30f
 Cupper_held upper_held 0 50f
 Clower_held lower_held 0 50f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saves}
-tran {step} {finish}
-linearize {saves}
-wrdata {output} {saves}
-.endc
-.end
-"""
+""" + RECORD
 
 
 def inline(path, root):

@@ -197,27 +197,36 @@ delivered), with about eight other runs on the eight cores:
      - ff_hot
    * - SNDR in 500 kHz, dB
      - TT_SNDR
-     - SS_SNDR
+     - 73.7
      - 73.6
    * - HD2, dBc
      - TT_HD2
-     - SS_HD2
+     - -75.9
      - -80.9
    * - HD3, dBc
      - TT_HD3
-     - SS_HD3
+     - -76.2
      - -74.0
    * - Power, mW
      - TT_POWER
-     - SS_POWER
+     - 1.82
      - 2.36
    * - x1 a side, V (least to greatest)
      - TT_X1
-     - SS_X1
+     - 0.66 to 1.14
      - 0.60 to 1.19
    * - x2 a side, V (least to greatest)
      - TT_X2
-     - SS_X2
+     - 0.72 to 1.08
      - 0.64 to 1.15
 
-SS_NOTE
+Both records read about 73.6 dB noise-free, 2 dB under the 75.5 dB that the
+first modulator read at tt, and above the 72 dB below which the loop would
+have been refitted over the RC range. The slow-RC side (ss_cold) does not lose
+the 11 dB that short scratch records had suggested. Its HD2 of -75.9 dBc is
+the largest distortion term. The power column is at each corner's own supply
+(1.62 V at ss_cold, 1.98 V at ff_hot), and the power row is locked at tt
+alone. The ss_cold run finished a few minutes before its 90-minute limit with
+eight other runs beside it. An earlier pair of these runs, on the design
+before the shared DAC retiming, was stopped at that limit before it wrote a
+figure.

@@ -20,6 +20,16 @@ def write_codes(path, codes, period, first, quantizer=0.0):
     path.write_text("\n".join(lines) + "\n")
 
 
+def first_order_codes(tone):
+    """Three-level codes of a first-order loop around the given input."""
+    state, codes = 0.0, []
+    for value in tone:
+        code = 1.0 if state > 0.5 else (-1.0 if state < -0.5 else 0.0)
+        codes.append(code)
+        state += value - code
+    return codes
+
+
 def test_thermometer_codes_known_answer():
     codes = waveform.thermometer_codes([1.8, 0.0, 0.0], [1.8, 1.8, 0.0], SUPPLY)
     assert list(codes) == [1.0, 0.0, -1.0]
@@ -117,11 +127,7 @@ def test_sine_figures_from_run_folder(tmp_path):
     clocks = sine.SETTLE_CLOCKS + sine.RECORD_CLOCKS
     time = np.arange(clocks) - sine.SETTLE_CLOCKS
     tone = 0.708 * np.sin(2 * np.pi * sine.SIGNAL_BIN * time / sine.RECORD_CLOCKS)
-    state, codes = 0.0, []
-    for value in tone:
-        code = 1.0 if state > 0.5 else (-1.0 if state < -0.5 else 0.0)
-        codes.append(code)
-        state += value - code
+    codes = first_order_codes(tone)
     write_codes(tmp_path / "sine.txt", codes, sine.PERIOD, 0)
     (tmp_path / "currents.txt").write_text(
         "supply 1.8\nvdd -1e-3\nvrefp -1e-5\nvrefn 1e-5\nvcm 0\nibias1 -2e-5\nibias2 -2e-5\n")
@@ -175,11 +181,7 @@ def test_sine_short_record_reads_its_own_bin(tmp_path):
     record, tone_bin = 1024, 5
     time = np.arange(sine.SETTLE_CLOCKS + 2 * record) - sine.SETTLE_CLOCKS
     tone = 0.708 * np.sin(2 * np.pi * tone_bin * time / record)
-    state, codes = 0.0, []
-    for value in tone:
-        code = 1.0 if state > 0.5 else (-1.0 if state < -0.5 else 0.0)
-        codes.append(code)
-        state += value - code
+    codes = first_order_codes(tone)
     write_codes(tmp_path / "sine.txt", codes, sine.PERIOD, 0)
     (tmp_path / "currents.txt").write_text(
         "supply 1.8\nvdd -1e-3\nvrefp 0\nvrefn 0\nvcm 0\nibias1 0\nibias2 0\n")
