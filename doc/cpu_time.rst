@@ -2,11 +2,14 @@ CPU time
 ========
 
 Every bench is a plain ngspice run on one thread, and the whole modulator
-dominates. Its cost a clock was measured twice from the user time of
-``signoff sim`` runs on the schematic, each with four to six other ngspice
-runs sharing the eight cores:
+dominates. Its cost is the device evaluation of about 560 transistors at each
+of about 150 accepted time points a clock, with about five Newton iterations
+at each.
 
-.. list-table::
+Modulator clock
+---------------
+
+.. list-table:: CPU time of one modulator clock at tt
    :header-rows: 1
 
    * - Design
@@ -14,91 +17,132 @@ runs sharing the eight cores:
      - Clocks
      - CPU (s)
      - CPU a clock (s)
-   * - first modulator
-     - sine at tt
+   * - first modulator, schematic
+     - sine
      - 2113
      - 1290
      - 0.61
-   * - first modulator
-     - track at tt, ss_cold, ff_hot
-     - 873
-     - 570, 618, 531
-     - 0.61 to 0.71
-   * - first modulator
-     - testmode at tt
-     - 1518
-     - 923
-     - 0.61
-   * - elements retimed on clkb
-     - track at ss_cold
-     - 873
-     - 1449
-     - 1.66
-   * - elements retimed on clkb
-     - sine at tt
+   * - one flip-flop for each DAC element (12), schematic
+     - sine, quiet machine
      - 2113
-     - over 1789 (stopped at 30 minutes)
-     - over 0.85
-   * - elements retimed on clkb, CI run
-     - sine at tt, seven other runs beside it
+     - about 3600
+     - 1.7
+   * - one flip-flop for each DAC drive (4), schematic
+     - 273-clock record, beside the design above on a loaded machine
+     - 273
+     - 582 against 1076
+     - about 0.92 (0.54 of 1.7)
+   * - as delivered, qcore extracted
+     - 273-clock record, with one other run on the eight cores
+     - 273
+     - 439
+     - 1.61
+   * - as delivered, qcore extracted
+     - CI sine, with up to seven other runs beside it
      - 2113
-     - about 3300
-     - about 1.6
+     - CI_SINE_CPU
+     - CI_SINE_CLOCK
 
-The twelve element flip-flops of the retimed DACs add about 450 transistors
-that switch every clock, which raised the cost from about 0.65 to about 1.7
-CPU seconds a clock.
+The goal was at most 0.8 CPU s a clock. The shared retiming of the DACs cut
+the schematic's cost to about 0.92 s, and the drawn core, which the models
+configuration now simulates, brought it back to 1.61 s. Its extraction adds
+350 capacitors and 28 devices (dummies and split fingers) to the 112 of the
+schematic, and the 273-clock run rejected 14154 of its 54556 time points. The
+cost of the extracted core has not been cut yet. Its dummies, whose terminals
+all sit at ground, are evaluated at every time point like any other device.
 
-Rebuilt table
--------------
+CI run
+------
 
-One modulator clock is taken as 1.7 CPU seconds. The planted fault reruns its
-row at every corner. The CI run's per-bench logs in build/signoff/puffer hold
-the times that a run actually took.
+CI_RUN_TEXT
+
+.. list-table:: Longest run of each bench in that CI run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run, wall (min)
+     - Its ``minutes``
+     - CPU of the longest run (min)
+   * - sine
+     - 1 (tt)
+     - CI_SINE_WALL
+     - 90
+     - CI_SINE_MIN
+   * - testmode
+     - 3
+     - CI_TM_WALL
+     - 75
+     - CI_TM_MIN
+   * - track
+     - 3
+     - CI_TRACK_WALL
+     - 45
+     - CI_TRACK_MIN
+   * - sa_offset
+     - 90 (30 samples at three corners)
+     - 1.0
+     - 30 (signoff's default)
+     - under 1
+   * - sa_delay
+     - 3, and 3 in signoff/qcore.toml
+     - 1.9
+     - 30
+     - under 2
+   * - ota1_ac, int1_loop, int2_loop, startup
+     - 3 each
+     - under 0.1
+     - 30
+     - under 0.1
+   * - fault half_miller_capacitor (int1_loop)
+     - 3
+     - under 0.1
+     - 30
+     - under 0.1
+   * - signoff/qcore.toml (drc, lvs, pex, sa_delay, fault long_latch_output)
+     - one configuration
+     - 3.2 in all
+     - 30
+     - about 6 in all
+
+The wall times come from the time stamps of each run folder in
+build/signoff/puffer/spec, and the CPU times from ``ps`` read every 15 s
+during the run. A sa_offset sample on the extracted core took about 50 s of
+wall time with eight runs side by side, and 38 CPU s a sample in an earlier
+30-sample run at ff_hot, against the 15 CPU s goal. The test-mode trip search
+on the quantizer level took about 30 s a corner. The counting run of the four
+levels on the whole modulator (1328 clocks) is what costs.
+
+Bars
+----
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corners and samples
-     - CPU each
-     - CPU in all
-   * - sine (2113 clocks)
-     - tt
-     - 60 min
-     - 60 min
-   * - track (873 clocks)
-     - 3
-     - 25 min
-     - 75 min
-   * - testmode (1518 clocks and a switch run)
-     - 3
-     - 43 min
-     - 130 min
-   * - sa_offset
-     - 3 x 30 samples
-     - 40 s
-     - 60 min
-   * - sa_delay
-     - 3
-     - 20 s
-     - 1 min
-   * - ota1_ac, int1_loop, int2_loop, startup
-     - 3 each
-     - under 30 s
-     - under 6 min
-   * - fault half_miller_capacitor (int1_loop)
-     - 3
-     - under 30 s
-     - under 2 min
-   * - model, agree, logic_bench, logic_reset, flow, qcore analog configuration
-     - not built yet
-     - the plan's estimates
-     - about 60 min
+   * - Bar
+     - Goal
+     - Reached
+   * - CPU a modulator clock at tt
+     - at most 0.8 s
+     - 1.61 s, not met
+   * - whole .ci/run on 8 cores, wall
+     - within 35 minutes
+     - CI_WALL_MIN minutes, not met
+   * - whole .ci/run on 8 cores, CPU
+     - within 150 CPU-minutes
+     - CI_CPU_MIN CPU-minutes, CI_CPU_MET
+   * - sa_offset, CPU a sample
+     - at most 15 s
+     - about 38 s on the extracted core, not met
+   * - testmode, CPU a corner
+     - at most 15 minutes
+     - CI_TM_MIN minutes, not met
+   * - every bench's longest run under half its ``minutes``
+     -
+     - CI_HALF
 
-The sine run lies on the critical path at about an hour, so CI misses its
-30-minute aim on eight cores. The whole CI run took 58 minutes 46 seconds of
-wall time and 281 CPU minutes, of which the spec check took 3510 s. The sine bench has ``minutes = 90``, the
-testmode bench 75 and the track bench 45, which stay inside CI's two hours.
-Fewer element flip-flops (one for each distinct drive, shared by the switches
-that take it) would cut the modulator's cost, and is the next step for CPU.
+On a 2-core machine the same work would take about four times the wall time
+of the 8-core run, which does not fit CI's two hours. The next steps for
+cost are the extracted core (dummies left out of the extraction where the kit
+allows, and fewer coupling capacitors on quiet nets) and a cheaper counting
+run in the test-mode bench.

@@ -209,7 +209,14 @@ Late decisions at ss_cold
    5.6 ns after clk, and one in a 273-clock record 8.4 ns after it, past
    clkb. sa_delay now also steps to 0.5 and 0.05 mV of overdrive from as far
    below, and reads 1.68, 2.42 and 2.85 ns at 5, 0.5 and 0.05 mV at ss_cold
-   (schematic). Regeneration from a static input cannot explain 8 ns. A
+   on the schematic and 2.84, 4.83 and 5.86 ns on the extracted core (CI
+   run), a regeneration time constant of about 0.18 ns (schematic) and
+   0.45 ns (extracted) between the two small steps. The ss_cold sine record
+   of ``make sine-corners`` counts 0.0078 decisions a mV near a threshold
+   (threshold_density_per_mv). A static input must then lie within about
+   1.3 uV of a threshold for an extracted decision to reach 7.5 ns (clkb less
+   its setup), about once in 50,000 clocks (2e-5), and far less often on the
+   schematic. That does not explain one late decision in 250 clocks. A
    273-clock sine record at ss_cold of the present design, which saved the
    quantizer input and both sense-amplifier outputs (scratch deck, schematic),
    showed the cause. Of its 504 decisions one took 8.04 ns and two took

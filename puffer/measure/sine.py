@@ -82,7 +82,7 @@ def plot(folder, path):
     axes.set_ylabel("dB relative to the tone")
     axes.set_ylim(-140, 5)
     corner = os.path.basename(os.path.normpath(folder))
-    axes.set_title(f"sine bench at {corner}, schematic, SNDR {spectrum.sndr(codes, SIGNAL_BIN, BAND_BINS):.1f} dB")
+    axes.set_title(f"sine bench at {corner}, transistors, SNDR {spectrum.sndr(codes, SIGNAL_BIN, BAND_BINS):.1f} dB")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

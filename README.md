@@ -22,38 +22,48 @@ the quantizer and counts each comparator's ones over 256 clocks.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/puffer.toml`
-on the schematic (transistors with junction areas and estimated wire loads, no
-layout), by the bench named in the first column. Offsets are the sigma of 30
-fixed-seed mismatch samples. Nothing here comes from the real-number model,
-which is not built yet.
+Every figure below comes from one CI run of `make check` on a clean clone
+(`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`), by the
+bench named in the first column. Rows marked extracted simulate the drawn
+quantizer core as Magic extracts it (capacitance only) with the other blocks
+as schematics, and the rest simulate schematics with junction areas and
+estimated wire loads. Since the drawn core is part of the modulator, the
+modulator rows (sine, track, testmode) run on the extracted core too. Offsets
+are the sigma of 30 fixed-seed mismatch samples. Nothing here comes from the
+real-number model, which is not built yet.
 
-| Figure (bench) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.5 | not run | not run |
-| Power, mW (sine) | at most 5.5, tt | 1.71 | not run | not run |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0.39 |
-| Integrator headroom to a rail, mV (track) | at least 250 | 677 | 529 | 611 |
-| Upper offset sigma, mV (sa_offset) | at most 6 | 4.22 | 3.93 | 5.06 |
-| Lower offset sigma, mV (sa_offset) | at most 6 | 3.32 | 3.05 | 3.96 |
-| Decision delay at 5 mV, ns (sa_delay) | at most 3 | 1.27 | 1.68 | 1.02 |
-| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.9 | 61.6 | 53.6 |
-| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.3 | 77.0 | 72.1 |
-| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | 56.3 | 68.7 | 48.0 |
-| Integrator 2 phase margin, deg (int2_loop) | at least 45 | 86.1 | 92.0 | 77.4 |
-| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | 56.6 | 69.2 | 48.4 |
-| OTA output common-mode error after start-up, mV (startup) | at most 20 | 7.3 | 5.3 | 6.1 |
-| Test-mode count 2 mV above each trip point (testmode) | at least 256 | 256 | 256 | 256 |
-| Test-mode count 2 mV below each trip point (testmode) | at most 0 | 0 | 0 | 0 |
-| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | 550 | 4480 | 328 |
-| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | 812 | 4140 | 500 |
-| Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | |
+| Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | TT_SNDR | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`) |
+| Power, mW (sine) | at most 5.5, tt | TT_POWER | 1.82 | 2.36 | as above |
+| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0 | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | 666 | 524 | 708 | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | OFF_U_TT | OFF_U_SS | OFF_U_FF | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | OFF_L_TT | OFF_L_SS | OFF_L_FF | extracted |
+| Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
+| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.6 | schematic |
+| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
+| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | 79.6 | 89.1 | 72.3 | schematic |
+| Integrator 2 phase margin, deg (int2_loop) | at least 45 | 85.4 | 95.6 | 75.6 | schematic |
+| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | 80.2 | 89.7 | 72.9 | schematic |
+| OTA output common-mode error after start-up, mV (startup) | at most 20 | 0.52 | 0.55 | 0.34 | schematic |
+| Test-mode count 2 mV above each trip point (testmode) | at least 256 | 256 | 256 | 256 | extracted |
+| Test-mode count 2 mV below each trip point (testmode) | at most 0 | 0 | 0 | 0 | extracted |
+| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | 550 | 4480 | 328 | schematic |
+| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | 812 | 4140 | 500 | schematic |
+| qcore DRC, LVS (signoff/qcore.toml) | clean, matched | clean, matched | | | layout |
+| qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
+| Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
-The sine record reads HD2 at -81 dBc and HD3 at -76 dBc. It holds no device
-noise, because ngspice's devices are silent in transient, so its SNDR is that
-of quantization and distortion alone. The trip points without mismatch sit at
-76 mV (tt), 76 mV (ss_cold) and 81 mV (ff_hot) against the ideal 83.3 mV at
-the quantizer input (testmode).
+The tt sine record reads HD2 at TT_HD2 dBc and HD3 at TT_HD3 dBc. It holds no
+device noise, because ngspice's devices are silent in transient, so its SNDR
+is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
+every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
+85.6 and -81.8 mV (ss_cold) and 87.0 and -81.4 mV (ff_hot) on the extracted
+core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
+(sa_delay). The upper one stands on the pending list. The crossed corners and
+the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`, where
+every row met its limit.
 
 The spectrum of that sine record (`make sine` writes it again):
 
