@@ -5,7 +5,8 @@
 .param period=15.625n
 .param before=0 level=0
 .param change={period + 4n}
-.param finish={2*period + 6n}
+* Stop just before the second clock falls, where an undecided comparator would reset
+.param finish={2.5*period - 0.1n}
 .csparam vsupply={vdd}
 .csparam period={period}
 .csparam finish={finish}

@@ -192,31 +192,31 @@ delivered), with about eight other runs on the eight cores:
    :header-rows: 1
 
    * - Figure
-     - tt (CI)
+     - tt (CI, extracted qcore)
      - ss_cold
      - ff_hot
    * - SNDR in 500 kHz, dB
-     - TT_SNDR
+     - 75.8
      - 73.7
      - 73.6
    * - HD2, dBc
-     - TT_HD2
+     - -83.8
      - -75.9
      - -80.9
    * - HD3, dBc
-     - TT_HD3
+     - -76.2
      - -76.2
      - -74.0
    * - Power, mW
-     - TT_POWER
+     - 2.11
      - 1.82
      - 2.36
    * - x1 a side, V (least to greatest)
-     - TT_X1
+     - 0.64 to 1.16
      - 0.66 to 1.14
      - 0.60 to 1.19
    * - x2 a side, V (least to greatest)
-     - TT_X2
+     - 0.70 to 1.10
      - 0.72 to 1.08
      - 0.64 to 1.15
 

@@ -40,8 +40,8 @@ Modulator clock
    * - as delivered, qcore extracted
      - CI sine, with up to seven other runs beside it
      - 2113
-     - CI_SINE_CPU
-     - CI_SINE_CLOCK
+     - 3863
+     - 1.83
 
 The goal was at most 0.8 CPU s a clock. The shared retiming of the DACs cut
 the schematic's cost to about 0.92 s, and the drawn core, which the models
@@ -54,7 +54,16 @@ all sit at ground, are evaluated at every time point like any other device.
 CI run
 ------
 
-CI_RUN_TEXT
+The CI run was ``bash .ci/run`` with CI=true and an empty HOME in a clean
+clone of the commit that added the trip-point row to the pending list, with
+``../shared`` beside it, on eight cores with nothing else running. It passed
+(exit 0): SIGNOFF PASS for qcore and SIGNOFF OPEN for puffer, 15 of 22 spec
+items met and every failure on the pending list. It took 78 minutes 22
+seconds of wall time and 351 CPU-minutes (20923 s user and 141 s system, from
+``/usr/bin/time -v``). signoff/qcore.toml took about 3 minutes, its DRC 10 s,
+LVS 3 s, extraction 3 s, its delay row 92 s and its fault 85 s. The spec check
+of signoff/puffer.toml took 4487 s of wall time, and the sine run at tt was
+its last run by 25 minutes.
 
 .. list-table:: Longest run of each bench in that CI run
    :header-rows: 1
@@ -66,19 +75,19 @@ CI_RUN_TEXT
      - CPU of the longest run (min)
    * - sine
      - 1 (tt)
-     - CI_SINE_WALL
+     - 64
      - 90
-     - CI_SINE_MIN
+     - 64
    * - testmode
      - 3
-     - CI_TM_WALL
+     - 40
      - 75
-     - CI_TM_MIN
+     - 39
    * - track
      - 3
-     - CI_TRACK_WALL
+     - 33
      - 45
-     - CI_TRACK_MIN
+     - 33
    * - sa_offset
      - 90 (30 samples at three corners)
      - 1.0
@@ -127,19 +136,19 @@ Bars
      - 1.61 s, not met
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - CI_WALL_MIN minutes, not met
+     - 78 minutes, not met
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - CI_CPU_MIN CPU-minutes, CI_CPU_MET
+     - 351 CPU-minutes, not met
    * - sa_offset, CPU a sample
      - at most 15 s
      - about 38 s on the extracted core, not met
    * - testmode, CPU a corner
      - at most 15 minutes
-     - CI_TM_MIN minutes, not met
+     - 39 minutes, not met
    * - every bench's longest run under half its ``minutes``
      -
-     - CI_HALF
+     - not met: sine 64 of 90, testmode 40 of 75 and track 33 of 45 minutes
 
 On a 2-core machine the same work would take about four times the wall time
 of the 8-core run, which does not fit CI's two hours. The next steps for

@@ -112,10 +112,10 @@ metal1. It passes DRC and LVS and must fail the decision delay row.
 Results
 -------
 
-Every figure below comes from the extracted layout, capacitance only, unless
-the row says otherwise. The run is
-``signoff run signoff/qcore.toml -j 2 --out /work/runs/wt_layout_runs/qcore_signoff_final``
-(SIGNOFF PASS) unless another run is named.
+Every figure below comes from the extracted layout, capacitance only, in one
+CI run of ``make check`` on a clean clone (``signoff run`` on both
+configurations), unless the row says otherwise. The quantizer level around
+the core carries the kickback cancellation.
 
 .. list-table::
    :header-rows: 1
@@ -136,42 +136,38 @@ the row says otherwise. The run is
      - 6285
      -
      -
-   * - Wiring capacitance, fF (``qcore.wiring_fF``)
-     - 445
-     -
-     -
-   * - Decision delay, extracted, ns (limit 3)
-     - 1.95
-     - 2.91
-     - 1.52
-   * - Decision delay, schematic, ns (README)
-     - 1.27
+   * - Decision delay at 5 mV, ns (limit 3, both configurations)
+     - 1.88
+     - 2.84
+     - 1.50
+   * - Decision delay at 5 mV on the schematic, ns
+     - 1.25
      - 1.68
-     - 1.02
-   * - Trip point upper and lower, extracted, mV
-     - 80.4, -76.4
-     - 78.2, -75.7
-     - 84.3, -80.0
-   * - Decision delay with the planted fault, extracted, ns
-     - 2.35
-     - 3.23
-     - 1.89
-   * - Offset sigma upper and lower, extracted, mV (limit 6)
-     - not run
-     - not run
-     - 6.02, 5.74
+     - 1.01
+   * - Trip points upper and lower, mV
+     - 86.31, -81.09
+     - 85.63, -81.75
+     - 87.00, -81.42
+   * - Offset sigma upper and lower, mV (limit 6, 30 samples)
+     - 4.71, 4.74
+     - 4.41, 4.69
+     - 5.44, 5.37
+   * - Decision delay with the planted fault, ns
+     - 2.15
+     - 3.17 (upper, rising)
+     - 1.86
 
-The fault row comes from the faults check of the same run. The offset row
-comes from
-``signoff sim signoff/puffer.toml sa_offset --corner ff_hot --samples 30 -j 2``
-(run ``puffer_offset_ff`` under ``/work/runs/wt_layout_runs``), 30 mismatch
-samples with the schematic of ``test_mux`` and ``ladder``. The schematic read
-5.06 mV and 3.96 mV there, so the upper row is missed on the extracted core.
-
-The extracted delay is slower than the schematic's at every corner. At
-ss_cold the latch outputs carry about 16 fF of wire each, and the minimum-size
-buffers, drivers and SR latch each drive 6 to 9 fF of wire, where the
-schematic had none. The margin to the limit at ss_cold is 0.09 ns.
+The schematic row comes from ``signoff sim signoff/puffer.toml sa_delay`` on
+the schematic of qcore with the same quantizer level. With the planted fault
+the upper comparator takes 3.17 ns at ss_cold, over the limit. In the CI run
+a small-overdrive step there also found no decision within the run, which
+ended 6 ns after the clock edge. Each run of the bench now ends just before
+the clock falls, 7.7 ns after the edge, and ``signoff run signoff/qcore.toml
+--only spec,faults`` then caught the fault by its 3.17 ns at ss_cold, with
+the clean figures unchanged. The extracted delay is slower than the
+schematic's at every corner. At ss_cold the latch outputs carry about 16 fF
+of wire each, and the minimum-size buffers, drivers and SR latch each drive 6
+to 9 fF of wire, where the schematic had none.
 
 Problems met
 ------------

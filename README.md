@@ -34,12 +34,12 @@ real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | TT_SNDR | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`) |
-| Power, mW (sine) | at most 5.5, tt | TT_POWER | 1.82 | 2.36 | as above |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.8 | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`) |
+| Power, mW (sine) | at most 5.5, tt | 2.11 | 1.82 | 2.36 | as above |
 | DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0 | extracted |
 | Integrator headroom to a rail, mV (track) | at least 250 | 666 | 524 | 708 | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | OFF_U_TT | OFF_U_SS | OFF_U_FF | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | OFF_L_TT | OFF_L_SS | OFF_L_FF | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | 4.71 | 4.41 | 5.44 | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | 4.74 | 4.69 | 5.37 | extracted |
 | Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
 | OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.6 | schematic |
 | Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
@@ -55,7 +55,7 @@ real-number model, which is not built yet.
 | qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
-The tt sine record reads HD2 at TT_HD2 dBc and HD3 at TT_HD3 dBc. It holds no
+The tt sine record reads HD2 at -83.8 dBc and HD3 at -76.2 dBc. It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
@@ -65,7 +65,7 @@ core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
 the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`, where
 every row met its limit.
 
-The spectrum of that sine record (`make sine` writes it again):
+The spectrum of the tt sine record of that CI run (`make sine` writes it again):
 
 ![Spectrum of the sine bench at tt](doc/spectrum.png)
 
