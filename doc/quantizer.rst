@@ -136,12 +136,15 @@ Design problems
 Results
 -------
 
-Every figure is from the schematic. The offset is the trip point minus its
-ideal threshold, referred to the differential input of qcore. The ideal
-threshold is the +(thp-thn) of the ladder in the same run for upper, and
--(thp-thn) for lower. Sigma is over 30 mismatch samples. The delay runs from
-clk (50%) to the SR latch output (50%) at 5 mV beyond the measured trip point.
-The decision delay row gives the worst of both comparators and both signs.
+The offset is the trip point minus its ideal threshold, referred to the
+differential input of qcore. The ideal threshold is the +(thp-thn) of the
+ladder in the same run for upper, and -(thp-thn) for lower. Sigma is over 30
+mismatch samples. The delay runs from clk (50%) to the SR latch output (50%)
+at 5 mV beyond the measured trip point, the worst of both comparators and
+both signs. The extracted figures come from the CI run of ``make check``,
+where qcore is the drawn core, and the schematic ones from ``signoff sim
+signoff/puffer.toml sa_delay`` and ``sa_offset`` with the schematic of qcore.
+Both carry the kickback cancellation.
 
 .. list-table::
    :header-rows: 1
@@ -151,68 +154,61 @@ The decision delay row gives the worst of both comparators and both signs.
      - tt
      - ss_cold
      - ff_hot
-   * - Offset sigma, upper (mV)
+   * - Offset sigma, upper and lower, extracted (mV)
      - sa_offset
-     - 4.22
-     - 3.95
-     - 5.06
-   * - Offset sigma, lower (mV)
+     - 4.71, 4.74
+     - 4.41, 4.69
+     - 5.44, 5.37
+   * - Offset sigma, upper and lower, schematic (mV)
      - sa_offset
-     - 3.32
-     - 3.03
-     - 3.96
-   * - Decision delay, worst of four (ns)
+     - not run
+     - not run
+     - 4.61, 3.69
+   * - Decision delay at 5 mV, extracted (ns)
      - sa_delay
-     - 1.27
+     - 1.88
+     - 2.84
+     - 1.50
+   * - Decision delay at 5 mV, schematic (ns)
+     - sa_delay
+     - 1.25
      - 1.68
-     - 1.02
-   * - Delay, upper rising and falling (ns)
+     - 1.01
+   * - Delay at 0.5 and 0.05 mV, extracted (ns)
      - sa_delay
-     - 1.06, 1.27
-     - 1.68, 1.42
-     - 0.84, 1.02
-   * - Delay, lower rising and falling (ns)
+     - 1.70, 1.71
+     - 4.83, 5.86
+     - 1.26, 1.27
+   * - Nominal trip points, extracted (mV)
      - sa_delay
-     - 1.06, 1.27
-     - 1.68, 1.42
-     - 0.84, 1.02
-   * - Nominal trip point, upper and lower (mV)
+     - 86.31, -81.09
+     - 85.63, -81.75
+     - 87.00, -81.42
+   * - Nominal trip points, schematic (mV)
      - sa_delay
-     - 76.3, -76.3
-     - 74.8, -75.6
-     - 79.5, -79.5
+     - 83.39, -83.39
+     - 83.48, -84.14
+     - 83.21, -83.21
    * - test_mux on-resistance at 0.9 V (kohm)
-     - operating point, not a bench
-     - 0.53
-     - 4.45
+     - testmode
+     - 0.55
+     - 4.48
      - 0.33
 
 Both benches load ``upper`` and ``lower`` with 30 fF and ``upper_held`` and
 ``lower_held`` with 50 fF, which stands for the inputs of the three DACs and
-their wire. The offset runs were made before the 50 fF loads were added. The
-nominal trip points did not move when they were added. The bench ramps x2 by
-±35 mV around each threshold over 250 clocks, so that a sample 3.5 sigma out
-still falls inside the ramp. An sa_offset run takes about 40 s, and an
-sa_delay run about 20 s.
+their wire. sa_offset ramps x2 by +-24 mV around each threshold over 80
+clocks, which covers more than four sigma of offset. The test-mode bench finds
+each trip point through the test pins with a coarse ramp of +-30 mV on the
+quantizer level, then a fine ramp of +-4 mV centred on it, and reads the
+counts on the whole modulator.
 
 Open points
 -----------
 
-- The nominal trip points lie 4 to 9 mV inside the ideal thresholds. This
-  systematic part is not counted in the sigma rows.
-- At tt and ff_hot, a falling held decision takes about 0.2 ns longer than a
-  rising one, because it passes through both NANDs of the latch. Before the
-  held loads were added the difference was 0.33 to 0.45 ns, more than one NAND
-  explains. Memory between decisions through the threshold taps, which
-  recover with about 12 kohm and 1.3 pF (close to one clock), has not been
-  ruled out.
-- The input devices sit in triode with their drains at ground while clk is
-  low, so each q node carries the full gate capacitance of two 4 um² devices,
-  estimated at about 65 fF, and 20 fF of wire on top. With the mux at
-  4.45 kohm, the quantizer input at ss_cold is then about 13 kohm and 90 fF,
-  or 1.2 ns against the 1 ns budget. This estimate has not been simulated. A
-  wider mux lowers the resistance but adds junction capacitance.
-- The supply current of qcore has not been measured.
-- The SR latch NANDs are minimum size (1/0.15 um) and drive the DAC inputs
-  directly. The 50 fF load on each held decision is an estimate. It adds about
-  0.2 ns at tt and 0.5 ns at ss_cold.
+- The drawn core trips about 2.6 mV high in both comparators (pending list).
+  doc/qcore_layout.rst tells what a second layout found.
+- At tt and ff_hot the delays at 0.5 and 0.05 mV lie within 0.1 ns of each
+  other, so a step from below leaves more effective overdrive than intended
+  there. Their meaning is limited to ss_cold.
+- The supply current of qcore has not been measured on its own.
