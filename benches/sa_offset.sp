@@ -5,13 +5,22 @@
 .param period=15.625n
 .param alpha={sum_rc_ohm / 2 / (sum_rx_ohm + sum_rc_ohm / 2)}
 .param threshold=83.3m
-.param span=24m
-.param clocks=80
-.param upper_start={threshold/alpha - span} upper_stop={threshold/alpha + span}
-.param lower_start={-threshold/alpha - span} lower_stop={-threshold/alpha + span}
-.param ramp_start={2*period} ramp_stop={ramp_start + clocks*period}
-.param jump_stop={ramp_stop + 3*period} finish={jump_stop + clocks*period + period}
-.csparam finish={finish}
+.param coarse_span=24m coarse_clocks=12
+.param fine_span=4m fine_clocks=16
+.param upper_centre={threshold/alpha} lower_centre={-threshold/alpha}
+.param upper_start={upper_centre - coarse_span} upper_stop={upper_centre + coarse_span}
+.param lower_start={lower_centre - coarse_span} lower_stop={lower_centre + coarse_span}
+.param ramp_start={2*period}
+.param coarse_stop={ramp_start + coarse_clocks*period} coarse_jump={coarse_stop + 3*period}
+.param coarse_finish={coarse_jump + coarse_clocks*period + period}
+.param fine_stop={ramp_start + fine_clocks*period} fine_jump={fine_stop + 3*period}
+.param fine_finish={fine_jump + fine_clocks*period + period}
+.csparam period={period} half_supply={vdd/2} ramp_start={ramp_start}
+.csparam coarse_span={coarse_span} coarse_clocks={coarse_clocks} coarse_step={2*coarse_span/coarse_clocks}
+.csparam upper_start={upper_start} lower_start={lower_start} fine_span={fine_span}
+.csparam coarse_stop={coarse_stop} coarse_jump={coarse_jump} coarse_finish={coarse_finish}
+.csparam fine_stop={fine_stop} fine_turn={fine_stop + period/4} fine_jump={fine_jump}
+.csparam fine_end={fine_finish - period} fine_finish={fine_finish}
 
 Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk vrefp vrefn upper lower upper_held lower_held vdd vss quantizer
 
@@ -27,10 +36,14 @@ Crefn vrefn 0 1n
 Vcm cm 0 0.9
 
 * Second integrator output, slow differential ramps through the OTA output impedance
-Vx2p x2p_source 0 PWL(0 {0.9+upper_start/2} {ramp_start} {0.9+upper_start/2} {ramp_stop} {0.9+upper_stop/2}
-+ {ramp_stop+period} {0.9+lower_start/2} {jump_stop} {0.9+lower_start/2} {finish-period} {0.9+lower_stop/2} {finish} {0.9+lower_stop/2})
-Vx2n x2n_source 0 PWL(0 {0.9-upper_start/2} {ramp_start} {0.9-upper_start/2} {ramp_stop} {0.9-upper_stop/2}
-+ {ramp_stop+period} {0.9-lower_start/2} {jump_stop} {0.9-lower_start/2} {finish-period} {0.9-lower_stop/2} {finish} {0.9-lower_stop/2})
+* The coarse ramps are set here, and the fine ramps by the control section. Each jump between
+* the ramps ends a quarter clock after an edge, so that no edge samples an input still moving fast.
+Vx2p x2p_source 0 PWL(0 {0.9+upper_start/2} {ramp_start} {0.9+upper_start/2} {coarse_stop} {0.9+upper_stop/2}
++ {coarse_stop+period/4} {0.9+lower_start/2} {coarse_jump} {0.9+lower_start/2} {coarse_finish-period} {0.9+lower_stop/2}
++ {coarse_finish} {0.9+lower_stop/2})
+Vx2n x2n_source 0 PWL(0 {0.9-upper_start/2} {ramp_start} {0.9-upper_start/2} {coarse_stop} {0.9-upper_stop/2}
++ {coarse_stop+period/4} {0.9-lower_start/2} {coarse_jump} {0.9-lower_start/2} {coarse_finish-period} {0.9-lower_stop/2}
++ {coarse_finish} {0.9-lower_stop/2})
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
 
@@ -59,8 +72,53 @@ Clower_held lower_held 0 50f
 .control
 set num_threads=1
 save clk xquant.qp xquant.qn xquant.thp xquant.thn upper_held lower_held
-* Keep 16 points a clock, enough to find each edge and the decision held after it
-tran 0.9765625n $&finish
+
+* Find the first clock that trips each comparator on the coarse ramps
+* Each decision is read in the middle of its clock, because a held output can glitch past half
+* supply on an input close to the trip point and fall back.
+tran 0.9765625n $&coarse_finish
+let upper_clock = -1
+let lower_clock = -1
+let clock = 0
+while clock < $&coarse_clocks
+  let upper_at = $&ramp_start + (clock + 0.5) * $&period
+  let lower_at = $&coarse_jump + (clock + 0.5) * $&period
+  meas tran upper_decision find v(upper_held) at=$&upper_at
+  meas tran lower_decision find v(lower_held) at=$&lower_at
+  if upper_clock < 0 and upper_decision > $&half_supply
+    let upper_clock = clock
+  end
+  if lower_clock < 0 and lower_decision > $&half_supply
+    let lower_clock = clock
+  end
+  let clock = clock + 1
+end
+
+* Centre each fine ramp half a coarse step below the input of that clock
+* A comparator that never trips leaves its clock at -1, so its fine ramp misses the trip point and
+* the measurement fails.
+let upper_fine = $&upper_start + (upper_clock - 0.5) * $&coarse_step
+let lower_fine = $&lower_start + (lower_clock - 0.5) * $&coarse_step
+echo "coarse trip clocks $&upper_clock $&lower_clock, fine ramp centres $&upper_fine $&lower_fine V at x2"
+
+* Set the fine ramps on both sides
+let upper_low = upper_fine - $&fine_span
+let upper_high = upper_fine + $&fine_span
+let lower_low = lower_fine - $&fine_span
+let lower_high = lower_fine + $&fine_span
+let p1 = 0.9 + upper_low/2
+let p2 = 0.9 + upper_high/2
+let p3 = 0.9 + lower_low/2
+let p4 = 0.9 + lower_high/2
+let n1 = 0.9 - upper_low/2
+let n2 = 0.9 - upper_high/2
+let n3 = 0.9 - lower_low/2
+let n4 = 0.9 - lower_high/2
+alter @vx2p[pwl] = [ 0 $&p1 $&ramp_start $&p1 $&fine_stop $&p2 $&fine_turn $&p3 $&fine_jump $&p3 $&fine_end $&p4 $&fine_finish $&p4 ]
+alter @vx2n[pwl] = [ 0 $&n1 $&ramp_start $&n1 $&fine_stop $&n2 $&fine_turn $&n3 $&fine_jump $&n3 $&fine_end $&n4 $&fine_finish $&n4 ]
+
+* Record the fine ramps, 16 points a clock, enough to find each edge and the decision held after it
+tran 0.9765625n $&fine_finish
 linearize
 let input = v(xquant.qp) - v(xquant.qn)
 let threshold = v(xquant.thp) - v(xquant.thn)

@@ -64,11 +64,15 @@ Clower lower 0 10f
 Ctdo tdo 0 10f
 Ctvalid tvalid 0 10f
 
-* Solve with KLU, about a fifth faster than Sparse on the whole modulator
-.options klu
+* Solve with KLU, about a fifth faster than Sparse on the whole modulator, and skip
+* the devices whose terminals did not move
+.options klu bypass=1
 
 .control
 set num_threads=1
+* Keep the default truncation tolerance of 7. ngspice cuts it to 1 whenever XSPICE
+* instances are present (here the test logic), which doubles the time points.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xquant.qp xdut.xquant.qn

@@ -31,6 +31,9 @@ Crefn vrefn 0 100p
 
 RECORD = """.control
 set num_threads=1
+* Keep the default truncation tolerance of 7. ngspice cuts it to 1 whenever XSPICE
+* instances are present (here the test logic), which doubles the time points.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {saves}
@@ -82,7 +85,8 @@ Clower lower 0 10f
 Ctdo tdo 0 10f
 Ctvalid tvalid 0 10f
 
-.options klu
+* Solve with KLU and skip the devices whose terminals did not move
+.options klu bypass=1
 
 """ + RECORD
 

@@ -72,6 +72,21 @@ DAC1 edge spread at ss_cold after the shared retiming
    cannot remove the drift. The tracking and sine figures at ss_cold carry
    whatever error this leaves.
 
+Modulator clock cost held at twice its size by the test logic
+   Cause: ngspice sets its truncation tolerance trtol to 1, against a
+   default of 7, whenever the circuit holds XSPICE instances, and the test
+   logic of the modulator is an Icarus co-simulation behind XSPICE bridges.
+   A 41-clock record with the logic replaced by static sources took 3108
+   time points against 7879 with it. An inverter chain with one digital
+   instance that drives nothing took 1004 time points against 266 without
+   it, and exactly 1004 without it at trtol=1 (scratch decks, schematic, run
+   without signoff's start-up file). The option ``trtol=14`` had no effect
+   on the modulator for the same reason.
+   Fix: the sine, track and testmode decks restore the default with
+   ``set xtrtol=7``, and skip devices whose terminals did not move
+   (``.options bypass=1``). doc/cpu_time.rst gives the runs that compare the
+   figures before and after.
+
 Transmission gates as DAC switches
    Cause: at 1.4 V the NMOS of a transmission gate has about 0.4 V of gate
    drive, and at 0.4 V the PMOS has as little. The PMOS alone to VREFP read
@@ -203,6 +218,16 @@ Larger input pair raised the offset
    network turns it into offset.
    Fix: the pair stays at 8/0.5 um. The margin comes from the kickback
    cancellation instead.
+
+Trip point moved by an input read during the jump between ramps
+   Cause: the former sa_offset ramp jumped from the upper to the lower
+   threshold over one whole clock, ending at an edge. The input is read up
+   to 1 ns before each edge, where it was still falling fast, so one decision
+   of the lower comparator (sample 2 at tt) was placed 3 mV above its trip
+   point. The share-of-zeros estimate then read -3.98 mV instead of about
+   -4.24 mV.
+   Fix: every jump between ramps now ends a quarter clock after an edge, and
+   the fine ramps that give the figure lie within 4 mV of the trip point.
 
 Late decisions at ss_cold
    Cause: a held decision in a 256-clock record at ss_cold came about

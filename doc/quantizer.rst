@@ -197,8 +197,11 @@ Both carry the kickback cancellation.
 
 Both benches load ``upper`` and ``lower`` with 30 fF and ``upper_held`` and
 ``lower_held`` with 50 fF, which stands for the inputs of the three DACs and
-their wire. sa_offset ramps x2 by +-24 mV around each threshold over 80
-clocks, which covers more than four sigma of offset. The test-mode bench finds
+their wire. sa_offset first ramps x2 by +-24 mV around each threshold over 12
+clocks, which covers more than four sigma of offset, and finds the first clock
+that trips each comparator. It then ramps x2 by +-4 mV over 16 clocks around
+half a coarse step below that input, in steps of 0.5 mV, and reads the trip
+points from this fine ramp. The test-mode bench finds
 each trip point through the test pins with a coarse ramp of +-30 mV on the
 quantizer level, then a fine ramp of +-4 mV centred on it, and reads the
 counts on the whole modulator.
