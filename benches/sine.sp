@@ -64,9 +64,8 @@ Clower lower 0 10f
 Ctdo tdo 0 10f
 Ctvalid tvalid 0 10f
 
-* Solve with KLU, about a fifth faster than Sparse on the whole modulator, and skip
-* the devices whose terminals did not move
-.options klu bypass=1
+* Solve with KLU, about a fifth faster than Sparse on the whole modulator
+.options klu
 
 .control
 set num_threads=1

@@ -85,8 +85,7 @@ Clower lower 0 10f
 Ctdo tdo 0 10f
 Ctvalid tvalid 0 10f
 
-* Solve with KLU and skip the devices whose terminals did not move
-.options klu bypass=1
+.options klu
 
 """ + RECORD
 

@@ -83,8 +83,7 @@ Modulator clock cost held at twice its size by the test logic
    without signoff's start-up file). The option ``trtol=14`` had no effect
    on the modulator for the same reason.
    Fix: the sine, track and testmode decks restore the default with
-   ``set xtrtol=7``, and skip devices whose terminals did not move
-   (``.options bypass=1``). doc/cpu_time.rst gives the runs that compare the
+   ``set xtrtol=7``. doc/cpu_time.rst gives the runs that compare the
    figures before and after.
 
 Transmission gates as DAC switches
