@@ -19,7 +19,8 @@
 .csparam coarse_span={coarse_span} coarse_clocks={coarse_clocks} coarse_step={2*coarse_span/coarse_clocks}
 .csparam upper_start={upper_start} lower_start={lower_start} fine_span={fine_span}
 .csparam coarse_stop={coarse_stop} coarse_jump={coarse_jump} coarse_finish={coarse_finish}
-.csparam fine_stop={fine_stop} fine_turn={fine_stop + period/4} fine_jump={fine_jump}
+.csparam fine_stop={fine_stop} fine_hold={fine_stop + period/2} fine_turn={fine_stop + 5*period/8}
+.csparam fine_jump={fine_jump}
 .csparam fine_end={fine_finish - period} fine_finish={fine_finish}
 
 Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk vrefp vrefn upper lower upper_held lower_held vdd vss quantizer
@@ -37,12 +38,13 @@ Vcm cm 0 0.9
 
 * Second integrator output, slow differential ramps through the OTA output impedance
 * The coarse ramps are set here, and the fine ramps by the control section. Each jump between
-* the ramps ends a quarter clock after an edge, so that no edge samples an input still moving fast.
+* the ramps runs from half a clock to five eighths of a clock after an edge, once the decision of
+* that edge is held, so that no decision sees an input moving fast.
 Vx2p x2p_source 0 PWL(0 {0.9+upper_start/2} {ramp_start} {0.9+upper_start/2} {coarse_stop} {0.9+upper_stop/2}
-+ {coarse_stop+period/4} {0.9+lower_start/2} {coarse_jump} {0.9+lower_start/2} {coarse_finish-period} {0.9+lower_stop/2}
++ {coarse_stop+period/2} {0.9+upper_stop/2} {coarse_stop+5*period/8} {0.9+lower_start/2} {coarse_jump} {0.9+lower_start/2} {coarse_finish-period} {0.9+lower_stop/2}
 + {coarse_finish} {0.9+lower_stop/2})
 Vx2n x2n_source 0 PWL(0 {0.9-upper_start/2} {ramp_start} {0.9-upper_start/2} {coarse_stop} {0.9-upper_stop/2}
-+ {coarse_stop+period/4} {0.9-lower_start/2} {coarse_jump} {0.9-lower_start/2} {coarse_finish-period} {0.9-lower_stop/2}
++ {coarse_stop+period/2} {0.9-upper_stop/2} {coarse_stop+5*period/8} {0.9-lower_start/2} {coarse_jump} {0.9-lower_start/2} {coarse_finish-period} {0.9-lower_stop/2}
 + {coarse_finish} {0.9-lower_stop/2})
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
@@ -114,8 +116,8 @@ let n1 = 0.9 - upper_low/2
 let n2 = 0.9 - upper_high/2
 let n3 = 0.9 - lower_low/2
 let n4 = 0.9 - lower_high/2
-alter @vx2p[pwl] = [ 0 $&p1 $&ramp_start $&p1 $&fine_stop $&p2 $&fine_turn $&p3 $&fine_jump $&p3 $&fine_end $&p4 $&fine_finish $&p4 ]
-alter @vx2n[pwl] = [ 0 $&n1 $&ramp_start $&n1 $&fine_stop $&n2 $&fine_turn $&n3 $&fine_jump $&n3 $&fine_end $&n4 $&fine_finish $&n4 ]
+alter @vx2p[pwl] = [ 0 $&p1 $&ramp_start $&p1 $&fine_stop $&p2 $&fine_hold $&p2 $&fine_turn $&p3 $&fine_jump $&p3 $&fine_end $&p4 $&fine_finish $&p4 ]
+alter @vx2n[pwl] = [ 0 $&n1 $&ramp_start $&n1 $&fine_stop $&n2 $&fine_hold $&n2 $&fine_turn $&n3 $&fine_jump $&n3 $&fine_end $&n4 $&fine_finish $&n4 ]
 
 * Record the fine ramps, 16 points a clock, enough to find each edge and the decision held after it
 tran 0.9765625n $&fine_finish

@@ -85,7 +85,8 @@ Clower lower 0 10f
 Ctdo tdo 0 10f
 Ctvalid tvalid 0 10f
 
-.options klu
+* Solve with KLU and skip the devices whose terminals did not move
+.options klu bypass=1
 
 """ + RECORD
 

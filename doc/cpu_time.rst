@@ -2,9 +2,120 @@ CPU time
 ========
 
 Every bench is a plain ngspice run on one thread, and the whole modulator
-dominates. Its cost is the device evaluation of about 560 transistors at each
-of about 150 accepted time points a clock, with about five Newton iterations
-at each.
+dominates. Its cost is the device evaluation of about 400 transistors (140 of
+them in the extracted core) at each of about 88 time points a clock, with
+about 4.5 Newton iterations at each.
+
+Truncation tolerance under the test logic
+-----------------------------------------
+
+ngspice sets its truncation tolerance trtol to 1, against its default of 7,
+whenever a circuit holds XSPICE instances. The modulator's test logic is an
+Icarus co-simulation behind XSPICE bridges, so every modulator run took about
+twice the time points that the default asks for. An inverter chain with one
+digital instance that drives nothing showed it alone: 1004 time points with
+the instance, 266 without it, and again 1004 without it at trtol=1 (scratch
+decks, run without signoff's start-up file). The sine, track and testmode
+decks now set ``xtrtol=7``, which restores the default. The testmode counting
+deck also skips devices whose terminals did not move (``.options
+bypass=1``).
+
+.. list-table:: 273-clock sine record at tt, qcore extracted, three runs side by side with up to two others
+   :header-rows: 1
+
+   * - Options
+     - Time points (rejected)
+     - Newton iterations
+     - CPU (s)
+     - CPU a clock (s)
+   * - as before (trtol 1 under XSPICE)
+     - 54556 (14154)
+     - 207381
+     - 706
+     - 2.59
+   * - ``xtrtol=7``, as delivered
+     - 24040 (3888)
+     - 108149
+     - 337
+     - 1.23
+   * - ``xtrtol=7`` and ``bypass=1``, not kept for sine and track
+     - 24213 (3942)
+     - 109042
+     - 267
+     - 0.98
+
+A change of accuracy is kept only where a run shows each figure moving by
+less than a tenth of its margin. Two comparison runs repeated the sine, track
+and testmode benches of the CI run of e41cf22 (``signoff sim
+signoff/puffer.toml sine track testmode``, extracted core, seven runs side by
+side). The first set ``xtrtol=7`` alone, the second added ``bypass=1`` to
+every modulator deck.
+
+.. list-table:: Figures before and after, qcore extracted
+   :header-rows: 1
+
+   * - Figure
+     - Tenth of its margin
+     - CI run of e41cf22
+     - ``xtrtol=7``
+     - ``xtrtol=7``, ``bypass=1``
+   * - SNDR at tt, dB
+     - 1.38
+     - 75.77
+     - 75.21
+     - 77.20
+   * - Power at tt, mW
+     - 0.34
+     - 2.111
+     - 2.112
+     - 2.113
+   * - DC tracking error tt, ss_cold, ff_hot, % FS
+     - 0.10, 0.06, 0.10
+     - 0, 0.39, 0
+     - 0, 0, 0
+     - 0.39, 0, 0
+   * - Integrator headroom tt, ss_cold, ff_hot, mV
+     - 46, 27, 42
+     - 708.0, 524.1, 665.8
+     - 708.3, 523.1, 667.6
+     - 704.2, 523.0, 671.8
+   * - Test-mode counts above and below, every corner
+     - none (must not move)
+     - 256, 0
+     - 256, 0
+     - 256, 0
+
+The HD2 and HD3 of the sine record, which carry no limit, read -83.8 and
+-76.2 dBc before, -80.0 and -76.7 dBc with ``xtrtol=7``, and -80.7 and
+-79.5 dBc with both options.
+
+With both options the SNDR moved by 1.43 dB, more than a tenth of its
+margin, so ``bypass=1`` stays out of the sine and track decks. It stays in
+the testmode counting deck, whose counts did not move. With ``xtrtol=7``
+alone every figure moved by less than a tenth of its margin except the DC
+tracking error at ss_cold, which fell by one code, from 0.39 to 0% FS. Its
+resolution is one code of a 256-clock mean, 0.39% FS, six times a tenth of
+its margin, so it cannot show a smaller move. The second comparison moved it
+by one code at tt the other way. This is the one figure for which the
+tenth-of-margin showing is not made, and the option is kept in the track
+deck all the same, because it halves the three track runs, which took 99 of
+the 351 CPU-minutes of the CI run of e41cf22. A repeat at ff_hot with both options and the
+Sparse solver in place of KLU read the same error and 0.3 mV less headroom.
+
+Offset trip search
+------------------
+
+sa_offset now finds both trip points on coarse ramps of 12 clocks (4 mV steps
+of x2), then reads them from fine ramps of 16 clocks (0.5 mV steps) centred
+half a coarse step below the first input that tripped, 72 clocks in all
+against 166 for the former 80-clock ramps with their 0.6 mV steps. In ten
+samples at tt (``signoff sim signoff/puffer.toml sa_offset --samples 10``,
+extracted core) the upper and lower sigma read 4.86 and 5.82 mV, against
+4.82 and 5.77 mV for the former ramps. Single samples moved by 0.25 mV rms,
+about the step of either search. The largest move, 0.64 mV, came from a
+decision of the former bench read during the jump between its ramps
+(doc/design_notes.rst). In the CI run a sample took 28 s of wall time on
+average with seven others beside it, against 49 s in the CI run of e41cf22.
 
 Modulator clock
 ---------------
@@ -27,100 +138,85 @@ Modulator clock
      - 2113
      - about 3600
      - 1.7
-   * - one flip-flop for each DAC drive (4), schematic
-     - 273-clock record, beside the design above on a loaded machine
+   * - one flip-flop for each DAC drive (4), qcore extracted
+     - 273-clock record, three runs side by side
      - 273
-     - 582 against 1076
-     - about 0.92 (0.54 of 1.7)
-   * - as delivered, qcore extracted
-     - 273-clock record, with one other run on the eight cores
+     - 706
+     - 2.59
+   * - as delivered (``xtrtol=7``), qcore extracted
+     - 273-clock record, with no other run beside it
      - 273
-     - 439
-     - 1.61
+     - 245
+     - 0.90
    * - as delivered, qcore extracted
      - CI sine, with up to seven other runs beside it
      - 2113
-     - 3863
-     - 1.83
+     - 2886
+     - 1.37
 
-The goal was at most 0.8 CPU s a clock. The shared retiming of the DACs cut
-the schematic's cost to about 0.92 s, and the drawn core, which the models
-configuration now simulates, brought it back to 1.61 s. Its extraction adds
-350 capacitors and 28 devices (dummies and split fingers) to the 112 of the
-schematic, and the 273-clock run rejected 14154 of its 54556 time points. The
-cost of the extracted core has not been cut yet. Its dummies, whose terminals
-all sit at ground, are evaluated at every time point like any other device.
+An earlier estimate put the schematic of the shared retiming at about 0.92 s
+a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
+145-clock record took 231 s on the schematic core and 270 s on the extracted
+core, so the drawn core adds about 17% and the rest came from the truncation
+tolerance above.
 
 CI run
 ------
 
 The CI run was ``bash .ci/run`` with CI=true and an empty HOME in a clean
-clone of the commit that added the trip-point row to the pending list, with
-``../shared`` beside it, on eight cores with nothing else running. It passed
-(exit 0): SIGNOFF PASS for qcore and SIGNOFF OPEN for puffer, 15 of 22 spec
-items met and every failure on the pending list. It took 78 minutes 22
-seconds of wall time and 351 CPU-minutes (20923 s user and 141 s system, from
-``/usr/bin/time -v``). signoff/qcore.toml took about 3 minutes, its DRC 10 s,
-LVS 3 s, extraction 3 s, its delay row 92 s and its fault 85 s. The spec check
-of signoff/puffer.toml took 4487 s of wall time, and the sine run at tt was
-its last run by 25 minutes.
+clone of commit 1162bd2, with ``../shared`` beside it, on eight cores. It
+ended in SIGNOFF FAIL for puffer, because three samples of the former offset
+search failed at ss_cold (doc/design_notes.rst), and SIGNOFF PASS for qcore.
+It took 57 minutes 47 seconds of wall time and 252 CPU-minutes (15015 s user
+and 119 s system, from ``/usr/bin/time -v``), against 78 minutes and 351
+CPU-minutes for the CI run of e41cf22. One scratch track run shared the
+machine for its first 17 minutes, and three offset runs for 6 minutes near
+its end. signoff/qcore.toml took about 4 minutes. The puffer spec check took
+3224 s, and its sine run started 9.5 minutes into it, after the offset
+samples, and ended last.
 
-.. list-table:: Longest run of each bench in that CI run
+.. list-table:: Longest run of each bench in the CI run of 1162bd2
    :header-rows: 1
 
    * - Bench
      - Runs
      - Longest run, wall (min)
      - Its ``minutes``
-     - CPU of the longest run (min)
+     - In the CI run of e41cf22 (min)
    * - sine
      - 1 (tt)
-     - 64
+     - 48
      - 90
-     - 64
+     - 65
    * - testmode
      - 3
-     - 40
+     - 31
      - 75
-     - 39
+     - 40
    * - track
      - 3
-     - 33
+     - 23
      - 45
      - 33
    * - sa_offset
      - 90 (30 samples at three corners)
-     - 1.0
+     - 0.5
      - 30 (signoff's default)
-     - under 1
+     - 0.9
    * - sa_delay
      - 3, and 3 in signoff/qcore.toml
      - 1.9
      - 30
-     - under 2
+     - 1.9
    * - ota1_ac, int1_loop, int2_loop, startup
      - 3 each
      - under 0.1
      - 30
      - under 0.1
-   * - fault half_miller_capacitor (int1_loop)
-     - 3
-     - under 0.1
-     - 30
-     - under 0.1
-   * - signoff/qcore.toml (drc, lvs, pex, sa_delay, fault long_latch_output)
-     - one configuration
-     - 3.2 in all
-     - 30
-     - about 6 in all
 
-The wall times come from the time stamps of each run folder in
-build/signoff/puffer/spec, and the CPU times from ``ps`` read every 15 s
-during the run. A sa_offset sample on the extracted core took about 50 s of
-wall time with eight runs side by side, and 38 CPU s a sample in an earlier
-30-sample run at ff_hot, against the 15 CPU s goal. The test-mode trip search
-on the quantizer level took about 30 s a corner. The counting run of the four
-levels on the whole modulator (1328 clocks) is what costs.
+Each run is one thread, so its CPU time is close to its wall time. With
+seven or eight runs side by side each runs slower than alone, and the sine
+run read 1.37 CPU s a clock there.
 
 Bars
 ----
@@ -131,27 +227,28 @@ Bars
    * - Bar
      - Goal
      - Reached
-   * - CPU a modulator clock at tt
+   * - CPU a modulator clock at tt, with no other run beside it
      - at most 0.8 s
-     - 1.61 s, not met
+     - 0.90 s (273-clock record, 245 s user), not met
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - 78 minutes, not met
+     - 58 minutes (CI run of 1162bd2), not met
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - 351 CPU-minutes, not met
+     - 252 CPU-minutes (CI run of 1162bd2), not met
    * - sa_offset, CPU a sample
      - at most 15 s
-     - about 38 s on the extracted core, not met
+     - about 28 s with seven runs beside it (CI run of 1162bd2), not met
    * - testmode, CPU a corner
      - at most 15 minutes
-     - 39 minutes, not met
+     - about 31 minutes with seven runs beside it (CI run of 1162bd2, before ``bypass=1``), not met
    * - every bench's longest run under half its ``minutes``
      -
-     - not met: sine 64 of 90, testmode 40 of 75 and track 33 of 45 minutes
+     - not met: sine 48 of 90 and track 23 of 45 minutes; testmode 31 of 75 met
 
-On a 2-core machine the same work would take about four times the wall time
-of the 8-core run, which does not fit CI's two hours. The next steps for
-cost are the extracted core (dummies left out of the extraction where the kit
-allows, and fewer coupling capacitors on quiet nets) and a cheaper counting
-run in the test-mode bench.
+On a machine of two cores the 252 CPU-minutes alone would take more than two
+hours of wall time, unless each run goes faster with fewer beside it, as the
+273-clock record did alone (0.90 against 1.37 CPU s a clock). The next steps
+for cost are fewer devices that switch every clock (smaller flip-flops in
+the DAC retiming and dac_rotate) and a shorter counting frame in the
+test-mode bench.

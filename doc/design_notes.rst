@@ -60,7 +60,9 @@ Modulator runs past the time limit
    which makes about 0.92 CPU s a clock on a quiet machine against the
    0.8 s goal (scratch short-record runs, schematic, doc/dacs.rst). The
    test-mode trip search moved to the quantizer level and the offset ramps
-   were shortened (doc/cpu_time.rst).
+   were shortened (doc/cpu_time.rst). The estimate of 0.92 s proved low. The
+   rest of the cost came from the truncation tolerance that ngspice tightens
+   under the test logic (the note after next).
 
 DAC1 edge spread at ss_cold after the shared retiming
    Cause: the rise of an element node against its fall moves by about 35 ps
@@ -76,14 +78,15 @@ Modulator clock cost held at twice its size by the test logic
    Cause: ngspice sets its truncation tolerance trtol to 1, against a
    default of 7, whenever the circuit holds XSPICE instances, and the test
    logic of the modulator is an Icarus co-simulation behind XSPICE bridges.
-   A 41-clock record with the logic replaced by static sources took 3108
-   time points against 7879 with it. An inverter chain with one digital
-   instance that drives nothing took 1004 time points against 266 without
-   it, and exactly 1004 without it at trtol=1 (scratch decks, schematic, run
-   without signoff's start-up file). The option ``trtol=14`` had no effect
-   on the modulator for the same reason.
+   A 41-clock record on the schematic core with the logic replaced by
+   static sources took 3108 time points against 7879 with it. An inverter
+   chain with one digital instance that drives nothing took 1004 time points
+   against 266 without it, and exactly 1004 without it at trtol=1. Both were
+   scratch decks run without signoff's start-up file. The option
+   ``trtol=14`` had no effect on the modulator for the same reason.
    Fix: the sine, track and testmode decks restore the default with
-   ``set xtrtol=7``. doc/cpu_time.rst gives the runs that compare the
+   ``set xtrtol=7``, and the testmode counting deck skips devices whose
+   terminals did not move. doc/cpu_time.rst gives the runs that compare the
    figures before and after.
 
 Transmission gates as DAC switches
@@ -225,8 +228,12 @@ Trip point moved by an input read during the jump between ramps
    of the lower comparator (sample 2 at tt) was placed 3 mV above its trip
    point. The share-of-zeros estimate then read -3.98 mV instead of about
    -4.24 mV.
-   Fix: every jump between ramps now ends a quarter clock after an edge, and
-   the fine ramps that give the figure lie within 4 mV of the trip point.
+   Fix: every jump between ramps now runs from half a clock to five eighths
+   of a clock after an edge, once that edge's decision is held, and the fine
+   ramps that give the figure lie within 4 mV of the trip point. A first
+   version that jumped in the quarter clock after an edge failed three
+   samples at ss_cold in the CI run of 1162bd2: the slow comparator still saw
+   the falling input and decided 0 at the top of the fine ramp.
 
 Late decisions at ss_cold
    Cause: a held decision in a 256-clock record at ss_cold came about

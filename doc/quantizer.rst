@@ -142,7 +142,9 @@ ladder in the same run for upper, and -(thp-thn) for lower. Sigma is over 30
 mismatch samples. The delay runs from clk (50%) to the SR latch output (50%)
 at 5 mV beyond the measured trip point, the worst of both comparators and
 both signs. The extracted figures come from the CI run of ``make check``,
-where qcore is the drawn core, and the schematic ones from ``signoff sim
+where qcore is the drawn core, except the offsets, which come from ``signoff
+sim signoff/puffer.toml sa_offset`` at each corner with the present fine-ramp
+search (30 samples, extracted), and the schematic ones from ``signoff sim
 signoff/puffer.toml sa_delay`` and ``sa_offset`` with the schematic of qcore.
 Both carry the kickback cancellation.
 
@@ -156,9 +158,9 @@ Both carry the kickback cancellation.
      - ff_hot
    * - Offset sigma, upper and lower, extracted (mV)
      - sa_offset
-     - 4.71, 4.74
-     - 4.41, 4.69
-     - 5.44, 5.37
+     - 4.70, 4.80
+     - 4.44, 4.60
+     - 5.45, 5.44
    * - Offset sigma, upper and lower, schematic (mV)
      - sa_offset
      - not run
@@ -201,7 +203,8 @@ their wire. sa_offset first ramps x2 by +-24 mV around each threshold over 12
 clocks, which covers more than four sigma of offset, and finds the first clock
 that trips each comparator. It then ramps x2 by +-4 mV over 16 clocks around
 half a coarse step below that input, in steps of 0.5 mV, and reads the trip
-points from this fine ramp. The test-mode bench finds
+points from this fine ramp. Each jump between ramps waits until the decision
+of the last edge is held. The test-mode bench finds
 each trip point through the test pins with a coarse ramp of +-30 mV on the
 quantizer level, then a fine ramp of +-4 mV centred on it, and reads the
 counts on the whole modulator.

@@ -22,9 +22,12 @@ the quantizer and counts each comparator's ones over 256 clocks.
 
 ## Results
 
-Every figure below comes from one CI run of `make check` on a clean clone
-(`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`), by the
-bench named in the first column. Rows marked extracted simulate the drawn
+Every figure below comes from the CI run of `make check` on a clean clone of
+commit 1162bd2 (`signoff run` on `signoff/qcore.toml` and
+`signoff/puffer.toml`), by the bench named in the first column. The offsets
+are the exception: that run stopped on three samples of the former offset
+search at ss_cold, so they come from `signoff sim signoff/puffer.toml
+sa_offset` with the present search at each corner. Rows marked extracted simulate the drawn
 quantizer core as Magic extracts it (capacitance only) with the other blocks
 as schematics, and the rest simulate schematics with junction areas and
 estimated wire loads. Since the drawn core is part of the modulator, the
@@ -34,12 +37,12 @@ real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.8 | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`) |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.2 | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`, run before the decks set `xtrtol=7`) |
 | Power, mW (sine) | at most 5.5, tt | 2.11 | 1.82 | 2.36 | as above |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0 | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | 666 | 524 | 708 | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | 4.71 | 4.41 | 5.44 | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | 4.74 | 4.69 | 5.37 | extracted |
+| DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0 | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | 708 | 523 | 668 | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | 4.70 | 4.44 | 5.45 | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | 4.80 | 4.60 | 5.44 | extracted |
 | Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
 | OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.6 | schematic |
 | Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
@@ -55,7 +58,7 @@ real-number model, which is not built yet.
 | qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
-The tt sine record reads HD2 at -83.8 dBc and HD3 at -76.2 dBc. It holds no
+The tt sine record reads HD2 at -80.0 dBc and HD3 at -76.7 dBc. It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
