@@ -99,8 +99,9 @@ its margin, so it cannot show a smaller move. The second comparison moved it
 by one code at tt the other way. This is the one figure for which the
 tenth-of-margin showing is not made, and the option is kept in the track
 deck all the same, because it halves the three track runs, which took 99 of
-the 351 CPU-minutes of the CI run of e41cf22. A repeat at ff_hot with both options and the
-Sparse solver in place of KLU read the same error and 0.3 mV less headroom.
+the 351 CPU-minutes of the CI run of e41cf22. A repeat at ff_hot with both
+options and the Sparse solver in place of KLU read the same error and 0.3 mV
+less headroom.
 
 Offset trip search
 ------------------
@@ -108,14 +109,21 @@ Offset trip search
 sa_offset now finds both trip points on coarse ramps of 12 clocks (4 mV steps
 of x2), then reads them from fine ramps of 16 clocks (0.5 mV steps) centred
 half a coarse step below the first input that tripped, 72 clocks in all
-against 166 for the former 80-clock ramps with their 0.6 mV steps. In ten
-samples at tt (``signoff sim signoff/puffer.toml sa_offset --samples 10``,
-extracted core) the upper and lower sigma read 4.86 and 5.82 mV, against
-4.82 and 5.77 mV for the former ramps. Single samples moved by 0.25 mV rms,
-about the step of either search. The largest move, 0.64 mV, came from a
-decision of the former bench read during the jump between its ramps
-(doc/design_notes.rst). In the CI run a sample took 28 s of wall time on
-average with seven others beside it, against 49 s in the CI run of e41cf22.
+against 166 for the former 80-clock ramps with their 0.6 mV steps. Thirty
+samples at each corner (``signoff sim signoff/puffer.toml sa_offset``,
+extracted core) read upper and lower sigma of 4.70 and 4.80 mV at tt, 4.44
+and 4.60 mV at ss_cold and 5.45 and 5.44 mV at ff_hot, against 4.71 and 4.74,
+4.41 and 4.69, and 5.44 and 5.37 mV in the CI run of e41cf22. The lower
+sigma at ff_hot moved by 0.07 mV, a little more than a tenth of its margin
+(0.063 mV). The search changes no simulator option, and its fine step at the
+quantizer, 0.44 mV, is finer than the former 0.52 mV. In ten samples
+at tt an earlier version of the search (its jumps in the quarter clock after
+an edge) moved single samples by 0.25 mV rms against the former ramps, about
+the step of either search. The largest move, 0.64 mV, came from a decision of
+the former bench read during the jump between its ramps
+(doc/design_notes.rst). In the CI run of b2f91fa a sample took 20 s of wall
+time on average with seven others beside it, against 49 s in the CI run of
+e41cf22.
 
 Modulator clock
 ---------------
@@ -151,8 +159,8 @@ Modulator clock
    * - as delivered, qcore extracted
      - CI sine, with up to seven other runs beside it
      - 2113
-     - 2886
-     - 1.37
+     - 2735
+     - 1.29
 
 An earlier estimate put the schematic of the shared retiming at about 0.92 s
 a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
@@ -164,18 +172,19 @@ CI run
 ------
 
 The CI run was ``bash .ci/run`` with CI=true and an empty HOME in a clean
-clone of commit 1162bd2, with ``../shared`` beside it, on eight cores. It
-ended in SIGNOFF FAIL for puffer, because three samples of the former offset
-search failed at ss_cold (doc/design_notes.rst), and SIGNOFF PASS for qcore.
-It took 57 minutes 47 seconds of wall time and 252 CPU-minutes (15015 s user
-and 119 s system, from ``/usr/bin/time -v``), against 78 minutes and 351
-CPU-minutes for the CI run of e41cf22. One scratch track run shared the
-machine for its first 17 minutes, and three offset runs for 6 minutes near
-its end. signoff/qcore.toml took about 4 minutes. The puffer spec check took
-3224 s, and its sine run started 9.5 minutes into it, after the offset
-samples, and ended last.
+clone of commit b2f91fa, with ``../shared`` beside it, on eight cores with
+nothing else running. It passed (exit 0): SIGNOFF PASS for qcore and SIGNOFF
+OPEN for puffer, 15 of 22 spec items met and every failure on the pending
+list. It took 53 minutes 23 seconds of wall time and 217 CPU-minutes (12910 s
+user and 118 s system, from ``/usr/bin/time -v``), against 78 minutes and 351
+CPU-minutes for the CI run of e41cf22. signoff/qcore.toml took about 4
+minutes. The puffer spec check took 2975 s, and its sine run started 7.7
+minutes into it, after the offset samples, and ended last. The run of commit
+1162bd2 before it failed on three offset samples at ss_cold
+(doc/design_notes.rst) and took 58 minutes and 252 CPU-minutes, without
+``bypass=1`` in the counting deck.
 
-.. list-table:: Longest run of each bench in the CI run of 1162bd2
+.. list-table:: Longest run of each bench in the CI run of b2f91fa
    :header-rows: 1
 
    * - Bench
@@ -185,22 +194,22 @@ samples, and ended last.
      - In the CI run of e41cf22 (min)
    * - sine
      - 1 (tt)
-     - 48
+     - 46
      - 90
      - 65
    * - testmode
      - 3
-     - 31
+     - 25
      - 75
      - 40
    * - track
      - 3
-     - 23
+     - 22
      - 45
      - 33
    * - sa_offset
      - 90 (30 samples at three corners)
-     - 0.5
+     - 0.4
      - 30 (signoff's default)
      - 0.9
    * - sa_delay
@@ -216,7 +225,7 @@ samples, and ended last.
 
 Each run is one thread, so its CPU time is close to its wall time. With
 seven or eight runs side by side each runs slower than alone, and the sine
-run read 1.37 CPU s a clock there.
+run read 1.29 CPU s a clock there. An offset sample took 20 s on average.
 
 Bars
 ----
@@ -232,23 +241,23 @@ Bars
      - 0.90 s (273-clock record, 245 s user), not met
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - 58 minutes (CI run of 1162bd2), not met
+     - 53 minutes (CI run of b2f91fa), not met
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - 252 CPU-minutes (CI run of 1162bd2), not met
+     - 217 CPU-minutes (CI run of b2f91fa), not met
    * - sa_offset, CPU a sample
      - at most 15 s
-     - about 28 s with seven runs beside it (CI run of 1162bd2), not met
+     - about 20 s with seven runs beside it (CI run of b2f91fa), not met
    * - testmode, CPU a corner
      - at most 15 minutes
-     - about 31 minutes with seven runs beside it (CI run of 1162bd2, before ``bypass=1``), not met
+     - about 25 minutes with seven runs beside it (CI run of b2f91fa), not met
    * - every bench's longest run under half its ``minutes``
      -
-     - not met: sine 48 of 90 and track 23 of 45 minutes; testmode 31 of 75 met
+     - met by testmode (25 of 75) and track (22 of 45), not by sine (46 of 90 minutes)
 
-On a machine of two cores the 252 CPU-minutes alone would take more than two
-hours of wall time, unless each run goes faster with fewer beside it, as the
-273-clock record did alone (0.90 against 1.37 CPU s a clock). The next steps
+On a machine of two cores the 217 CPU-minutes would take about 110 minutes of
+wall time, less if each run goes faster with fewer beside it, as the
+273-clock record did alone (0.90 against 1.29 CPU s a clock). The next steps
 for cost are fewer devices that switch every clock (smaller flip-flops in
 the DAC retiming and dac_rotate) and a shorter counting frame in the
 test-mode bench.

@@ -23,11 +23,8 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-commit 1162bd2 (`signoff run` on `signoff/qcore.toml` and
-`signoff/puffer.toml`), by the bench named in the first column. The offsets
-are the exception: that run stopped on three samples of the former offset
-search at ss_cold, so they come from `signoff sim signoff/puffer.toml
-sa_offset` with the present search at each corner. Rows marked extracted simulate the drawn
+commit b2f91fa (`signoff run` on `signoff/qcore.toml` and
+`signoff/puffer.toml`), by the bench named in the first column. Rows marked extracted simulate the drawn
 quantizer core as Magic extracts it (capacitance only) with the other blocks
 as schematics, and the rest simulate schematics with junction areas and
 estimated wire loads. Since the drawn core is part of the modulator, the
