@@ -141,9 +141,8 @@ differential input of qcore. The ideal threshold is the +(thp-thn) of the
 ladder in the same run for upper, and -(thp-thn) for lower. Sigma is over 30
 mismatch samples. The delay runs from clk (50%) to the SR latch output (50%)
 at 5 mV beyond the measured trip point, the worst of both comparators and
-both signs. The extracted figures come from the CI run of ``make check``
-(offsets from the run of b2f91fa with the fine-ramp search), where qcore is
-the drawn core, and the schematic ones from ``signoff sim
+both signs. The extracted figures come from the CI run of ``make check`` on
+b2f91fa, where qcore is the drawn core, and the schematic ones from ``signoff sim
 signoff/puffer.toml sa_delay`` and ``sa_offset`` with the schematic of qcore.
 Both carry the kickback cancellation.
 
