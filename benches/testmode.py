@@ -187,6 +187,9 @@ Clower_held lower_held 0 50f
 """ + RECORD
 
 
+COSIM = "build/cosim/test_ctrl.vvp"
+
+
 def inline(path, root):
     """Text of a project SPICE file with its own includes written in place.
 
@@ -200,8 +203,20 @@ def inline(path, root):
             if len(fields) == 2 and fields[0].lower() == ".include":
                 lines.append(inline(fields[1], root))
             else:
+                line = line.replace(f"$ROOT/{COSIM}", os.path.basename(COSIM))
                 lines.append(line.replace("$ROOT", root).rstrip("\n"))
     return "\n".join(lines)
+
+
+def link_cosim(folder, root):
+    """Reach the compiled test logic through a link in the run folder.
+
+    ngspice lowercases the netlist, so a project path with capitals would not
+    find the file named in sim_args.
+    """
+    link = os.path.join(folder, os.path.basename(COSIM))
+    if not os.path.lexists(link):
+        os.symlink(os.path.join(root, COSIM), link)
 
 
 def run_deck(text, name, folder):
@@ -211,7 +226,7 @@ def run_deck(text, name, folder):
     log = os.path.join(folder, name + ".log")
     print(f"testmode: running {name}", flush=True)
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT)
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     failed = [line for line in text.splitlines()
@@ -307,6 +322,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
     header = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    link_cosim(folder, os.getcwd())
     environment = dict(header, modulator=inline("spice/modulator.spice", os.getcwd()))
     quantizer = dict(header, quantizer=inline("spice/quantizer.spice", os.getcwd()))
 

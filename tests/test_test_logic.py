@@ -20,6 +20,8 @@ def inline(text):
         if match:
             lines.append(inline((ROOT / match.group(1)).read_text()))
         else:
+            # Reach the compiled logic through a link, because ngspice lowercases the netlist
+            line = line.replace(f"$ROOT/build/cosim/{COMPILED.name}", COMPILED.name)
             lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines)
 
@@ -38,6 +40,7 @@ def smoke(tmp_path_factory):
     if not COMPILED.exists():
         raise FileNotFoundError(f"{COMPILED} is missing; run make cosim")
     folder = tmp_path_factory.mktemp("test_logic")
+    (folder / COMPILED.name).symlink_to(COMPILED)
     (folder / "run.sp").write_text(inline(DECK.read_text()) + "\n")
     print(f"running {DECK.name} in {folder}")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
