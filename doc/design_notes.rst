@@ -89,6 +89,15 @@ Modulator clock cost held at twice its size by the test logic
    terminals did not move. doc/cpu_time.rst gives the runs that compare the
    figures before and after.
 
+Test logic silent in a clone whose path has capitals
+   Cause: ngspice lowercases the netlist, the file name in d_cosim's
+   sim_args too. The test-logic smoke test and the testmode bench wrote the
+   absolute path of the compiled logic there, so in a clone under a
+   temporary folder with capitals the co-simulation never started, tvalid
+   never rose and the smoke test failed (CI run of 3953816).
+   Fix: both reach the compiled logic through a lowercase link in their run
+   folder, as signoff's own runs do.
+
 Transmission gates as DAC switches
    Cause: at 1.4 V the NMOS of a transmission gate has about 0.4 V of gate
    drive, and at 0.4 V the PMOS has as little. The PMOS alone to VREFP read
