@@ -52,13 +52,21 @@ setup:
 test: all
 	$(PYTHON) -m pytest -q -rxX tests
 
+# Run both sign-off configurations side by side, since the modulator's sine run sets the time
+# The drawn core's lines carry a "qcore:" prefix, and a failed run of either fails the target.
+SIGNOFF_BOTH = status=0; mkdir -p build; rm -f build/qcore.status; \
+	( signoff run signoff/qcore.toml; echo $$? > build/qcore.status ) 2>&1 | sed -u 's/^/qcore: /' & \
+	signoff run signoff/puffer.toml || status=1; \
+	wait; test "$$(cat build/qcore.status 2>/dev/null)" = 0 || status=1; \
+	exit $$status
+
 # Run the tests, then the whole sign-off
 check: test
-	status=0; signoff run signoff/qcore.toml || status=1; signoff run signoff/puffer.toml || status=1; exit $$status
+	$(SIGNOFF_BOTH)
 
 # Run the whole sign-off
 signoff: all
-	status=0; signoff run signoff/qcore.toml || status=1; signoff run signoff/puffer.toml || status=1; exit $$status
+	$(SIGNOFF_BOTH)
 
 # Run the main job: the modulator on transistors at typical
 sine: all

@@ -16,7 +16,8 @@ FINE_CLOCKS = 80
 FINE_SPAN = 0.004             # second ramp, the first estimate +-4 mV
 THRESHOLD = 1.0 / 12          # ladder taps 11 and 13 of 24 across 1 V
 STEP = 0.002                  # distance of each test level from its trip point
-PHASE_CLOCKS = 330            # one restart of test mode: sync, 32 settle, 256 count, 18 out
+PHASE_CLOCKS = 314            # one restart of test mode: sync, 32 settle, 256 count, 18 out, 4 idle
+RELEASE = 310.25              # test_en falls a clock after the frame, a quarter clock after an edge
 FIRST = 8
 
 SUPPLIES = """Vvdd vdd 0 {{vdd}}
@@ -31,9 +32,10 @@ Crefn vrefn 0 100p
 
 RECORD = """.control
 set num_threads=1
-* Keep the default truncation tolerance of 7. ngspice cuts it to 1 whenever XSPICE
-* instances are present (here the test logic), which doubles the time points.
-set xtrtol=7
+* Set the truncation tolerance to 14, twice ngspice's default. ngspice cuts it to 1
+* whenever XSPICE instances are present (here the test logic), which doubles the time
+* points. Runs at 7 and at 14 moved no figure by a tenth of its margin.
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save {saves}
@@ -290,8 +292,8 @@ def count_deck(environment, folder, levels):
         begin = (FIRST + index * PHASE_CLOCKS) * PERIOD
         points += [(begin, level), (begin + (PHASE_CLOCKS - 1) * PERIOD, level)]
         enable += [(begin + 0.25 * PERIOD, 0), (begin + 0.25 * PERIOD + 100e-12, 1),
-                   (begin + (PHASE_CLOCKS - 10.25) * PERIOD, 1),
-                   (begin + (PHASE_CLOCKS - 10.25) * PERIOD + 100e-12, 0)]
+                   (begin + RELEASE * PERIOD, 1),
+                   (begin + RELEASE * PERIOD + 100e-12, 0)]
         phases.append((FIRST + index * PHASE_CLOCKS, FIRST + (index + 1) * PHASE_CLOCKS))
     finish = (FIRST + len(levels) * PHASE_CLOCKS) * PERIOD
     points = [(0, levels[0])] + points

@@ -69,9 +69,10 @@ Ctvalid tvalid 0 10f
 
 .control
 set num_threads=1
-* Keep the default truncation tolerance of 7. ngspice cuts it to 1 whenever XSPICE
-* instances are present (here the test logic), which doubles the time points.
-set xtrtol=7
+* Set the truncation tolerance to 14, twice ngspice's default. ngspice cuts it to 1
+* whenever XSPICE instances are present (here the test logic), which doubles the time
+* points. Runs at 7 and at 14 moved no figure by a tenth of its margin.
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n

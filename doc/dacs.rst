@@ -14,8 +14,8 @@ by a ``dac_retime`` flip-flop on the rising edge of ``clkb``. The flip-flop
 gives its drive in both polarities, and every element node has its own
 ``dac_switch``, which is one inverter driving the gates of a PMOS to VREFP and
 an NMOS to VREFN. No code-dependent gate lies after the edge, and every
-element node sees the same stages from ``clkb``: two clock inverters, a slave
-latch, its output inverter, the switch driver and the switch.
+element node sees the same stages from ``clkb``: a slave latch, its output
+inverter, the switch driver and the switch.
 
 .. list-table:: Element wiring in ``dac1`` and ``dac_fixed``
    :header-rows: 1
@@ -54,11 +54,16 @@ NAND with its complement (``hold_nand``), whichever gives the wanted polarity
 without an extra inverter. A NAND output is retimed with the flip-flop outputs
 swapped, because both polarities come out together.
 
-``dac_retime`` has a static master latch and two equal dynamic slave latches,
+``dac_retime`` has a dynamic master latch and two equal dynamic slave latches,
 one fed from each side of the master. Both slaves open on the same edge and
 their inputs have settled half a clock earlier, so both polarities of a drive
-change together. The slaves have no keeper because they hold for only half a
-clock. ``ck_n`` and ``ck`` are made locally from ``clkb`` by two inverters.
+change together. No latch has a keeper, because each holds for only half a
+clock of the running 64 MHz clock; the modulator is not meant to work with
+its clock stopped. The two clock phases come from ``clock_inverter``, once
+for all five flip-flops: ``clkb_n`` is its second stage and ``clkb`` its
+third, so ``clkb_n`` leads by one stage. The slave PMOS therefore opens
+before the slave NMOS, which keeps q rising with its fall (see the problems
+below).
 The 10 um PMOS of the slave output inverter sets the rise of q against its
 fall, and the driver in ``dac_switch`` (3.1 um NMOS, 8 um PMOS) sets the fall
 of the switch gate against its rise. An element node rises through the PMOS
@@ -80,14 +85,16 @@ gives ea from ``lower`` and eb from ``upper`` while ``pair`` is high, and the
 other way round while it is low. Its pair flip-flop takes ``pair xor zero``
 on the same ``clkb`` edge, where ``zero`` marks a code 0 that is being sent,
 and is cleared while ``hold`` is high. The element pair thus alternates after
-every code 0. The pair flip-flop has the same static master and one dynamic
-slave, with ``clkb`` itself on the gates where ``dac_retime`` uses ``ck``.
+every code 0. The pair flip-flop has the same dynamic master and one dynamic
+slave on the same two phases.
 
 A new ``pair`` reaches the master of the DAC1 flip-flops through the pair
-slave, its output inverter, the AOI gate and the hold gate, four stages after
-``clkb``. That master closes when ``ck`` rises, two inverter delays after
-``clkb``. That difference is the hold margin of the rotation path. Keep it
-when the cells are drawn, and never buffer ``clkb`` into one flip-flop alone.
+slave, its output inverter, the AOI gate and the hold gate. The pair slave
+starts to pass it when ``clkb_n`` falls, and the DAC1 masters close fully
+when ``clkb`` rises one stage later, so the hold margin of the rotation path
+is the delay of those three gates less one clock stage. Keep it when the
+cells are drawn: take both phases from ``clock_inverter`` for every
+flip-flop, and never buffer them into one flip-flop alone.
 
 A decision that is still moving at the ``clkb`` edge could be taken
 differently by the four flip-flops, so the held decisions must settle before
@@ -105,9 +112,9 @@ differently by the four flip-flops, so the held decisions must settle before
      - in
      - gated drive
    * - 
-     - clkb
+     - clkb, clkb_n
      - in
-     - retiming clock, rising edge
+     - retiming clock phases from ``clock_inverter``, rising edge of clkb
    * - 
      - q, q_b
      - out
@@ -125,25 +132,25 @@ differently by the four flip-flops, so the held decisions must settle before
      - inout
      - references
    * - ``dac_rotate``
-     - clkb, upper, lower, hold
+     - clkb, clkb_n, upper, lower, hold
      - in
-     - clock, held decisions, hold
+     - clock phases, held decisions, hold
    * - 
      - ea_b, eb_b
      - out
      - rotated drives of DAC1, inverted
    * - ``dac1``
-     - clkb, upper, lower, hold
+     - clkb, clkb_n, upper, lower, hold
      - in
-     - clock, held decisions, hold
+     - clock phases, held decisions, hold
    * - 
      - ep1, ep2, en1, en2
      - out
      - element nodes
    * - ``dac_fixed_drive``
-     - clkb, upper, lower, hold
+     - clkb, clkb_n, upper, lower, hold
      - in
-     - clock, held decisions, hold
+     - clock phases, held decisions, hold
    * - 
      - qu, qu_b, ql, ql_b
      - out
@@ -162,56 +169,70 @@ Every cell also has ``vdd`` and ``vss``, and ``dac1`` and ``dac_fixed`` have
 the retimed drives instead of ``clkb``, the decisions and ``hold``, and
 ``modulator`` places one ``dac_fixed_drive`` for both fixed DACs.
 
-``clock_inverter`` makes ``clkb`` from ``clk`` with three tapered stages for
-the five flip-flops and 30 fF of estimated wire.
+``clock_inverter`` makes ``clkb_n`` (second stage) and ``clkb`` (third
+stage) from ``clk`` for the five flip-flops: 23 um of flip-flop gates and
+20 fF of estimated wire on ``clkb_n``, 11 um of gates and 30 fF on
+``clkb``.
 
 Results
 -------
 
-The figures come from the whole modulator on transistors (schematic), with
-the sine bench shortened to 16 settling and 256 recorded clocks and every
-element node written by ``wrdata``. The delay runs from ``clkb`` crossing half
-the supply to the element node crossing 0.9 V, over every code step in the
+The figures come from the whole modulator on transistors (qcore extracted,
+the other cells schematic), with a copy of the sine deck shortened to 16
+settling and 256 recorded clocks that writes ``clkb``, the held decisions and
+every element node at every time point. It ran through ``signoff sim`` with a
+scratch configuration at tt, ss_cold and ff_hot, beside the same record of the
+former flip-flops (local clock inverters in each flip-flop and static
+masters, commit 23cb5f7). The delay runs from ``clkb`` crossing half the
+supply to the element node crossing 0.9 V, over every code step in the
 record. The spread is the largest difference for one node between any two of
 its crossings, rising or falling. The setup is the least time from the last
 crossing of ``upper_held`` or ``lower_held`` at half the supply to the next
-``clkb`` edge. That deck and its scratch configuration are not part of the
-project. In every run each DAC1 code 0 used the other element pair, the three
-DACs showed the same code after every edge, and hold left ep1 and en2 at
-VREFP and ep2 and en1 at VREFN.
+``clkb`` edge. That deck, its configuration and the script that read the
+crossings are not part of the project. In every run each DAC1 code 0 used the
+other element pair from the code 0 before, the three DACs showed the same
+code after every edge, and hold left ep1 and en2 at VREFP and ep2 and en1 at
+VREFN.
 
-.. list-table:: ``clkb`` to element node delay, short sine record (schematic)
+.. list-table:: ``clkb`` to element node delay, short sine record (qcore extracted, the rest schematic)
    :header-rows: 1
 
    * - Corner
      - Delay (ps)
      - Largest spread on one node (ps)
      - Least setup of the held decisions (ns)
+     - Former flip-flops: delay, spread (ps)
    * - tt
-     - 264 to 299
-     - 14
-     - 6.46
+     - 177 to 222
+     - 20
+     - 5.09
+     - 269 to 304, 20
    * - ss_cold
-     - 389 to 438
-     - 24 (DAC1), 19 (others)
-     - 6.13, and one decision 0.45 ns late
+     - 275 to 320
+     - 11
+     - 1.77
+     - 403 to 435, 23
    * - ff_hot
-     - 200 to 233
-     - 16
-     - 6.59
+     - 134 to 173
+     - 21
+     - 6.35
+     - 204 to 241, 22
 
-Within each corner the DAC1 nodes switch about 20 ps before the others (at
-tt 264 to 277 ps against 285 to 299 ps), as explained above. Every node
-rises later than it falls at tt (10 to 14 ps) and ff_hot (12 to 16 ps) and
-earlier at ss_cold (13 to 24 ps), so the DAC1 nodes miss the 20 ps goal at
-ss_cold. In the tt run the ``clkb`` of the DACs led the ``clkb`` of ``qcore``
-by 47 to 49 ps.
+The element nodes switch about 90 ps sooner after ``clkb`` than before, by
+the clock stage that each flip-flop no longer has. At ss_cold the edges of
+each node now lie within 11 ps of each other, inside the 20 ps goal (the
+former flip-flops gave 23 ps there). At tt and ff_hot every node rises 14 to
+19 ps later than it falls, as before. Within each corner the DAC1 nodes
+switch about 20 ps before the others, as explained above; over all twelve
+element nodes the edges span 45, 45 and 39 ps at tt, ss_cold and ff_hot. The
+least setup moves from record to record with the slowest decision in it; the
+former flip-flops read 4.83, 2.56 and 6.25 ns in their records.
 
-In the ss_cold record one ``lower_held`` decision came 8.4 ns after its
-``clk`` edge, 0.45 ns after the ``clkb`` edge, where a decision normally
-comes 1 to 2 ns after ``clk``. All four flip-flops took the previous level,
-so the three DACs still agreed. The setup given for ss_cold leaves that
-decision out.
+The three runs took 702 s of user time against 783 s for the former
+flip-flops, side by side on the same machine, 10% less. The modulator lost 30
+transistors: six in each ``dac_retime`` (the two local clock inverters and
+the master's feedback gate) and six in ``dac_rotate`` (its clock inverter,
+the master's feedback inverter and its feedback gate).
 
 An on-resistance deck drives one ``dac_retime`` and two ``dac_switch``
 instances, each into a 120 kOhm DAC1 element to 0.9 V, and reads the drop
@@ -271,6 +292,13 @@ Problems met in the shared retiming
        ss_cold.
      - ``ck`` from a second local inverter, so that the PMOS opens first, as
        in the old flip-flop. Then the flip-flop offsets part of the switch.
+   * - With the clock phases shared by all five flip-flops, ``clkb_n`` first
+       came from a fourth stage after ``clkb``. The element nodes then spread
+       by 50 to 61 ps at ss_cold (11 to 20 ps at tt).
+     - The slave NMOS, on ``clkb``, opened a stage before the slave PMOS, the
+       failure met before with ``clkb`` on the slave NMOS.
+     - ``clkb_n`` from the second stage, a stage before ``clkb``: 11 ps at
+       ss_cold.
    * - With a 4.5 um switch NMOS the element nodes fell 37 ps later than they
        rose at ss_cold, against 0 at tt.
      - The NMOS passes 0.4 V with a gate drive that falls with the supply,

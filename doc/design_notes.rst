@@ -105,6 +105,17 @@ Transmission gates as DAC switches
    Fix: a PMOS to VREFP and a 12 um NMOS to VREFN on one driver. The DAC1
    switch reads at most 347 ohm (ss_cold), under the 480 ohm budget.
 
+Shared flip-flop clock phases in the wrong order
+   Cause: to drop the two local clock inverters of each DAC flip-flop, the
+   first cut took ``clkb_n`` from a fourth stage of ``clock_inverter``, after
+   ``clkb``. The slave NMOS then opened a stage before the slave PMOS, and the
+   element nodes spread by 50 to 61 ps at ss_cold (short sine record of
+   doc/dacs.rst, qcore extracted), the failure already listed there for
+   ``clkb`` on the slave NMOS.
+   Fix: ``clkb_n`` is the buffer's second stage, a stage before ``clkb``, as
+   the local ``ck_n`` led ``ck`` before. The nodes then spread by 11 ps at
+   ss_cold.
+
 Integrators
 -----------
 

@@ -69,8 +69,8 @@ xmp2 y hold stack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1
 .ends hold_nor
 
 * DAC1 with element rotation
-.subckt dac1 clkb upper lower hold ep1 ep2 en1 en2 vrefp vrefn vdd vss
-xrotate clkb upper lower hold ea_b eb_b vdd vss dac_rotate
+.subckt dac1 clkb clkb_n upper lower hold ep1 ep2 en1 en2 vrefp vrefn vdd vss
+xrotate clkb clkb_n upper lower hold ea_b eb_b vdd vss dac_rotate
 xhold hold hold_b vdd vss hold_inverter
 
 * Gate each drive with hold
@@ -78,8 +78,8 @@ xgate_a ea_b hold a vdd vss hold_nor
 xgate_b eb_b hold_b b_b vdd vss hold_nand
 
 * Retime each drive once
-xretime_a a clkb qa qa_b vdd vss dac_retime
-xretime_b b_b clkb qb_b qb vdd vss dac_retime
+xretime_a a clkb clkb_n qa qa_b vdd vss dac_retime
+xretime_b b_b clkb clkb_n qb_b qb vdd vss dac_retime
 
 * Element switches
 xswitch_p1 qa_b ep1 vrefp vrefn vdd vss dac_switch
@@ -114,7 +114,7 @@ cwire_en2 en2 vss 20f
 .ends dac1
 
 * Retimed drives shared by DAC2 and the compensation DAC
-.subckt dac_fixed_drive clkb upper lower hold qu qu_b ql ql_b vdd vss
+.subckt dac_fixed_drive clkb clkb_n upper lower hold qu qu_b ql ql_b vdd vss
 xhold hold hold_b vdd vss hold_inverter
 
 * Gate each drive with hold
@@ -122,8 +122,8 @@ xgate_upper upper hold_b upper_gated_b vdd vss hold_nand
 xgate_lower lower hold lower_gated_b vdd vss hold_nor
 
 * Retime each drive once
-xretime_upper upper_gated_b clkb qu_b qu vdd vss dac_retime
-xretime_lower lower_gated_b clkb ql ql_b vdd vss dac_retime
+xretime_upper upper_gated_b clkb clkb_n qu_b qu vdd vss dac_retime
+xretime_lower lower_gated_b clkb clkb_n ql ql_b vdd vss dac_retime
 
 * estimated wire load
 cwire_upper upper vss 10f

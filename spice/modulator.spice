@@ -18,9 +18,9 @@ Xquant x2p x2n dcp1 dcp2 dcn1 dcn2 test_p test_n test_sel clk vrefp vrefn upper 
 + vdd vss quantizer
 
 * Feedback DACs, each element drive retimed once on clkb from the held decisions
-Xclock clk clkb vdd vss clock_inverter
-Xdac1 clkb upper_held lower_held loop_open d1p1 d1p2 d1n1 d1n2 vrefp vrefn vdd vss dac1
-Xdrive clkb upper_held lower_held loop_open upper_q upper_q_b lower_q lower_q_b vdd vss dac_fixed_drive
+Xclock clk clkb clkb_n vdd vss clock_inverter
+Xdac1 clkb clkb_n upper_held lower_held loop_open d1p1 d1p2 d1n1 d1n2 vrefp vrefn vdd vss dac1
+Xdrive clkb clkb_n upper_held lower_held loop_open upper_q upper_q_b lower_q lower_q_b vdd vss dac_fixed_drive
 Xdac2 upper_q upper_q_b lower_q lower_q_b d2p1 d2p2 d2n1 d2n2 vrefp vrefn vdd vss dac_fixed
 Xdacc upper_q upper_q_b lower_q lower_q_b dcp1 dcp2 dcn1 dcn2 vrefp vrefn vdd vss dac_fixed
 

@@ -9,6 +9,8 @@ C {devices/ipin.sym} -300 -150 0 0 {name=p1 lab=d}
 C {devices/lab_pin.sym} -300 -150 0 1 {name=l1 sig_type=std_logic lab=d}
 C {devices/ipin.sym} -300 -110 0 0 {name=p2 lab=clkb}
 C {devices/lab_pin.sym} -300 -110 0 1 {name=l2 sig_type=std_logic lab=clkb}
+C {devices/ipin.sym} -300 -130 0 0 {name=p7 lab=clkb_n}
+C {devices/lab_pin.sym} -300 -130 0 1 {name=l87 sig_type=std_logic lab=clkb_n}
 C {devices/opin.sym} -300 -70 0 0 {name=p3 lab=q}
 C {devices/lab_pin.sym} -300 -70 0 1 {name=l3 sig_type=std_logic lab=q}
 C {devices/opin.sym} -300 -30 0 0 {name=p4 lab=q_b}
@@ -17,39 +19,15 @@ C {devices/iopin.sym} -300 10 0 0 {name=p5 lab=vdd}
 C {devices/lab_pin.sym} -300 10 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=vss}
 C {devices/lab_pin.sym} -300 50 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l7 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {drives ck and 4 TG gates} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MCBP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l11 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l12 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {2x n} 420 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MCKN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l15 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l16 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {drives 4 TG gates, a stage after ck_n} 680 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MCKP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l19 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l20 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {2x n} 940 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MMIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l23 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l25 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {master open while clkb is low} 1200 45 0 0 0.2 0.2 {}
+T {master open while clkb is low, holds on MMVN and MMVP for half a clock} 1200 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MMIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l27 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l28 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l28 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {2x n} 1460 45 0 0 0.2 0.2 {}
@@ -77,27 +55,15 @@ C {devices/lab_pin.sym} 700 220 0 0 {name=l44 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 740 190 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 220 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {3x n for the wide slave p} 680 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 220 0 0 {name=MMKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l47 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 960 220 0 0 {name=l48 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1000 250 0 1 {name=l49 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1000 220 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {feedback TG, minimum} 940 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 220 0 0 {name=MMKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l51 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l52 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1260 190 0 1 {name=l53 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1260 220 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {2x n} 1200 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=MSAIN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 190 0 1 {name=l55 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 1480 220 0 0 {name=l56 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1480 220 0 0 {name=l56 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l57 sig_type=std_logic lab=master_back}
 C {devices/lab_pin.sym} 1520 220 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {slave open while clkb is high, no keeper} 1460 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 220 0 0 {name=MSAIP L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 250 0 1 {name=l59 sig_type=std_logic lab=slave_a}
-C {devices/lab_pin.sym} 1740 220 0 0 {name=l60 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 1740 220 0 0 {name=l60 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1780 190 0 1 {name=l61 sig_type=std_logic lab=master_back}
 C {devices/lab_pin.sym} 1780 220 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {3x n, the slave rises through it} 1720 265 0 0 0.2 0.2 {}
@@ -115,13 +81,13 @@ C {devices/lab_pin.sym} 480 440 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {sets the rise of q against its fall} 420 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=MSBIN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 410 0 1 {name=l71 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 700 440 0 0 {name=l72 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 700 440 0 0 {name=l72 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 740 470 0 1 {name=l73 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 740 440 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {slave open while clkb is high, no keeper} 680 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 440 0 0 {name=MSBIP L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 470 0 1 {name=l75 sig_type=std_logic lab=slave_b}
-C {devices/lab_pin.sym} 960 440 0 0 {name=l76 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 960 440 0 0 {name=l76 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1000 410 0 1 {name=l77 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 1000 440 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {3x n, the slave rises through it} 940 485 0 0 0.2 0.2 {}

@@ -7,6 +7,8 @@ E {}
 T {DAC1 element rotation} 0 -220 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -300 -150 0 0 {name=p1 lab=clkb}
 C {devices/lab_pin.sym} -300 -150 0 1 {name=l1 sig_type=std_logic lab=clkb}
+C {devices/ipin.sym} -300 -170 0 0 {name=p9 lab=clkb_n}
+C {devices/lab_pin.sym} -300 -170 0 1 {name=l200 sig_type=std_logic lab=clkb_n}
 C {devices/ipin.sym} -300 -110 0 0 {name=p2 lab=upper}
 C {devices/lab_pin.sym} -300 -110 0 1 {name=l2 sig_type=std_logic lab=upper}
 C {devices/ipin.sym} -300 -70 0 0 {name=p3 lab=lower}
@@ -21,18 +23,6 @@ C {devices/iopin.sym} -300 90 0 0 {name=p7 lab=vdd}
 C {devices/lab_pin.sym} -300 90 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -300 130 0 0 {name=p8 lab=vss}
 C {devices/lab_pin.sym} -300 130 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCBN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {the only local clock stage, drives 3 TG gates} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MCBP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l13 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l14 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {2x n} 420 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MUN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l17 sig_type=std_logic lab=upper_b}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l18 sig_type=std_logic lab=upper}
@@ -131,10 +121,10 @@ C {devices/lab_pin.sym} 1000 440 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {matches MRP1} 940 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 440 0 0 {name=MMIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 410 0 1 {name=l81 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 440 0 0 {name=l82 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 1220 440 0 0 {name=l82 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1260 470 0 1 {name=l83 sig_type=std_logic lab=pair_d}
 C {devices/lab_pin.sym} 1260 440 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {master open while clkb is low} 1200 485 0 0 0.2 0.2 {}
+T {master open while clkb is low, holds on MMVN and MMVP for half a clock} 1200 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 440 0 0 {name=MMIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l85 sig_type=std_logic lab=master}
 C {devices/lab_pin.sym} 1480 440 0 0 {name=l86 sig_type=std_logic lab=clkb}
@@ -153,30 +143,6 @@ C {devices/lab_pin.sym} 180 660 0 0 {name=l94 sig_type=std_logic lab=master}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {2x n} 160 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 660 0 0 {name=MMFN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 630 0 1 {name=l97 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 440 660 0 0 {name=l98 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 480 690 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 660 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {feedback, minimum} 420 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 660 0 0 {name=MMFP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 690 0 1 {name=l101 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 700 660 0 0 {name=l102 sig_type=std_logic lab=master_b}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 740 660 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {2x n} 680 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 660 0 0 {name=MMKN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l105 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 960 660 0 0 {name=l106 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 1000 690 0 1 {name=l107 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1000 660 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {feedback TG, minimum} 940 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 660 0 0 {name=MMKP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 690 0 1 {name=l109 sig_type=std_logic lab=master}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l110 sig_type=std_logic lab=ck_n}
-C {devices/lab_pin.sym} 1260 630 0 1 {name=l111 sig_type=std_logic lab=master_back}
-C {devices/lab_pin.sym} 1260 660 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {2x n} 1200 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=MSIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l113 sig_type=std_logic lab=slave}
 C {devices/lab_pin.sym} 1480 660 0 0 {name=l114 sig_type=std_logic lab=clkb}
@@ -185,7 +151,7 @@ C {devices/lab_pin.sym} 1520 660 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {slave open while clkb is high, no keeper} 1460 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 660 0 0 {name=MSIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 690 0 1 {name=l117 sig_type=std_logic lab=slave}
-C {devices/lab_pin.sym} 1740 660 0 0 {name=l118 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 1740 660 0 0 {name=l118 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1780 630 0 1 {name=l119 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 1780 660 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {2x n} 1720 705 0 0 0.2 0.2 {}
