@@ -69,10 +69,10 @@ Ctvalid tvalid 0 10f
 
 .control
 set num_threads=1
-* Set the truncation tolerance to 14, twice ngspice's default. ngspice cuts it to 1
-* whenever XSPICE instances are present (here the test logic), which doubles the time
-* points. Runs at 7 and at 14 moved no figure by a tenth of its margin.
-set xtrtol=14
+* Keep the default truncation tolerance of 7. ngspice cuts it to 1 whenever XSPICE
+* instances are present (here the test logic), which doubles the time points. The
+* track and testmode decks use 14, but at 14 this record lost 3.8 dB of SNDR at ss_cold.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xquant.qp xdut.xquant.qn

@@ -59,11 +59,15 @@ harmonics fall out of band). The track bench also runs with DC levels of -0.75,
 0 and +0.75 of full scale at ss_cold and ff_hot, beyond the -3 dBFS peak.
 
 Every figure below comes from one run of ``signoff run
-crossed/puffer_crossed.toml -j 3`` on the schematic (qcore was not yet drawn
-in that snapshot of the design, but the kickback cancellation, the shared DAC
-retiming and the resized OTA were in). It ended in SIGNOFF PASS after 67
-minutes of wall time and 8607 CPU seconds, with three other long runs beside
-it. Nothing failed.
+crossed/puffer_crossed.toml --out build/crossed -j 6`` at commit ed1811f (the
+DAC flip-flops with shared clock phases, ``xtrtol=14`` in the modulator
+decks), on the schematic: this configuration does not name the layout of
+qcore. It ended in SIGNOFF PASS after 18 minutes of wall time and 3988 CPU
+seconds, with the two runs of ``make sine-corners`` beside it. Nothing failed.
+The run before it, on the schematic of an earlier snapshot of the design,
+also passed; against it the delays and trip points moved by
+at most 0.02 ns and 0.2 mV, the offsets at sf and fs by at most 0.05 mV (the
+offset search changed), and the block rows not at all.
 
 .. list-table:: Blocks at the crossed corners (schematic)
    :header-rows: 1
@@ -118,26 +122,26 @@ it. Nothing failed.
      - 1.22
      - 0.16
    * - Decision delay at 5 mV, ns (sa_delay), at most 3
-     - 2.06
-     - 0.92
-     - 1.63
-     - 1.15
-     - 1.15
-     - 1.34
+     - 2.04
+     - 0.90
+     - 1.61
+     - 1.14
+     - 1.13
+     - 1.33
    * - Nominal trip points, mV (sa_delay)
-     - 84.9, -84.9
+     - 84.7, -84.7
      - 83.7, -83.7
-     - 85.0, -85.0
+     - 84.9, -84.9
+     - 83.4, -83.4
      - 83.5, -83.5
-     - 83.6, -83.6
-     - 83.3, -83.3
+     - 83.2, -83.2
    * - Offset sigma upper, lower, mV (sa_offset, 30 samples), at most 6
      - not run
      - not run
      - not run
      - not run
-     - 4.57, 3.65
-     - 3.93, 3.26
+     - 4.53, 3.60
+     - 3.89, 3.23
 
 The startup bench also printed each OTA's supply current, 451 to 452 uA at
 every crossing.
@@ -154,25 +158,27 @@ every crossing.
      - 
      - 
    * - Least integrator headroom at +-0.5 FS, mV (track), at least 250
-     - 439
+     - 440
      - 
      - 
    * - DC tracking error at +-0.75 FS, % FS (track_wide), at most 1
      - 
-     - 0.39
+     - 0
      - 0.39
    * - Least integrator headroom at +-0.75 FS, mV (track_wide), at least 250
      - 
-     - 464
-     - 587
+     - 452
+     - 586
    * - SNDR of a 1024-clock record at -3 dBFS, dB (sine_short), at least 62
-     - 83.7
+     - 80.5
      - 
      - 
 
-The 1024-clock record at ss_hot_lowrc read HD2 at -67.3 dBc and HD3 at
--54.8 dBc, both out of band at 625 and 937 kHz, and 1.85 mW. Its SNDR counts
-eight bins of band, so it is a coarse figure beside the 2048-clock records.
+The 1024-clock record at ss_hot_lowrc read HD2 at -66.7 dBc and HD3 at
+-56.6 dBc, both out of band at 625 and 937 kHz, and 1.84 mW (83.7 dB, -67.3
+and -54.8 dBc and 1.85 mW in the run before). Its SNDR counts eight bins of
+band, so it is a coarse figure beside the 2048-clock records; x1 and x2 stayed
+between 0.59 and 1.21 V a side.
 An error of 0.39% of full scale is one count in 256, the truncation of the
 256-clock mean.
 

@@ -2,9 +2,9 @@ CPU time
 ========
 
 Every bench is a plain ngspice run on one thread, and the whole modulator
-dominates. Its cost is the device evaluation of about 400 transistors (140 of
-them in the extracted core) at each of about 88 time points a clock, with
-about 4.5 Newton iterations at each.
+dominates. Its cost is the device evaluation of about 370 transistors (140 of
+them in the extracted core) at each of about 60 time points a clock, with
+about 5 Newton iterations at each.
 
 Truncation tolerance under the test logic
 -----------------------------------------
@@ -16,9 +16,9 @@ twice the time points that the default asks for. An inverter chain with one
 digital instance that drives nothing showed it alone: 1004 time points with
 the instance, 266 without it, and again 1004 without it at trtol=1 (scratch
 decks, run without signoff's start-up file). The sine, track and testmode
-decks now set ``xtrtol=7``, which restores the default. The testmode counting
-deck also skips devices whose terminals did not move (``.options
-bypass=1``).
+decks first set ``xtrtol=7``, which restores the default, and now set
+``xtrtol=14`` (next section). The testmode counting deck also skips devices
+whose terminals did not move (``.options bypass=1``).
 
 .. list-table:: 273-clock sine record at tt, qcore extracted, three runs side by side with up to two others
    :header-rows: 1
@@ -103,6 +103,69 @@ the 351 CPU-minutes of the CI run of e41cf22. A repeat at ff_hot with both
 options and the Sparse solver in place of KLU read the same error and 0.3 mV
 less headroom.
 
+Truncation tolerance of 14
+--------------------------
+
+With ``xtrtol=7`` a 105-clock sine record at tt still took 76 time points a
+clock and 5.4 Newton iterations a point, 75% of its time in loading the
+matrix (``rusage`` of a scratch copy of the run deck). Four copies side by
+side compared options: ``xtrtol=14`` and ``reltol=2e-3`` each cut the time
+points by 20% and the CPU time by 12 to 14%, while ``method=gear`` added 36%
+to the points. Replacing the test logic by tied outputs, which the benches may
+not do, saved only 4% of the points and 10% of the time, so the
+co-simulation itself is not the cost.
+
+``reltol`` also loosens the convergence test of every Newton iteration,
+while ``xtrtol`` only scales the truncation error estimate, so the decks now
+set ``xtrtol=14``. Two sets of runs checked it on the
+present design: ``signoff sim signoff/puffer.toml sine track testmode`` as
+committed with ``xtrtol=7`` (set A), and the same benches from copies of the
+decks with ``xtrtol=14`` (set B, a scratch configuration). Both sets ran at
+once, fourteen runs on eight cores, qcore extracted.
+
+.. list-table:: Figures with xtrtol 7 and 14, present design, qcore extracted
+   :header-rows: 1
+
+   * - Figure
+     - Tenth of its margin
+     - Set A, ``xtrtol=7``
+     - Set B, ``xtrtol=14``
+   * - SNDR at tt, dB
+     - 1.54
+     - 77.37
+     - 76.65
+   * - Power at tt, mW
+     - 0.34
+     - 2.105
+     - 2.105
+   * - DC tracking error tt, ss_cold, ff_hot, % FS
+     - 0.10, 0.06, 0.10
+     - 0, 0.39, 0
+     - 0, 0.39, 0
+   * - Integrator headroom tt, ss_cold, ff_hot, mV
+     - 46, 27, 43
+     - 707.1, 524.0, 676.6
+     - 682.2, 523.3, 678.1
+   * - Test-mode counts above and below, every corner
+     - none (must not move)
+     - 256, 0
+     - 256, 0
+
+Every figure moved by less than a tenth of its margin; the largest move was
+the headroom at tt, 25 mV against 46 mV. The tracking error did not move at
+any corner. HD2 and HD3, which carry no limit, read -78.9 and -82.2 dBc in
+set A and -78.5 and -79.2 dBc in set B. The trip points of the test-mode
+search decks, which hold no XSPICE instance, came out equal to the last
+digit. Set A took 7686 s of user time and its sine run 43.7 minutes of wall
+time; set B took 6252 s and 34.9 minutes, 19% and 20% less.
+
+The same two sets also show the DAC flip-flops with shared clock phases
+(doc/dacs.rst) on the modulator at every corner: against the CI run of
+b2f91fa (former flip-flops, ``xtrtol=7``) set A reads SNDR 77.4 against
+75.2 dB, 2.105 against 2.11 mW, headroom 707, 524 and 677 against 708, 523
+and 668 mV, and the tracking error at ss_cold one code higher, 0.39% FS as
+in the CI run of e41cf22.
+
 Offset trip search
 ------------------
 
@@ -151,22 +214,31 @@ Modulator clock
      - 273
      - 706
      - 2.59
-   * - as delivered (``xtrtol=7``), qcore extracted
+   * - four flip-flops with their own clock inverters, ``xtrtol=7``, qcore extracted
      - 273-clock record, with no other run beside it
      - 273
      - 245
      - 0.90
-   * - as delivered, qcore extracted
-     - CI sine, with up to seven other runs beside it
+   * - the same
+     - CI sine of b2f91fa, with up to seven other runs beside it
      - 2113
      - 2735
      - 1.29
+   * - shared clock phases and dynamic masters, ``xtrtol=14``, qcore extracted (as delivered)
+     - sine (``signoff sim signoff/puffer.toml sine --corner tt``, commit ed1811f), with no other run beside it
+     - 2113
+     - 1299
+     - 0.61
 
 An earlier estimate put the schematic of the shared retiming at about 0.92 s
 a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
 145-clock record took 231 s on the schematic core and 270 s on the extracted
 core, so the drawn core adds about 17% and the rest came from the truncation
 tolerance above.
+
+The user time of the delivered sine run includes signoff's extraction of
+qcore; ngspice itself ran for 1306 s of wall time at 99% of a core. It read
+76.65 dB and 2.105 mW, equal to set B above to the last digit.
 
 CI run
 ------

@@ -63,7 +63,11 @@ its clock stopped. The two clock phases come from ``clock_inverter``, once
 for all five flip-flops: ``clkb_n`` is its second stage and ``clkb`` its
 third, so ``clkb_n`` leads by one stage. The slave PMOS therefore opens
 before the slave NMOS, which keeps q rising with its fall (see the problems
-below).
+below). A true single-phase flip-flop would need no clock
+phases at all, but it gives one polarity from one latch chain, so each drive
+would need two chains to change both polarities together; the flip-flop here
+takes 14 transistors, against 20 with its own clock inverters and a static
+master.
 The 10 um PMOS of the slave output inverter sets the rise of q against its
 fall, and the driver in ``dac_switch`` (3.1 um NMOS, 8 um PMOS) sets the fall
 of the switch gate against its rise. An element node rises through the PMOS

@@ -83,11 +83,11 @@ Run these two commands from the project root:
 | Command | What it does |
 |---|---|
 | `make setup sine` | installs the Python and Debian packages, builds everything, runs the modulator on transistors at tt and writes `doc/spectrum.png` |
-| `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` |
+| `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
-The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The last line of each `signoff run` is its verdict (for qcore, its last line
+with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Two longer runs stay outside CI. Their results, failures too, are kept in
 `doc/corners.rst`.
