@@ -190,49 +190,82 @@ Transistor sine at ss_cold and ff_hot
 so these records gate nothing. They hold no device noise, because ngspice's
 devices are silent in transient.
 
-One run of ``signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot
--j 2`` on the schematic (qcore not yet drawn in that snapshot, the rest as
-delivered), with about eight other runs on the eight cores:
+The figures below are on the extracted core, from three runs at commit
+ed1811f (the DAC flip-flops with shared clock phases). The tt record is the
+sine run of set A in doc/cpu_time.rst, with ``xtrtol=7`` as the sine deck now
+has it. The ss_cold record ran from a copy of the sine deck with
+``xtrtol=7``, equal to the delivered deck, through a scratch configuration.
+The ff_hot record is the ``make sine-corners`` run of that commit
+(``signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot --out
+build/sine_corners -j 2``, with the crossed run beside it), whose deck still
+set ``xtrtol=14``; it was not repeated with 7.
 
-.. list-table:: Transistor sine records (schematic, no device noise)
+.. list-table:: Transistor sine records (qcore extracted, no device noise)
    :header-rows: 1
 
    * - Figure
-     - tt (CI, extracted qcore)
+     - tt
      - ss_cold
-     - ff_hot
+     - ff_hot (``xtrtol=14``)
    * - SNDR in 500 kHz, dB
-     - 75.8
-     - 73.7
-     - 73.6
+     - 77.4
+     - 73.2
+     - 75.6
    * - HD2, dBc
-     - -83.8
-     - -75.9
-     - -80.9
+     - -78.9
+     - -76.2
+     - -78.6
    * - HD3, dBc
-     - -76.2
-     - -76.2
-     - -74.0
+     - -82.2
+     - -74.7
+     - -77.5
    * - Power, mW
      - 2.11
-     - 1.82
-     - 2.36
+     - 1.86
+     - 2.43
    * - x1 a side, V (least to greatest)
      - 0.64 to 1.16
-     - 0.66 to 1.14
-     - 0.60 to 1.19
+     - 0.66 to 1.13
+     - 0.61 to 1.21
    * - x2 a side, V (least to greatest)
      - 0.70 to 1.10
-     - 0.72 to 1.08
-     - 0.64 to 1.15
+     - 0.73 to 1.08
+     - 0.65 to 1.18
 
-Both records read about 73.6 dB noise-free, 2 dB under the 75.5 dB that the
-first modulator read at tt, and above the 72 dB below which the loop would
-have been refitted over the RC range. The slow-RC side (ss_cold) does not lose
-the 11 dB that short scratch records had suggested. Its HD2 of -75.9 dBc is
-the largest distortion term. The power column is at each corner's own supply
-(1.62 V at ss_cold, 1.98 V at ff_hot), and the power row is locked at tt
-alone. The ss_cold run finished a few minutes before its 90-minute limit with
-eight other runs beside it. An earlier pair of these runs, on the design
-before the shared DAC retiming, was stopped at that limit before it wrote a
-figure.
+All three read above the 72 dB below which the loop would be refitted over
+the RC range, ss_cold by 1.2 dB. The power column is at each corner's own
+supply (1.62 V at ss_cold, 1.98 V at ff_hot), and the power row is locked at
+tt alone.
+
+Three other ss_cold records of the same day are kept here because they
+changed what the decks do:
+
+.. list-table:: Other sine records at ss_cold
+   :header-rows: 1
+
+   * - Design, deck
+     - qcore
+     - SNDR (dB)
+     - HD2, HD3 (dBc)
+   * - shared clock phases, ``xtrtol=14`` (``make sine-corners`` at ed1811f)
+     - extracted
+     - 69.4
+     - -71.5, -73.5
+   * - shared clock phases, ``xtrtol=14`` (scratch configuration without the layout)
+     - schematic
+     - 73.1
+     - -73.3, -75.4
+   * - former flip-flops (commit 23cb5f7), ``xtrtol=7``
+     - extracted
+     - 43.4
+     - -46.1, -45.7
+
+The first row made the sine deck go back to ``xtrtol=7`` (doc/cpu_time.rst).
+The last row is the design as it stood before this change: its record at
+ss_cold had only been run on the schematic of qcore (73.7 dB, before the
+decks set ``xtrtol``). On the extracted core, a Hann FFT of its codes
+(scratch script) puts the largest in-band bins beside the tone about 14 dB
+above those of the present flip-flops, while the code histogram is the same
+(471, 1108 and 469 clocks at -1, 0 and +1, against 470, 1108 and 470). Its
+cause was not isolated; the present flip-flops do not show it.
+

@@ -3,8 +3,9 @@ CPU time
 
 Every bench is a plain ngspice run on one thread, and the whole modulator
 dominates. Its cost is the device evaluation of about 370 transistors (140 of
-them in the extracted core) at each of about 60 time points a clock, with
-about 5 Newton iterations at each.
+them in the extracted core) at each of about 76 time points a clock in the
+sine deck and about 61 in the track and testmode decks, with about 5 Newton
+iterations at each (105-clock records of the modulator at tt).
 
 Truncation tolerance under the test logic
 -----------------------------------------
@@ -16,9 +17,10 @@ twice the time points that the default asks for. An inverter chain with one
 digital instance that drives nothing showed it alone: 1004 time points with
 the instance, 266 without it, and again 1004 without it at trtol=1 (scratch
 decks, run without signoff's start-up file). The sine, track and testmode
-decks first set ``xtrtol=7``, which restores the default, and now set
-``xtrtol=14`` (next section). The testmode counting deck also skips devices
-whose terminals did not move (``.options bypass=1``).
+decks first set ``xtrtol=7``, which restores the default. The track and
+testmode decks now set ``xtrtol=14``, and the sine deck keeps 7 (next
+section). The testmode counting deck also skips devices whose terminals did
+not move (``.options bypass=1``).
 
 .. list-table:: 273-clock sine record at tt, qcore extracted, three runs side by side with up to two others
    :header-rows: 1
@@ -33,7 +35,7 @@ whose terminals did not move (``.options bypass=1``).
      - 207381
      - 706
      - 2.59
-   * - ``xtrtol=7``, as delivered
+   * - ``xtrtol=7``, kept for the sine
      - 24040 (3888)
      - 108149
      - 337
@@ -106,18 +108,20 @@ less headroom.
 Truncation tolerance of 14
 --------------------------
 
-With ``xtrtol=7`` a 105-clock sine record at tt still took 76 time points a
-clock and 5.4 Newton iterations a point, 75% of its time in loading the
-matrix (``rusage`` of a scratch copy of the run deck). Four copies side by
-side compared options: ``xtrtol=14`` and ``reltol=2e-3`` each cut the time
+With ``xtrtol=7``, short sine records at tt of the former flip-flops (commit
+23cb5f7) took 74 to 76 time points a clock and about 5.4 Newton iterations a
+point, and spent 75% of their time loading the matrix (``rusage`` of scratch
+copies of the run deck, 105 and 165 clocks). Four copies of the 105-clock
+record side by side compared options: ``xtrtol=14`` and ``reltol=2e-3`` each cut the time
 points by 20% and the CPU time by 12 to 14%, while ``method=gear`` added 36%
 to the points. Replacing the test logic by tied outputs, which the benches may
-not do, saved only 4% of the points and 10% of the time, so the
-co-simulation itself is not the cost.
+not do, saved 4% of the points and 10% of the time side by side (14% of the
+points in a 165-clock pair run one after the other), so the co-simulation
+itself is not the main cost.
 
 ``reltol`` also loosens the convergence test of every Newton iteration,
-while ``xtrtol`` only scales the truncation error estimate, so the decks now
-set ``xtrtol=14``. Two sets of runs checked it on the
+while ``xtrtol`` only scales the truncation error estimate, so ``xtrtol=14``
+was tried. Two sets of runs checked it on the
 present design: ``signoff sim signoff/puffer.toml sine track testmode`` as
 committed with ``xtrtol=7`` (set A), and the same benches from copies of the
 decks with ``xtrtol=14`` (set B, a scratch configuration). Both sets ran at
@@ -158,6 +162,16 @@ set A and -78.5 and -79.2 dBc in set B. The trip points of the test-mode
 search decks, which hold no XSPICE instance, came out equal to the last
 digit. Set A took 7686 s of user time and its sine run 43.7 minutes of wall
 time; set B took 6252 s and 34.9 minutes, 19% and 20% less.
+
+The sine record at ss_cold, which no CI row reads but doc/corners.rst keeps,
+did not hold. ``make sine-corners`` with ``xtrtol=14`` (commit ed1811f) read
+69.41 dB with HD2 at -71.5 dBc at ss_cold, and the same run from a copy of
+the deck with ``xtrtol=7`` (scratch configuration, commit ed1811f) read
+73.21 dB with HD2 at -76.2 dBc: 3.8 dB, more than a tenth of the 11.2 dB
+margin. A third record at ss_cold with ``xtrtol=14`` on the schematic of
+qcore read 73.12 dB. So the sine deck keeps ``xtrtol=7``, while the track and
+testmode decks, whose figures held at all three corners in the sets above,
+keep ``xtrtol=14``.
 
 The same two sets also show the DAC flip-flops with shared clock phases
 (doc/dacs.rst) on the modulator at every corner: against the CI run of
@@ -224,11 +238,21 @@ Modulator clock
      - 2113
      - 2735
      - 1.29
-   * - shared clock phases and dynamic masters, ``xtrtol=14``, qcore extracted (as delivered)
+   * - shared clock phases and dynamic masters, ``xtrtol=14`` (not kept for the sine), qcore extracted
      - sine (``signoff sim signoff/puffer.toml sine --corner tt``, commit ed1811f), with no other run beside it
      - 2113
      - 1299
      - 0.61
+   * - shared clock phases and dynamic masters, ``xtrtol=7``, qcore extracted (as delivered)
+     - CI sine of 29c58ef, with up to seven other runs beside it for 20 of its 36 minutes
+     - 2113
+     - about 2135 (wall)
+     - 1.01
+   * - the same
+     - sine (``signoff sim signoff/puffer.toml sine --corner tt``, commit 29c58ef), with no other run beside it
+     - 2113
+     - 2059
+     - 0.97
 
 An earlier estimate put the schematic of the shared retiming at about 0.92 s
 a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
@@ -236,57 +260,64 @@ a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
 core, so the drawn core adds about 17% and the rest came from the truncation
 tolerance above.
 
-The user time of the delivered sine run includes signoff's extraction of
-qcore; ngspice itself ran for 1306 s of wall time at 99% of a core. It read
-76.65 dB and 2.105 mW, equal to set B above to the last digit.
+The user time of each sine run includes signoff's extraction of qcore. The
+run with ``xtrtol=14`` read 76.65 dB and 2.105 mW, equal to set B above to the
+last digit, and the delivered run 77.37 dB and 2.105 mW, equal to set A and to
+the CI run. The two runs alone were taken 2.5 hours apart and differ by a
+factor of 1.58, while sets A and B, side by side on the same machine, differ
+by 1.25. Single runs on this machine have also varied by up to 40% for the
+same work at other times, so a figure of one run alone is good to about a
+quarter. By the ratio of sets A and B the delivered sine would take about
+0.77 CPU s a clock on the machine state of the first run alone; as measured,
+it took 0.97.
 
 CI run
 ------
 
 The CI run was ``bash .ci/run`` with CI=true and an empty HOME in a clean
-clone of commit b2f91fa, with ``../shared`` beside it, on eight cores with
-nothing else running. It passed (exit 0): SIGNOFF PASS for qcore and SIGNOFF
-OPEN for puffer, 15 of 22 spec items met and every failure on the pending
-list. It took 53 minutes 23 seconds of wall time and 217 CPU-minutes (12910 s
-user and 118 s system, from ``/usr/bin/time -v``), against 78 minutes and 351
-CPU-minutes for the CI run of e41cf22. signoff/qcore.toml took about 4
-minutes. The puffer spec check took 2975 s, and its sine run started 7.7
-minutes into it, after the offset samples, and ended last. The run of commit
-1162bd2 before it failed on three offset samples at ss_cold
-(doc/design_notes.rst) and took 58 minutes and 252 CPU-minutes, without
-``bypass=1`` in the counting deck.
+clone of commit 29c58ef, with ``../shared`` beside it, on eight cores. It
+passed (exit 0): SIGNOFF PASS for qcore and SIGNOFF OPEN for puffer, 15 of 22
+spec items met and every failure on the pending list. It took 41 minutes 33
+seconds of wall time and 162 CPU-minutes (9633 s user and 97 s system, from
+``/usr/bin/time -v``), against 53 minutes and 217 CPU-minutes for the CI run
+of b2f91fa. One scratch sine record of the older design at ss_cold was still
+running during the first two minutes. signoff/qcore.toml now runs beside
+signoff/puffer.toml and passed after about 5 minutes. The puffer spec check
+took 2455 s; its sine run started 5.8 minutes after .ci/run and took 35.6
+minutes, the last 16 of them alone, and every other run had ended by minute
+26.
 
-.. list-table:: Longest run of each bench in the CI run of b2f91fa
+.. list-table:: Longest run of each bench in the CI run of 29c58ef
    :header-rows: 1
 
    * - Bench
      - Runs
      - Longest run, wall (min)
      - Its ``minutes``
-     - In the CI run of e41cf22 (min)
+     - In the CI run of b2f91fa (min)
    * - sine
      - 1 (tt)
-     - 46
+     - 35.6
      - 90
-     - 65
+     - 46
    * - testmode
      - 3
-     - 25
+     - 14.9
      - 75
-     - 40
+     - 25
    * - track
      - 3
-     - 22
+     - 13.6
      - 45
-     - 33
+     - 22
    * - sa_offset
      - 90 (30 samples at three corners)
-     - 0.4
+     - 0.8 (27.5 s on average)
      - 30 (signoff's default)
-     - 0.9
+     - 0.4 (20 s on average)
    * - sa_delay
      - 3, and 3 in signoff/qcore.toml
-     - 1.9
+     - 1.8
      - 30
      - 1.9
    * - ota1_ac, int1_loop, int2_loop, startup
@@ -295,9 +326,10 @@ minutes into it, after the offset samples, and ended last. The run of commit
      - 30
      - under 0.1
 
-Each run is one thread, so its CPU time is close to its wall time. With
-seven or eight runs side by side each runs slower than alone, and the sine
-run read 1.29 CPU s a clock there. An offset sample took 20 s on average.
+Each run is one thread, so its CPU time is close to its wall time. The
+offset samples ran while signoff/qcore.toml ran beside them, up to sixteen
+runs on eight cores, which is why a sample took longer than in the run of
+b2f91fa.
 
 Bars
 ----
@@ -310,26 +342,31 @@ Bars
      - Reached
    * - CPU a modulator clock at tt, with no other run beside it
      - at most 0.8 s
-     - 0.90 s (273-clock record, 245 s user), not met
+     - 0.97 s for the delivered sine (``xtrtol=7``), not met; 0.61 s with
+       ``xtrtol=14``, which the sine deck could not keep
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - 53 minutes (CI run of b2f91fa), not met
+     - 41.5 minutes (CI run of 29c58ef), not met
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - 217 CPU-minutes (CI run of b2f91fa), not met
+     - 162 CPU-minutes (CI run of 29c58ef), not met
    * - sa_offset, CPU a sample
      - at most 15 s
-     - about 20 s with seven runs beside it (CI run of b2f91fa), not met
+     - 14.8 s alone (four samples at tt one after another, ``signoff sim
+       signoff/puffer.toml sa_offset --corner tt --samples 4 -j 1``, 59 s of
+       ngspice time, 64 s of user time with the extraction), met alone;
+       27.5 s of wall time in the CI run of 29c58ef beside up to fifteen runs
    * - testmode, CPU a corner
      - at most 15 minutes
-     - about 25 minutes with seven runs beside it (CI run of b2f91fa), not met
+     - 14.5 to 14.9 minutes with up to seven runs beside it (CI run of 29c58ef), met
    * - every bench's longest run under half its ``minutes``
      -
-     - met by testmode (25 of 75) and track (22 of 45), not by sine (46 of 90 minutes)
+     - met: sine 35.6 of 90, testmode 14.9 of 75, track 13.6 of 45 minutes
 
-On a machine of two cores the 217 CPU-minutes would take about 110 minutes of
-wall time, less if each run goes faster with fewer beside it, as the
-273-clock record did alone (0.90 against 1.29 CPU s a clock). The next steps
-for cost are fewer devices that switch every clock (smaller flip-flops in
-the DAC retiming and dac_rotate) and a shorter counting frame in the
-test-mode bench.
+The sine run sets the wall time: it starts after the offset samples and the
+short benches, and it takes about three times as long as any other run. On a
+machine of two cores the 162 CPU-minutes would take about 80 minutes of wall
+time. Further cost would come from fewer time points in the sine record (its
+truncation tolerance could not be raised, see above) or fewer devices in the
+extracted core (its eight shorted dummies and the split halves of its
+common-centroid pairs).

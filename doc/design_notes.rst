@@ -116,6 +116,25 @@ Shared flip-flop clock phases in the wrong order
    the local ``ck_n`` led ``ck`` before. The nodes then spread by 11 ps at
    ss_cold.
 
+Truncation tolerance of 14 in the sine record
+   Cause: with ``xtrtol=14`` every figure of the sine, track and testmode
+   benches moved by less than a tenth of its margin at the locked corners
+   (doc/cpu_time.rst), but the sine record at ss_cold, which only
+   ``make sine-corners`` runs, read 69.4 dB against 73.2 dB with 7 (both on
+   the extracted core, commit ed1811f).
+   Fix: the sine deck keeps ``xtrtol=7``; track and testmode keep 14.
+
+Former DAC flip-flops at ss_cold on the extracted core
+   Cause: not isolated. The sine record at ss_cold of commit 23cb5f7 (each
+   flip-flop with its own clock inverters and a static master) read 43.4 dB
+   on the extracted core, with the same code histogram as a good record and
+   an in-band floor about 14 dB higher. Before, that record had run only on
+   the schematic of qcore, and CI runs the sine at tt alone, so nothing had
+   shown it.
+   Fix: the flip-flops with shared clock phases and dynamic masters read
+   73.2 dB in the same record (doc/corners.rst). Keep ``make sine-corners``
+   on the extracted core after any change to the quantizer or the DACs.
+
 Integrators
 -----------
 

@@ -112,8 +112,13 @@ These cases came from that reading. Each names the run that now covers it.
        limits.
      - major
      - One flip-flop for each distinct element drive (four), fanned out
-       through equal drivers. The test-mode trip search moved to the
-       quantizer level and the offset ramps were shortened.
+       through equal drivers, then both clock phases shared from the clock
+       buffer and dynamic masters (30 transistors fewer). ngspice's
+       truncation tolerance restored under XSPICE, and set to 14 in the
+       track and testmode decks after a comparison run. The test-mode trip
+       search moved to the quantizer level, the offset search became a
+       coarse and a fine ramp, and the test-mode frame was shortened. Both
+       sign-off configurations run side by side.
      - doc/cpu_time.rst, from the CI log.
    * - 10
      - The trip points without mismatch sat 3 to 8 mV inside the 83.3 mV

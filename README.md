@@ -23,8 +23,9 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-commit b2f91fa (`signoff run` on `signoff/qcore.toml` and
-`signoff/puffer.toml`), by the bench named in the first column. Rows marked extracted simulate the drawn
+commit 29c58ef (`signoff run` on `signoff/qcore.toml` and
+`signoff/puffer.toml`), by the bench named in the first column, except the
+sine records at ss_cold and ff_hot, which `doc/corners.rst` names. Rows marked extracted simulate the drawn
 quantizer core as Magic extracts it (capacitance only) with the other blocks
 as schematics, and the rest simulate schematics with junction areas and
 estimated wire loads. Since the drawn core is part of the modulator, the
@@ -34,10 +35,10 @@ real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.2 | 73.7 | 73.6 | extracted (tt); schematic (ss_cold, ff_hot, `make sine-corners`, run before the decks set `xtrtol=7`) |
-| Power, mW (sine) | at most 5.5, tt | 2.11 | 1.82 | 2.36 | as above |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0 | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | 708 | 523 | 668 | extracted |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 77.4 | 73.2 | 75.6 | extracted (ss_cold and ff_hot outside CI, ff_hot from a deck with `xtrtol=14`) |
+| Power, mW (sine) | at most 5.5, tt | 2.11 | 1.86 | 2.43 | as above |
+| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0 | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | 682 | 523 | 678 | extracted |
 | Upper offset sigma, mV (sa_offset) | at most 6 | 4.70 | 4.44 | 5.45 | extracted |
 | Lower offset sigma, mV (sa_offset) | at most 6 | 4.80 | 4.60 | 5.44 | extracted |
 | Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
@@ -55,7 +56,7 @@ real-number model, which is not built yet.
 | qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
-The tt sine record reads HD2 at -80.0 dBc and HD3 at -76.7 dBc. It holds no
+The tt sine record reads HD2 at -78.9 dBc and HD3 at -82.2 dBc. It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
@@ -63,7 +64,8 @@ every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
 core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
 (sa_delay). The upper one stands on the pending list. The crossed corners and
 the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`, where
-every row met its limit.
+every row met its limit. A tracking error of 0.39% FS is one code of the
+256-clock mean.
 
 The spectrum of the tt sine record of that CI run (`make sine` writes it again):
 
