@@ -16,7 +16,7 @@ FINE_CLOCKS = 80
 FINE_SPAN = 0.004             # second ramp, the first estimate +-4 mV
 THRESHOLD = 1.0 / 12          # ladder taps 11 and 13 of 24 across 1 V
 STEP = 0.002                  # distance of each test level from its trip point
-PHASE_CLOCKS = 314            # one restart of test mode: sync, 32 settle, 256 count, 18 out, 4 idle
+PHASE_CLOCKS = 314            # one restart of test mode: a 309-clock frame, then 5 clocks to drop and raise test_en
 RELEASE = 310.25              # test_en falls a clock after the frame, a quarter clock after an edge
 FIRST = 8
 
