@@ -35,7 +35,7 @@ build/cosim/test_ctrl.vvp: rtl/test_ctrl.sv
 # Draw the quantizer core
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/qcore.gds
+layout: build/layout/qcore.gds build/layout/qcore.spice
 
 # Magic echoes every box, so its output goes to a log and only the summary is shown.
 build/layout/qcore.gds: layout/qcore.tcl
@@ -43,6 +43,12 @@ build/layout/qcore.gds: layout/qcore.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
 	@grep '^qcore:' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+# Extract the core flat and merge the halves of its pairs, for the modulator's long runs
+build/layout/qcore.spice: build/layout/qcore.gds layout/extract.tcl build/xschem/qcore.spice puffer/layout/netlist.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1
+	@test -s build/layout/qcore_magic.spice || { echo "magic wrote no netlist, see build/layout/extract.log"; exit 1; }
+	$(PYTHON) -m puffer.layout.netlist build/layout/qcore_magic.spice build/xschem/qcore.spice $@
 
 # Install what the project uses
 setup:
@@ -54,8 +60,9 @@ test: all
 
 # Run both sign-off configurations side by side, since the modulator's sine run sets the time
 # The drawn core's lines carry a "qcore:" prefix, and a failed run of either fails the target.
+# The core's runs yield the processor to the modulator's, whose queue holds the sine run back.
 SIGNOFF_BOTH = status=0; mkdir -p build; rm -f build/qcore.status; \
-	( signoff run signoff/qcore.toml; echo $$? > build/qcore.status ) 2>&1 | sed -u 's/^/qcore: /' & \
+	( nice -n 10 signoff run signoff/qcore.toml; echo $$? > build/qcore.status ) 2>&1 | sed -u 's/^/qcore: /' & \
 	signoff run signoff/puffer.toml || status=1; \
 	wait; test "$$(cat build/qcore.status 2>/dev/null)" = 0 || status=1; \
 	exit $$status

@@ -252,6 +252,28 @@ Trip points of the drawn core
    extracted). The upper trip point of the drawn core stays on the pending
    list.
 
+Extraction that counted a diffusion twice
+   Cause: the project's own extraction of qcore for the modulator's runs
+   (``layout/extract.tcl``), first made in Magic's cell hierarchy, read the
+   upper trip point at 92.49 mV against 86.31 mV on signoff's extraction
+   (``signoff sim signoff/puffer.toml sa_delay --corner tt``), with the lower
+   one unchanged. Magic writes a node's whole junction area on one of its
+   devices, and on the n-side integrating node of the upper comparator it
+   counted the switch's diffusion twice, once in the switch's own cell and
+   once in the parent: 6.96 um² against 5.80 um² on the p-side twin. Sharing
+   each node's area among its devices by width still read 90.32 mV. A first
+   try that turned off every extraction step but capacitance and coupling
+   read about 159 times the capacitance.
+   Fix: ``layout/extract.tcl`` flattens the core before it extracts, in the
+   kit's default extraction style, which gives the same 444.8 fF of wiring
+   as signoff's extraction, and ``puffer.layout.netlist`` shares each node's
+   junction area among its devices by width. The same bench then read 86.32
+   and -81.09 mV and 1.878 ns, against 86.31 and -81.09 mV and 1.877 ns on
+   signoff's extraction. A unit test also caught the merge adding the drain
+   area of one half to the source area of the other where the halves are
+   drawn with drain and source swapped; the merge now orients each half to
+   the first.
+
 Larger input pair raised the offset
    Cause: a 12/0.5 um input pair with a 6/0.5 um latch, meant to gain 20%
    margin at ff_hot, read 5.98 mV at tt over 12 samples against 4.22 mV

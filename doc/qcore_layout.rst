@@ -87,7 +87,8 @@ Run these commands from the project root:
    * - Command
      - What it does
    * - ``make layout``
-     - runs the script in Magic and writes ``build/layout/qcore.gds``
+     - runs the script in Magic and writes ``build/layout/qcore.gds``, then
+       extracts it into ``build/layout/qcore.spice`` (next section)
    * - ``signoff extract signoff/qcore.toml qcore``
      - runs the match and writes ``build/extracted/qcore.spice`` in seconds
    * - ``signoff run signoff/qcore.toml``
@@ -104,6 +105,38 @@ It includes the schematic netlists of ``test_mux`` and
 unchanged. ``qcore``
 also has its layout in ``signoff/puffer.toml``, so the offset, delay and
 modulator benches there simulate the extracted core.
+
+Extraction for the long runs
+----------------------------
+
+Drawn, the core has 136 transistors against the schematic's 104: each device
+of a common-centroid pair is two halves, and eight dummies have every
+terminal on ``vss``. The modulator's runs pay for each of them at every time
+point, so ``signoff/puffer.toml`` simulates the project's own extraction,
+which ``make layout`` writes in two steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it does
+   * - ``layout/extract.tcl`` (Magic)
+     - flattens the core and extracts it in the kit's default style,
+       capacitance only with no threshold, into
+       ``build/layout/qcore_magic.spice``
+   * - ``python3 -m puffer.layout.netlist``
+     - shares each node's junction area among its devices by width, drops
+       the dummies, merges the halves of each pair into one device with the
+       summed width and areas and a finger a half, and writes
+       ``build/layout/qcore.spice`` in the schematic's port order
+
+A merged device takes one mismatch draw scaled by its whole area, as on the
+schematic; its two halves took two draws, which average to the same sigma.
+signoff matches this netlist with the schematic and compares its capacitance
+with its own extraction of the layout (``extracted`` in
+``signoff/puffer.toml``). ``signoff/qcore.toml`` signs off the layout on
+signoff's own extraction. Both hold 444.8 fF of wiring, and on the delay bench
+at tt they agree within 0.02 mV and 1 ps (doc/design_notes.rst).
 
 The planted fault ``tests/faults/long_latch_output.patch`` runs both latch
 outputs of the upper comparator 150 um along the top edge on 2.9 um wide

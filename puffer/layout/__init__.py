@@ -1,0 +1,1 @@
+"""Layout netlists of the drawn blocks"""

@@ -132,7 +132,7 @@ loop reaches the netlists through `make`.
 |---|---|---|
 | ota | `xschem/ota.sch` | two-stage Miller OTA, NMOS input, resistive-sense CMFB; its sense output and common-mode gate are ports (cmsense, cmgate) so that the loop benches can open the common-mode loop |
 | int_reset | `xschem/int_reset.sch` | low-threshold transmission gate across an integrating capacitor |
-| qcore | `xschem/qcore.sch`, `layout/qcore.tcl` | clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held, for the DACs), retiming flip-flops on clkb (upper, lower); drawn in Magic |
+| qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held, for the DACs), retiming flip-flops on clkb (upper, lower); drawn and extracted in Magic |
 | ladder | `xschem/ladder.sch` | 24 res_high_po units between the references, bypassed taps |
 | test_mux | `xschem/test_mux.sch` | low-threshold transmission gates, summer or test pins to qcore |
 | dac_retime | `xschem/dac_retime.sch` | retimes one element drive on clkb and gives it in both polarities; four serve the three DACs |
