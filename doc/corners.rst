@@ -233,7 +233,69 @@ set ``xtrtol=14``; it was not repeated with 7.
      - 0.65 to 1.18
 
 All three read above the 72 dB below which the loop would be refitted over
-the RC range, ss_cold by 1.2 dB. The power column is at each corner's own
+the RC range, ss_cold by 1.2 dB.
+
+Merged extraction
+~~~~~~~~~~~~~~~~~
+
+Since commit 951e876 the modulator's runs simulate the project's extraction
+of qcore, with the halves of each pair merged (doc/qcore_layout.rst). ``make
+sine-corners`` at that commit (``signoff sim signoff/puffer.toml sine
+--corner ss_cold,ff_hot --out build/sine_corners``, both runs side by side,
+``xtrtol=7`` at both corners) read:
+
+.. list-table:: Transistor sine records on the merged extraction (no device noise)
+   :header-rows: 1
+
+   * - Figure
+     - tt (CI run of 951e876)
+     - ss_cold
+     - ff_hot
+   * - SNDR in 500 kHz, dB
+     - 75.0
+     - 56.0
+     - 75.2
+   * - HD2, dBc
+     - -80.9
+     - -58.8
+     - -84.9
+   * - HD3, dBc
+     - -76.0
+     - -58.5
+     - -75.5
+   * - Power, mW
+     - 2.10
+     - 1.86
+     - 2.42
+   * - x1 a side, V (least to greatest)
+     - 0.64 to 1.15
+     - 0.66 to 1.14
+     - 0.60 to 1.20
+   * - x2 a side, V (least to greatest)
+     - 0.70 to 1.10
+     - 0.73 to 1.08
+     - 0.64 to 1.16
+
+The ss_cold record fails the 72 dB aim, and not through the loop. Three
+records at ss_cold saved the held decisions, clkb, the DAC1 element nodes and
+the DAC2 drives (a copy of the sine deck with more vectors written, scratch
+configurations): on the merged extraction it read 55.99 dB, on signoff's
+extraction 73.21 dB (equal to the record of ed1811f above), and on signoff's
+extraction with only the halves merged 69.26 dB. In each, every clock's
+DAC1 elements and DAC2 drives agree with the output code but one: at clock
+390 of the merged record the lower comparator's held decision changed 0.49 ns
+before clkb, and DAC2, the compensation DAC and the output took the new level
+while DAC1 took the old one. DAC1's drive passes an AOI gate of the rotation
+logic before its hold gate and flip-flop, so it needs its data earlier than
+the others. That clock of DAC1 error enters the loop unshaped, like an
+impulse at the input, and it is the only difference found between the
+failing record and the others; that it alone costs the 17 dB is an estimate,
+not a run. The other two records had no held change between 0.73
+ns before clkb and clkb, so DAC1's capture point lies between 0.49 and 0.73
+ns before clkb at ss_cold. The loop and the integrators are not the cause,
+and the error is in the design, not in the extraction: a record on either
+netlist can take a decision in that window. It stays on the pending list
+until the drives capture the held decisions at one point. The power column is at each corner's own
 supply (1.62 V at ss_cold, 1.98 V at ff_hot), and the power row is locked at
 tt alone.
 

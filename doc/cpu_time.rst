@@ -202,6 +202,94 @@ the former bench read during the jump between its ramps
 time on average with seven others beside it, against 49 s in the CI run of
 e41cf22.
 
+Merged extraction of the core
+-----------------------------
+
+Drawn, qcore holds 136 transistors against 104 on its schematic: each device
+of a common-centroid pair is two halves, and eight dummies have every
+terminal on ``vss``. ``make layout`` now writes the project's own extraction,
+flattened, with the dummies dropped and the halves merged
+(doc/qcore_layout.rst), and ``signoff/puffer.toml`` simulates it. It is not
+a simulator option: it holds the same devices, wiring and 444.8 fF of
+capacitance as signoff's extraction in fewer instances.
+
+.. list-table:: The same runs on signoff's extraction and on the merged one, tt
+   :header-rows: 1
+
+   * - Run
+     - signoff's extraction
+     - merged extraction
+   * - 257-clock sine record, two runs side by side and nothing else, CPU (s)
+     - 194.6 (0.757 a clock)
+     - 168.0 (0.654 a clock)
+   * - sa_delay, trip points upper and lower (mV)
+     - 86.31, -81.09
+     - 86.32, -81.09
+   * - sa_delay, decision delay at 5 mV (ns)
+     - 1.877
+     - 1.878
+
+The short records ran from a copy of the sine deck with a 192-clock record
+(scratch configurations, commit 5824e22 and its merged extraction) and read
+the same supply current to 0.03%. The merged netlist cut their CPU time by
+14%.
+
+The whole sine run alone on the merged extraction (``signoff sim
+signoff/puffer.toml sine --corner tt``, the netlist of commit 951e876) took
+1575 s of user time, 0.745 s a clock, and read 74.91 dB, HD2 -79.9 dBc, HD3
+-76.4 dBc and 2.105 mW. The CI run of 951e876 read 75.03 dB, -80.9 and
+-76.0 dBc and 2.105 mW from the same deck and netlist. Against set A above
+(signoff's extraction, 77.37 dB, -78.9 and -82.2 dBc) the SNDR fell by
+2.3 to 2.5 dB and HD3 rose by about 6 dB, more than a tenth of the SNDR's
+15.4 dB margin. The merged netlist changes no simulator option. Node by
+node it holds the same junction areas and wiring as signoff's extraction; it
+differs in how a node's area is split among its devices (by width here, by
+each device's own diffusion there), in one device of two fingers where
+signoff's has two of one, and in one mismatch draw a pair where signoff's has
+two. This record has moved by similar amounts under small changes before: 75.21 and 77.20 dB in the first comparison above, and
+75.77 dB in the CI run of e41cf22. Every other figure of the CI run of
+951e876 moved by less than a tenth of its margin against the CI run of
+29c58ef, except the offsets, whose mismatch draws changed with the number of
+devices:
+
+.. list-table:: CI runs of 29c58ef (signoff's extraction) and 951e876 (merged extraction)
+   :header-rows: 1
+
+   * - Figure
+     - 29c58ef
+     - 951e876
+   * - SNDR at tt, dB
+     - 77.37
+     - 75.03
+   * - Power at tt, mW
+     - 2.105
+     - 2.105
+   * - DC tracking error tt, ss_cold, ff_hot, % FS
+     - 0, 0.39, 0
+     - 0, 0.39, 0.39
+   * - Integrator headroom tt, ss_cold, ff_hot, mV
+     - 682, 523, 678
+     - 717, 523, 678
+   * - Offset sigma upper, tt, ss_cold, ff_hot, mV (30 samples)
+     - 4.70, 4.44, 5.45
+     - 5.04, 4.95, 5.46
+   * - Offset sigma lower, tt, ss_cold, ff_hot, mV (30 samples)
+     - 4.80, 4.60, 5.44
+     - 4.74, 4.38, 5.34
+   * - Decision delay tt, ss_cold, ff_hot, ns
+     - 1.88, 2.84, 1.50
+     - 1.88, 2.84, 1.50
+   * - Trip points at tt, mV
+     - 86.31, -81.09
+     - 86.32, -81.09
+   * - Test-mode counts above and below, every corner
+     - 256, 0
+     - 256, 0
+
+The tracking error at ff_hot moved by one code of the 256-clock mean, its
+resolution, and the headroom at tt by 35 mV against a tenth of its margin of
+47 mV.
+
 Modulator clock
 ---------------
 
@@ -253,6 +341,16 @@ Modulator clock
      - 2113
      - 2059
      - 0.97
+   * - the same, on the merged extraction of qcore (as delivered)
+     - sine (``signoff sim signoff/puffer.toml sine --corner tt``, netlist of commit 951e876), with no other run beside it
+     - 2113
+     - 1575
+     - 0.745
+   * - the same
+     - CI sine of 951e876, with up to seven other runs beside it for 17 of its 33 minutes
+     - 2113
+     - about 1950 (wall)
+     - 0.92
 
 An earlier estimate put the schematic of the shared retiming at about 0.92 s
 a clock and blamed the drawn core for the rise to 1.61 s. Side by side, a
@@ -275,61 +373,61 @@ CI run
 ------
 
 The CI run was ``bash .ci/run`` with CI=true and an empty HOME in a clean
-clone of commit 29c58ef, with ``../shared`` beside it, on eight cores. It
-passed (exit 0): SIGNOFF PASS for qcore and SIGNOFF OPEN for puffer, 15 of 22
-spec items met and every failure on the pending list. It took 41 minutes 33
-seconds of wall time and 162 CPU-minutes (9633 s user and 97 s system, from
-``/usr/bin/time -v``), against 53 minutes and 217 CPU-minutes for the CI run
-of b2f91fa. One scratch sine record of the older design at ss_cold was still
-running during the first two minutes. signoff/qcore.toml now runs beside
-signoff/puffer.toml and passed after about 5 minutes. The puffer spec check
-took 2455 s; its sine run started 5.8 minutes after .ci/run and took 35.6
-minutes, the last 16 of them alone, and every other run had ended by minute
-26.
+clone of commit 951e876, with ``../shared`` beside it, on eight cores and
+with nothing else running. It passed (exit 0): SIGNOFF PASS for qcore and
+SIGNOFF OPEN for puffer, 15 of 22 spec items met and every failure on the
+pending list. It took 36 minutes 30 seconds of wall time and 150.4
+CPU-minutes (8927 s user and 95 s system, from ``/usr/bin/time -v``),
+against 41 minutes 33 seconds and 162 CPU-minutes for the CI run of 29c58ef
+on signoff's extraction. signoff/qcore.toml ran beside signoff/puffer.toml
+at a lower scheduling priority (``nice -n 10``) and passed after about 14
+minutes, its runs taking the cores that the modulator's left idle. The
+puffer spec check took 2159 s. The offset samples ran from 0.5 to 3.9 minutes
+after .ci/run started, at 17.3 s of wall time a sample on average against
+27.5 s before, so the sine run started at minute 3.9 against 5.8. It took
+32.5 minutes, the last 16 of them alone, and every other run had ended by
+minute 21.
 
-.. list-table:: Longest run of each bench in the CI run of 29c58ef
+.. list-table:: Longest run of each bench in the CI run of 951e876
    :header-rows: 1
 
    * - Bench
      - Runs
      - Longest run, wall (min)
      - Its ``minutes``
-     - In the CI run of b2f91fa (min)
+     - In the CI run of 29c58ef (min)
    * - sine
      - 1 (tt)
-     - 35.6
+     - 32.5
      - 90
-     - 46
+     - 35.6
    * - testmode
      - 3
-     - 14.9
+     - 14.6
      - 75
-     - 25
+     - 14.9
    * - track
      - 3
-     - 13.6
+     - 13.4
      - 45
-     - 22
+     - 13.6
    * - sa_offset
      - 90 (30 samples at three corners)
-     - 0.8 (27.5 s on average)
+     - 0.4 (17.3 s on average)
      - 30 (signoff's default)
-     - 0.4 (20 s on average)
+     - 0.8 (27.5 s on average)
    * - sa_delay
      - 3, and 3 in signoff/qcore.toml
-     - 1.8
+     - 1.4
      - 30
-     - 1.9
+     - 1.8
    * - ota1_ac, int1_loop, int2_loop, startup
      - 3 each
      - under 0.1
      - 30
      - under 0.1
 
-Each run is one thread, so its CPU time is close to its wall time. The
-offset samples ran while signoff/qcore.toml ran beside them, up to sixteen
-runs on eight cores, which is why a sample took longer than in the run of
-b2f91fa.
+Each run is one thread, so its CPU time is close to its wall time.
 
 Bars
 ----
@@ -342,31 +440,37 @@ Bars
      - Reached
    * - CPU a modulator clock at tt, with no other run beside it
      - at most 0.8 s
-     - 0.97 s for the delivered sine (``xtrtol=7``), not met; 0.61 s with
-       ``xtrtol=14``, which the sine deck could not keep
+     - 0.745 s for the delivered sine on the merged extraction (``xtrtol=7``,
+       netlist of commit 951e876), met; 0.97 s on signoff's extraction
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - 41.5 minutes (CI run of 29c58ef), not met
+     - 36.5 minutes (CI run of 951e876), not met
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - 162 CPU-minutes (CI run of 29c58ef), not met
+     - 150.4 CPU-minutes (CI run of 951e876), not met by 0.4
    * - sa_offset, CPU a sample
      - at most 15 s
-     - 14.8 s alone (four samples at tt one after another, ``signoff sim
-       signoff/puffer.toml sa_offset --corner tt --samples 4 -j 1``, 59 s of
-       ngspice time, 64 s of user time with the extraction), met alone;
-       27.5 s of wall time in the CI run of 29c58ef beside up to fifteen runs
+     - 14.8 s alone on signoff's extraction (four samples at tt one after
+       another, ``signoff sim signoff/puffer.toml sa_offset --corner tt
+       --samples 4 -j 1``, 59 s of ngspice time, 64 s of user time with the
+       extraction), met alone; 11.8 CPU s a sample on the merged extraction
+       with eight runs side by side (90 samples in 1059 s of user time,
+       ``signoff sim signoff/puffer.toml sa_offset -j 8``); 17.3 s of wall
+       time in the CI run of 951e876 beside up to fifteen runs
    * - testmode, CPU a corner
      - at most 15 minutes
-     - 14.5 to 14.9 minutes with up to seven runs beside it (CI run of 29c58ef), met
+     - 14.3 to 14.6 minutes with up to seven runs beside it (CI run of 951e876), met
    * - every bench's longest run under half its ``minutes``
      -
-     - met: sine 35.6 of 90, testmode 14.9 of 75, track 13.6 of 45 minutes
+     - met: sine 32.5 of 90, testmode 14.6 of 75, track 13.4 of 45 minutes
 
 The sine run sets the wall time: it starts after the offset samples and the
-short benches, and it takes about three times as long as any other run. On a
-machine of two cores the 162 CPU-minutes would take about 80 minutes of wall
-time. Further cost would come from fewer time points in the sine record (its
-truncation tolerance could not be raised, see above) or fewer devices in the
-extracted core (its eight shorted dummies and the split halves of its
-common-centroid pairs).
+short benches, and other runs beside it slow it by about a quarter, 32.5
+minutes in CI against 26.2 alone. On a machine of two cores the 150
+CPU-minutes would take about 75 minutes of wall time. The wall and CPU bars
+stay on the pending list with these figures. Four attempts are recorded
+above: the four shared flip-flops, the truncation tolerance (7 for the sine,
+14 for track and testmode, 14 refused for the sine), the cheaper searches of
+sa_offset and testmode, and the merged extraction. Further cost would come
+from fewer time points in the sine record, whose truncation tolerance could
+not be raised.

@@ -135,6 +135,25 @@ Former DAC flip-flops at ss_cold on the extracted core
    73.2 dB in the same record (doc/corners.rst). Keep ``make sine-corners``
    on the extracted core after any change to the quantizer or the DACs.
 
+DAC1 takes a late decision that DAC2 and the output miss
+   Cause: ``make sine-corners`` at commit 951e876, on the merged extraction
+   of qcore, read 56.0 dB at ss_cold with HD2 and HD3 near -58 dBc. A copy of
+   that record that saved the held decisions, clkb and the DAC nodes showed
+   one clock, of 2041, where the DACs disagree: the lower held decision
+   changed 0.49 ns before clkb, DAC2, the compensation DAC and the output
+   code took the new level and DAC1 the old one. DAC1's drive passes the AOI
+   gate of its rotation logic before its hold gate and flip-flop, one gate
+   more than the drives of DAC2, so its capture point lies earlier, between
+   0.49 and 0.73 ns before clkb at ss_cold (doc/corners.rst). The same record
+   on signoff's extraction had no decision in that window and read 73.2 dB.
+   The 43.4 dB of the former flip-flops above may have had the same cause;
+   that was not checked.
+   Fix: none yet. Making the drives of DAC2 and the compensation DAC pass an
+   equal gate would bring the DACs together but leave the output code's own
+   capture point apart; a deadline on the held decisions, or one capture of
+   them that every drive and the output take, changes the architecture and
+   comes with its review. Listed in signoff/pending.
+
 Integrators
 -----------
 
@@ -321,7 +340,10 @@ Late decisions at ss_cold
    Fix: the four shared retiming flip-flops and the output flip-flops of
    qcore all take the older held level in such a clock, so the three DACs
    and the output code agree. The late decision then acts as a larger
-   quantization error, which the loop shapes like any other. The sine bench
+   quantization error, which the loop shapes like any other. This holds for
+   a decision that comes after every capture point; one that comes between
+   them splits the DACs (DAC1 takes a late decision that DAC2 and the output
+   miss, above). The sine bench
    prints how many decisions a clock fall within 0.5 mV of a threshold
    (threshold_density_per_mv), so that the rate can be followed at each
    corner.

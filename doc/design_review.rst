@@ -118,7 +118,11 @@ These cases came from that reading. Each names the run that now covers it.
        track and testmode decks after a comparison run. The test-mode trip
        search moved to the quantizer level, the offset search became a
        coarse and a fine ramp, and the test-mode frame was shortened. Both
-       sign-off configurations run side by side.
+       sign-off configurations run side by side. The modulator's runs
+       simulate the project's extraction of qcore, with the halves of each
+       pair merged and the dummies dropped: 0.745 CPU s a clock at tt. CI
+       still takes 36.5 minutes and 150.4 CPU-minutes against the bars of 35
+       and 150, which stay on the pending list.
      - doc/cpu_time.rst, from the CI log.
    * - 10
      - The trip points without mismatch sat 3 to 8 mV inside the 83.3 mV
@@ -177,12 +181,16 @@ These cases came from that reading. Each names the run that now covers it.
        saved the sense-amplifier outputs showed the cause, an input that
        crosses the threshold during the evaluation, at about one clock in
        250 at ss_cold. The shared retiming makes every DAC and the output
-       take the same code then.
+       take the same code when the decision comes after clkb. One that
+       comes 0.49 ns before clkb at ss_cold split DAC1 from the others and
+       cost the record 17 dB; that case is open (pending).
      - sa_delay at every corner, the sine records, doc/design_notes.rst.
    * - 17
      - Short scratch records put the in-band floor 11 to 14 dB above tt's
        on the slow-RC side, so the SNDR at ss_cold was at risk.
      - major
      - The transistor sine runs at ss_cold and ff_hot (``make
-       sine-corners``).
+       sine-corners``). Its ss_cold record read 73.2 dB on signoff's
+       extraction and 56.0 dB on the merged one, through the split decision
+       of case 16, not the loop.
      - doc/corners.rst. The model's SNDR row is not built yet (pending).

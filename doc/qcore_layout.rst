@@ -145,9 +145,11 @@ metal1. It passes DRC and LVS and must fail the decision delay row.
 Results
 -------
 
-Every figure below comes from the extracted layout, capacitance only, in one
-CI run of ``make check`` on a clean clone (``signoff run`` on both
-configurations), unless the row says otherwise. The quantizer level around
+Every figure below comes from the extracted layout, capacitance only, in the
+CI run of ``make check`` on a clean clone of commit 951e876 (``signoff run``
+on both configurations), unless the row says otherwise. signoff/qcore.toml
+simulates signoff's extraction and signoff/puffer.toml the merged one; the
+delays of both agree within 5 ps. The quantizer level around
 the core carries the kickback cancellation.
 
 .. list-table::
@@ -178,13 +180,13 @@ the core carries the kickback cancellation.
      - 1.68
      - 1.01
    * - Trip points upper and lower, mV
-     - 86.31, -81.09
-     - 85.63, -81.75
-     - 87.00, -81.42
+     - 86.32, -81.09
+     - 85.65, -81.73
+     - 86.99, -81.43
    * - Offset sigma upper and lower, mV (limit 6, 30 samples)
-     - 4.71, 4.74
-     - 4.41, 4.69
-     - 5.44, 5.37
+     - 5.04, 4.74
+     - 4.95, 4.38
+     - 5.46, 5.34
    * - Decision delay with the planted fault, ns
      - 2.15
      - 3.17 (upper, rising)

@@ -23,11 +23,12 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-commit 29c58ef (`signoff run` on `signoff/qcore.toml` and
+commit 951e876 (`signoff run` on `signoff/qcore.toml` and
 `signoff/puffer.toml`), by the bench named in the first column, except the
 sine records at ss_cold and ff_hot, which `doc/corners.rst` names. Rows marked extracted simulate the drawn
-quantizer core as Magic extracts it (capacitance only) with the other blocks
-as schematics, and the rest simulate schematics with junction areas and
+quantizer core as Magic extracts it (flattened, capacitance only; in
+`signoff/puffer.toml` with the halves of each pair merged, see
+`doc/qcore_layout.rst`) with the other blocks as schematics, and the rest simulate schematics with junction areas and
 estimated wire loads. Since the drawn core is part of the modulator, the
 modulator rows (sine, track, testmode) run on the extracted core too. Offsets
 are the sigma of 30 fixed-seed mismatch samples. Nothing here comes from the
@@ -35,12 +36,12 @@ real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 77.4 | 73.2 | 75.6 | extracted (ss_cold and ff_hot outside CI, ff_hot from a deck with `xtrtol=14`) |
-| Power, mW (sine) | at most 5.5, tt | 2.11 | 1.86 | 2.43 | as above |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0 | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | 682 | 523 | 678 | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | 4.70 | 4.44 | 5.45 | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | 4.80 | 4.60 | 5.44 | extracted |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.0 | 56.0 | 75.2 | extracted (ss_cold and ff_hot outside CI, `make sine-corners` at 951e876) |
+| Power, mW (sine) | at most 5.5, tt | 2.10 | 1.86 | 2.42 | as above |
+| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0.39 | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | 717 | 523 | 678 | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | 5.04 | 4.95 | 5.46 | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | 4.74 | 4.38 | 5.34 | extracted |
 | Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
 | OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.6 | schematic |
 | Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
@@ -56,15 +57,19 @@ real-number model, which is not built yet.
 | qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
-The tt sine record reads HD2 at -78.9 dBc and HD3 at -82.2 dBc. It holds no
+The tt sine record reads HD2 at -80.9 dBc and HD3 at -76.0 dBc. It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
-85.6 and -81.8 mV (ss_cold) and 87.0 and -81.4 mV (ff_hot) on the extracted
+85.7 and -81.7 mV (ss_cold) and 87.0 and -81.4 mV (ff_hot) on the extracted
 core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
 (sa_delay). The upper one stands on the pending list. The crossed corners and
-the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`, where
-every row met its limit. A tracking error of 0.39% FS is one code of the
+the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`. Every
+row met its limit at the crossings. The sine record at ss_cold reads 56.0 dB
+against an aim of 72 dB: in one of its clocks a decision came 0.49 ns before
+clkb, and DAC1 took the old level while the other DACs and the output took
+the new one. That failure is in `doc/design_notes.rst` and on the pending
+list. A tracking error of 0.39% FS is one code of the
 256-clock mean.
 
 The spectrum of the tt sine record of that CI run (`make sine` writes it again):
@@ -88,6 +93,8 @@ Run these two commands from the project root:
 | `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
+On eight cores the whole of `.ci/run` took 36.5 minutes and 150 CPU-minutes
+(CI run of 951e876, `doc/cpu_time.rst`); on two cores expect about 75 minutes.
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
