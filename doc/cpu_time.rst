@@ -246,10 +246,11 @@ node it holds the same junction areas and wiring as signoff's extraction; it
 differs in how a node's area is split among its devices (by width here, by
 each device's own diffusion there), in one device of two fingers where
 signoff's has two of one, and in one mismatch draw a pair where signoff's has
-two. This record has moved by similar amounts under small changes before: 75.21 and 77.20 dB in the first comparison above, and
-75.77 dB in the CI run of e41cf22. Every other figure of the CI run of
-951e876 moved by less than a tenth of its margin against the CI run of
-29c58ef, except the offsets, whose mismatch draws changed with the number of
+two. This record has moved by similar amounts under small changes before:
+75.21 and 77.20 dB in the first comparison above, and 75.77 dB in the CI run
+of e41cf22. Every other figure of the CI run of 951e876 moved by less than a
+tenth of its margin against the CI run of 29c58ef, except the tracking error
+at ff_hot and the offsets, whose mismatch draws changed with the number of
 devices:
 
 .. list-table:: CI runs of 29c58ef (signoff's extraction) and 951e876 (merged extraction)
@@ -289,6 +290,15 @@ devices:
 The tracking error at ff_hot moved by one code of the 256-clock mean, its
 resolution, and the headroom at tt by 35 mV against a tenth of its margin of
 47 mV.
+
+The sine record is not repeatable to the last decibel. The CI run of
+ea0ae61, which changed only documents and the pending list, read 73.75 dB
+and 2.105 mW from the same deck and netlist, against 75.03 and 74.91 dB in
+the two runs above, and 2.105 mW. Every other figure of that run equals the
+CI run of 951e876 to the fourth digit or better (the offsets at ss_cold moved
+by less than 0.1 uV). So the SNDR of one transistor record scatters by
+about 1.3 dB between runs of the same inputs, and part of the move against
+set A is that scatter.
 
 Modulator clock
 ---------------
@@ -388,6 +398,15 @@ after .ci/run started, at 17.3 s of wall time a sample on average against
 32.5 minutes, the last 16 of them alone, and every other run had ended by
 minute 21.
 
+A second CI run, of commit ea0ae61 1 hour 44 minutes later, took 26 minutes 36
+seconds of wall time and 109.3 CPU-minutes (6492 s user and 67 s system),
+with the same design and the same figures except the sine record's SNDR
+(above); that commit changed only documents and the pending list. Its sine
+run started 2.6 minutes in and took 23.9 minutes, its testmode runs 9.5 to
+10.5 minutes and its track runs 8.5 to 9.7 minutes. The machine ran the same
+work in 27% less CPU time than an hour before, which is the spread that the
+bars below must be read with.
+
 .. list-table:: Longest run of each bench in the CI run of 951e876
    :header-rows: 1
 
@@ -444,10 +463,12 @@ Bars
        netlist of commit 951e876), met; 0.97 s on signoff's extraction
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
-     - 36.5 minutes (CI run of 951e876), not met
+     - 36.5 minutes (CI run of 951e876), not met; 26.6 minutes in the CI
+       run of ea0ae61, the same design 1 hour 44 minutes later
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
-     - 150.4 CPU-minutes (CI run of 951e876), not met by 0.4
+     - 150.4 CPU-minutes (CI run of 951e876), not met by 0.4; 109.3 in the
+       CI run of ea0ae61
    * - sa_offset, CPU a sample
      - at most 15 s
      - 14.8 s alone on signoff's extraction (four samples at tt one after
@@ -467,8 +488,9 @@ Bars
 The sine run sets the wall time: it starts after the offset samples and the
 short benches, and other runs beside it slow it by about a quarter, 32.5
 minutes in CI against 26.2 alone. On a machine of two cores the 150
-CPU-minutes would take about 75 minutes of wall time. The wall and CPU bars
-stay on the pending list with these figures. Four attempts are recorded
+CPU-minutes would take about 75 minutes of wall time. Since one of two CI
+runs of the same design missed the wall and CPU bars, they stay on the
+pending list with both figures. Four attempts are recorded
 above: the four shared flip-flops, the truncation tolerance (7 for the sine,
 14 for track and testmode, 14 refused for the sine), the cheaper searches of
 sa_offset and testmode, and the merged extraction. Further cost would come
