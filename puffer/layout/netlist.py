@@ -46,19 +46,24 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def read_ports(text):
-    """Return the name and ports of the one subcircuit, reading its head line only."""
-    heads = [line for line in join_lines(text) if line.lower().startswith(".subckt")]
+def head_of(lines):
+    """Return the name and ports of the one subcircuit among joined lines."""
+    heads = [line for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1:
         raise NetlistError(f"expected one subcircuit, found {len(heads)}")
     head = heads[0].split()
     return head[1], [port for port in head[2:] if "=" not in port]
 
 
+def read_ports(text):
+    """Return the name and ports of the one subcircuit, reading its head line only."""
+    return head_of(join_lines(text))
+
+
 def read_subcircuit(text):
     """Return the name, ports, transistors and other lines of the one subcircuit."""
-    name, ports = read_ports(text)
     lines = join_lines(text)
+    name, ports = head_of(lines)
     transistors, others = [], []
     inside = False
     for line in lines:
@@ -67,7 +72,7 @@ def read_subcircuit(text):
             inside = True
         elif lower.startswith(".ends"):
             inside = False
-        elif inside and lower.startswith("x") and "fet" in lower:
+        elif inside and lower.startswith("x") and len(line.split()) > 5 and "fet" in line.split()[5]:
             fields = line.split()
             if len(fields) < 7:
                 raise NetlistError(f"short device line: {line}")
