@@ -297,8 +297,12 @@ and 2.105 mW from the same deck and netlist, against 75.03 and 74.91 dB in
 the two runs above, and 2.105 mW. Every other figure of that run equals the
 CI run of 951e876 to the fourth digit or better (the offsets at ss_cold moved
 by less than 0.1 uV). So the SNDR of one transistor record scatters by
-about 1.3 dB between runs of the same inputs, and part of the move against
-set A is that scatter.
+about 1.3 dB between runs from the same sources, and part of the move against
+set A is that scatter. The netlists of those runs were not byte for byte
+equal: Magic writes the capacitors of the extracted core in another order in
+each extraction (the GDS differs only in its date), which changes the order
+of the matrix entries. Whether that order is what moves the record was not
+checked.
 
 Modulator clock
 ---------------

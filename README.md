@@ -59,13 +59,14 @@ real-number model, which is not built yet.
 
 The tt sine record reads HD2 at -80.9 dBc and HD3 at -76.0 dBc. The same
 record read 73.75 dB in the CI run of ea0ae61, so one record's SNDR scatters
-by about 1.3 dB from run to run. It holds no
+by about 1.3 dB between runs from the same sources (`doc/cpu_time.rst`). It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
 85.7 and -81.7 mV (ss_cold) and 87.0 and -81.4 mV (ff_hot) on the extracted
 core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
-(sa_delay). The upper one stands on the pending list. The crossed corners and
+(`signoff sim signoff/puffer.toml sa_delay` with the schematic of qcore,
+`doc/quantizer.rst`). The upper one stands on the pending list. The crossed corners and
 the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`. Every
 row met its limit at the crossings. The sine record at ss_cold reads 56.0 dB
 against an aim of 72 dB: in one of its clocks a decision came 0.49 ns before
