@@ -297,7 +297,8 @@ and 2.105 mW from the same deck and netlist, against 75.03 and 74.91 dB in
 the two runs above, and 2.105 mW. Every other figure of that run equals the
 CI run of 951e876 to the fourth digit or better (the offsets at ss_cold moved
 by less than 0.1 uV). So the SNDR of one transistor record scatters by
-about 1.3 dB between runs from the same sources, and part of the move against
+about 2.1 dB between runs from the same sources (73.75 to 75.83 dB in
+three CI runs and one run alone), and part of the move against
 set A is that scatter. The netlists of those runs were not byte for byte
 equal: Magic writes the capacitors of the extracted core in another order in
 each extraction (the GDS differs only in its date), which changes the order
@@ -411,6 +412,16 @@ run started 2.6 minutes in and took 23.9 minutes, its testmode runs 9.5 to
 work in 27% less CPU time than an hour before, which is the spread that the
 bars below must be read with.
 
+A third CI run, of commit a5335cf (the netlist reader tidied with an
+unchanged output, and documents), passed the same way: qcore SIGNOFF PASS,
+puffer SIGNOFF OPEN with 15 of 22 items met and every failure on the pending
+list. It took 27 minutes 22 seconds of wall time and 131.1 CPU-minutes
+(7783 s user and 80 s system). Its sine run started 3.6 minutes in and took
+23.7 minutes; a sample of the ngspice process every 10 s read 1406 CPU s
+ten seconds or less before it ended, about 0.67 CPU s a clock with up to
+seven runs beside it for part of the record. It read 75.83 dB and 2.104 mW.
+Its testmode runs took 12.0 to 12.4 minutes and its track runs 10.3 to 11.2.
+
 .. list-table:: Longest run of each bench in the CI run of 951e876
    :header-rows: 1
 
@@ -464,15 +475,17 @@ Bars
    * - CPU a modulator clock at tt, with no other run beside it
      - at most 0.8 s
      - 0.745 s for the delivered sine on the merged extraction (``xtrtol=7``,
-       netlist of commit 951e876), met; 0.97 s on signoff's extraction
+       netlist of commit 951e876), met; 0.97 s on signoff's extraction;
+       about 0.67 s in the CI run of a5335cf, with other runs beside it
    * - whole .ci/run on 8 cores, wall
      - within 35 minutes
      - 36.5 minutes (CI run of 951e876), not met; 26.6 minutes in the CI
-       run of ea0ae61, the same design 1 hour 44 minutes later
+       run of ea0ae61, the same design 1 hour 44 minutes later, and 27.4
+       minutes in the CI run of a5335cf
    * - whole .ci/run on 8 cores, CPU
      - within 150 CPU-minutes
      - 150.4 CPU-minutes (CI run of 951e876), not met by 0.4; 109.3 in the
-       CI run of ea0ae61
+       CI run of ea0ae61 and 131.1 in the CI run of a5335cf
    * - sa_offset, CPU a sample
      - at most 15 s
      - 14.8 s alone on signoff's extraction (four samples at tt one after
@@ -494,7 +507,7 @@ short benches, and other runs beside it slow it by about a quarter, 32.5
 minutes in CI against 26.2 alone. On a machine of two cores the 150
 CPU-minutes would take about 75 minutes of wall time. Since one of two CI
 runs of the same design missed the wall and CPU bars, they stay on the
-pending list with both figures. Four attempts are recorded
+pending list with the figures of all three runs. Four attempts are recorded
 above: the four shared flip-flops, the truncation tolerance (7 for the sine,
 14 for track and testmode, 14 refused for the sine), the cheaper searches of
 sa_offset and testmode, and the merged extraction. Further cost would come

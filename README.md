@@ -58,8 +58,9 @@ real-number model, which is not built yet.
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
 
 The tt sine record reads HD2 at -80.9 dBc and HD3 at -76.0 dBc. The same
-record read 73.75 dB in the CI run of ea0ae61, so one record's SNDR scatters
-by about 1.3 dB between runs from the same sources (`doc/cpu_time.rst`). It holds no
+record read 73.75 dB in the CI run of ea0ae61 and 75.83 dB in that of
+a5335cf, so one record's SNDR scatters by about 2 dB between runs from the
+same sources (`doc/cpu_time.rst`). It holds no
 device noise, because ngspice's devices are silent in transient, so its SNDR
 is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
 every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
@@ -97,8 +98,9 @@ Run these two commands from the project root:
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
 On eight cores the whole of `.ci/run` took 36.5 minutes and 150 CPU-minutes
-in the CI run of 951e876, and 26.6 minutes and 109 CPU-minutes in that of
-ea0ae61, the same design while the machine ran 27% faster (`doc/cpu_time.rst`);
+in the CI run of 951e876, 26.6 minutes and 109 CPU-minutes in that of
+ea0ae61, the same design while the machine ran 27% faster, and 27.4 minutes
+and 131 CPU-minutes in that of a5335cf (`doc/cpu_time.rst`);
 on two cores expect 55 to 75 minutes.
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
