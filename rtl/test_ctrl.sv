@@ -40,9 +40,15 @@ module test_ctrl (
   end
 
   assign test_on = test_sync[1];
-  assign loop_open = !rst_n || test_on;
   assign test_sel = test_on;
   assign tdo = shifter[ShiftBits-1];
+
+  // Open the loop at once in reset, and close it only on a clock edge
+  // A release of rst_n close to clkb would otherwise free some DAC drives a gate earlier than others.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) loop_open <= 1'b1;
+    else loop_open <= test_sync[0];
+  end
 
   // Settle, count and shift while test mode is on
   always_ff @(posedge clk or negedge rst_n) begin

@@ -59,6 +59,15 @@ def test_reset_and_test_levels(smoke):
     assert smoke["test_sel_in_test"] == 1
 
 
+def test_loop_opens_in_reset_and_closes_on_a_clock_edge(smoke):
+    # rst_n rises at 100 ns and 160 ns, and clk next rises at 109.4 ns and 171.9 ns
+    assert smoke["loop_open_before_edge"] == 1
+    assert smoke["loop_open_after_edge"] == 0
+    assert smoke["loop_open_in_pulse"] == 1
+    assert smoke["loop_open_after_pulse"] == 1
+    assert smoke["loop_open_after_next_edge"] == 0
+
+
 def test_counts_shift_out_upper_first(smoke):
     assert smoke["valid_clocks"] == pytest.approx(18, abs=0.05)
     assert smoke["count_upper"] == 256

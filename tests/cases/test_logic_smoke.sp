@@ -12,7 +12,8 @@ cload_valid tvalid 0 20f
 * clock, reset and test enable through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 7.7125n 15.625n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
+* reset released at 100 ns, then pulsed low from 150 to 160 ns, each edge between clock edges
+vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0 160n 0 160.1n {vdd})
 rrst rst_src rst_n 50
 vtest test_src 0 pwl(0 0 200n 0 200.1n {vdd})
 rtest test_src test_en 50
@@ -42,6 +43,20 @@ let test_sel_in_reset = select_in_reset gt half
 let loop_open_in_test = open_in_test gt half
 let test_sel_in_test = select_in_test gt half
 print loop_open_in_reset test_sel_in_reset loop_open_in_test test_sel_in_test
+
+* check that the loop opens at once in reset and closes on the next rising clock edge
+meas tran open_before_edge find v(loop_open) at=105n
+meas tran open_after_edge find v(loop_open) at=140n
+meas tran open_in_pulse find v(loop_open) at=151n
+meas tran open_after_pulse find v(loop_open) at=165n
+meas tran open_after_next_edge find v(loop_open) at=180n
+let loop_open_before_edge = open_before_edge gt half
+let loop_open_after_edge = open_after_edge gt half
+let loop_open_in_pulse = open_in_pulse gt half
+let loop_open_after_pulse = open_after_pulse gt half
+let loop_open_after_next_edge = open_after_next_edge gt half
+print loop_open_before_edge loop_open_after_edge loop_open_in_pulse
+print loop_open_after_pulse loop_open_after_next_edge
 
 * read 18 bits of tdo at the falling clock edges after tvalid rises
 meas tran valid_rise when v(tvalid)=half rise=1
