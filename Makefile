@@ -80,9 +80,12 @@ sine: all
 	signoff sim signoff/puffer.toml sine --corner tt
 	$(PYTHON) -m puffer.measure.sine --plot doc/spectrum.png build/signoff/puffer.sim.sine/spec/sine/tt
 
-# Run the transistor sine at both locked extremes, recorded outside CI
+# Run the transistor sine at both locked extremes and at the slow, hot, low-RC crossing, recorded outside CI
+# The two configurations run side by side, each on one processor per corner.
 sine-corners: all
-	signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot --out build/sine_corners
+	signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot --out build/sine_corners & \
+	signoff sim crossed/puffer_crossed.toml sine --corner ss_hot_lowrc --out build/sine_crossed; \
+	status=$$?; wait $$! || status=1; exit $$status
 
 # Run every block and the whole modulator at the crossed corners, recorded outside CI
 crossed: all
