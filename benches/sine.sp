@@ -75,7 +75,7 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xquant.qp xdut.xquant.qn
+save upper lower xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xquant.qp xdut.xquant.qn xdut.upper_held xdut.lower_held
 + vvdd#branch vrefp#branch vrefn#branch vcm#branch vbias1#branch vbias2#branch
 tran $&step $&finish
 
@@ -99,6 +99,8 @@ meas tran x1_max max v(xdut.x1p) from=$&record_start to=$&finish
 meas tran x2_max max v(xdut.x2p) from=$&record_start to=$&finish
 meas tran x1_min min v(xdut.x1p) from=$&record_start to=$&finish
 meas tran x2_min min v(xdut.x2p) from=$&record_start to=$&finish
+* Write the held decisions on the simulator's own time points, before linearize coarsens them
+wrdata held.txt xdut.upper_held xdut.lower_held
 linearize upper lower xdut.xquant.qp xdut.xquant.qn
 let quantizer = v(xdut.xquant.qp) - v(xdut.xquant.qn)
 wrdata sine.txt upper lower quantizer

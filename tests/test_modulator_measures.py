@@ -20,6 +20,41 @@ def write_codes(path, codes, period, first, quantizer=0.0):
     path.write_text("\n".join(lines) + "\n")
 
 
+def held_levels(transitions, time, start):
+    """Levels with 50 ps linear edges centred on each (instant, level) transition, from a starting level."""
+    points, values = [time[0]], [start]
+    for instant, level in transitions:
+        points += [instant - 25e-12, instant + 25e-12]
+        values += [values[-1], level]
+    points.append(time[-1])
+    values.append(values[-1])
+    return np.interp(time, points, values)
+
+
+def write_held(path, upper, lower, finish, start=(0.0, 0.0)):
+    """Write a held.txt whose outputs make the given transitions, on a 10 ps axis near each edge."""
+    instants = [instant for instant, _ in upper + lower]
+    time = np.unique(np.concatenate([np.linspace(0.0, finish, int(finish / 1e-9) + 1)] +
+                                    [instant + np.arange(-5, 6) * 10e-12 for instant in instants]))
+    columns = [time, held_levels(upper, time, start[0]), held_levels(lower, time, start[1])]
+    lines = ["time xdut.upper_held xdut.lower_held"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def held_from_codes(codes, delay, slow_clock, slow_delay):
+    """Transitions of upper_held and lower_held that follow the codes, each at its clock's delay."""
+    upper, lower = [], []
+    for clock in range(1, len(codes)):
+        instant = clock * sine.PERIOD + sine.CLOCK_EDGE / 2 + (slow_delay if clock == slow_clock else delay)
+        if (codes[clock] > 0) != (codes[clock - 1] > 0):
+            upper.append((instant, SUPPLY if codes[clock] > 0 else 0.0))
+        if (codes[clock] > -1) != (codes[clock - 1] > -1):
+            lower.append((instant, SUPPLY if codes[clock] > -1 else 0.0))
+    start = (SUPPLY if codes[0] > 0 else 0.0, SUPPLY if codes[0] > -1 else 0.0)
+    return upper, lower, start
+
+
 def first_order_codes(tone):
     """Three-level codes of a first-order loop around the given input."""
     state, codes = 0.0, []
@@ -131,12 +166,23 @@ def test_sine_figures_from_run_folder(tmp_path):
     write_codes(tmp_path / "sine.txt", codes, sine.PERIOD, 0)
     (tmp_path / "currents.txt").write_text(
         "supply 1.8\nvdd -1e-3\nvrefp -1e-5\nvrefn 1e-5\nvcm 0\nibias1 -2e-5\nibias2 -2e-5\n")
+
+    # Every decision at 1.3 ns but one at 4.4 ns, and a slower one before the record that is not counted
+    changed = [clock for clock in range(sine.SETTLE_CLOCKS, clocks) if codes[clock] != codes[clock - 1]]
+    upper, lower, start = held_from_codes(codes, 1.3e-9, changed[7], 4.4e-9)
+    early = [clock for clock in range(1, sine.SETTLE_CLOCKS) if codes[clock] != codes[clock - 1]][-1]
+    upper = [(instant + 5e-9 if round(instant / sine.PERIOD) == early else instant, level) for instant, level in upper]
+    lower = [(instant + 5e-9 if round(instant / sine.PERIOD) == early else instant, level) for instant, level in lower]
+    write_held(tmp_path / "held.txt", upper, lower, (clocks + 1) * sine.PERIOD, start)
+
     read, _ = sine.codes_from_run(str(tmp_path))
     assert np.array_equal(read, codes[sine.SETTLE_CLOCKS:])
     result = sine.figures(str(tmp_path))
     assert result["power_mw"] == pytest.approx(1.8 * 1.06, rel=1e-6)
     assert 20 < result["sndr_db"] < 60
     assert abs(result["mean_code"]) < 0.05
+    assert result["late_decision_share"] == pytest.approx(1 / len(changed))
+    assert result["latest_decision_ns"] == pytest.approx(4.4, abs=1e-6)
 
 
 def test_threshold_density_known_answer():
@@ -183,6 +229,8 @@ def test_sine_short_record_reads_its_own_bin(tmp_path):
     tone = 0.708 * np.sin(2 * np.pi * tone_bin * time / record)
     codes = first_order_codes(tone)
     write_codes(tmp_path / "sine.txt", codes, sine.PERIOD, 0)
+    upper, lower, start = held_from_codes(codes, 1.3e-9, 0, 0.0)
+    write_held(tmp_path / "held.txt", upper, lower, (len(codes) + 1) * sine.PERIOD, start)
     (tmp_path / "currents.txt").write_text(
         "supply 1.8\nvdd -1e-3\nvrefp 0\nvrefn 0\nvcm 0\nibias1 0\nibias2 0\n")
     short = sine.figures(str(tmp_path), record=record, signal_bin=tone_bin)
@@ -191,3 +239,88 @@ def test_sine_short_record_reads_its_own_bin(tmp_path):
     assert sine.figures(str(tmp_path))["sndr_db"] < short["sndr_db"] - 20
     with pytest.raises(spectrum.MeasurementError):
         sine.figures(str(tmp_path), record=record, signal_bin=9)
+
+
+PERIOD = 15.625e-9
+FIRST_RISE = 50e-12
+
+
+def clock_instant(clock, delay):
+    return FIRST_RISE + clock * PERIOD + delay
+
+
+def held_axis(clocks=8):
+    return np.arange(0.0, (clocks + 1) * PERIOD, 10e-12)
+
+
+def test_decision_times_known_answer():
+    # Upper rises in clock 2 and falls in clock 5, lower rises in clock 3; edges centred on the instant
+    time = held_axis()
+    upper = held_levels([(clock_instant(2, 1.5e-9), SUPPLY), (clock_instant(5, 3.0e-9), 0.0)], time, 0.0)
+    lower = held_levels([(clock_instant(3, 4.5e-9), SUPPLY)], time, 0.0)
+    times = waveform.decision_times(time, [upper, lower], SUPPLY, PERIOD, FIRST_RISE, range(1, 8))
+    assert times == pytest.approx([1.5e-9, 4.5e-9, 3.0e-9], abs=1e-15)
+
+
+def test_decision_times_pick_the_latest_in_either_order():
+    time = held_axis()
+    early = held_levels([(clock_instant(4, 1.2e-9), SUPPLY)], time, 0.0)
+    late = held_levels([(clock_instant(4, 2.7e-9), 0.0)], time, SUPPLY)
+    for levels in ([early, late], [late, early]):
+        times = waveform.decision_times(time, levels, SUPPLY, PERIOD, FIRST_RISE, range(8))
+        assert times == pytest.approx([2.7e-9], abs=1e-15)
+
+    # A glitch counts once, at its last crossing
+    glitch = held_levels([(clock_instant(6, 1.0e-9), SUPPLY), (clock_instant(6, 3.3e-9), 0.0)], time, 0.0)
+    times = waveform.decision_times(time, [glitch], SUPPLY, PERIOD, FIRST_RISE, range(8))
+    assert times == pytest.approx([3.3e-9], abs=1e-15)
+
+
+def test_decision_times_leave_out_clocks_outside_the_list():
+    time = held_axis()
+    upper = held_levels([(clock_instant(1, 6.0e-9), SUPPLY), (clock_instant(6, 2.0e-9), 0.0)], time, 0.0)
+    times = waveform.decision_times(time, [upper], SUPPLY, PERIOD, FIRST_RISE, range(2, 8))
+    assert times == pytest.approx([2.0e-9], abs=1e-15)
+
+
+def test_decision_times_garbled_input_fails():
+    time = held_axis()
+    upper = held_levels([(clock_instant(2, 1.5e-9), SUPPLY)], time, 0.0)
+    broken = upper.copy()
+    broken[100] = np.nan
+    backwards = time.copy()
+    backwards[50] = backwards[49]
+    cases = [
+        (time, [broken], range(8)),
+        (time, [upper[:-1]], range(8)),
+        (backwards, [upper], range(8)),
+        (time, [], range(8)),
+        (time, [upper], range(8, 12)),
+        (time, [upper], []),
+        (time, [upper], [3, 2]),
+    ]
+    for axis, levels, clocks in cases:
+        with pytest.raises(spectrum.MeasurementError):
+            waveform.decision_times(axis, levels, SUPPLY, PERIOD, FIRST_RISE, clocks)
+
+
+def test_decision_figures_known_answer():
+    times = [1.0e-9, 3.9e-9, 4.1e-9, 2.0e-9]
+    assert sine.decision_figures(times) == pytest.approx((0.25, 4.1))
+    assert sine.decision_figures(times[::-1]) == pytest.approx((0.25, 4.1))
+    assert sine.decision_figures([4.5e-9, 1.0e-9]) == pytest.approx((0.5, 4.5))
+
+
+def test_decision_figures_missing_input_fails():
+    with pytest.raises(spectrum.MeasurementError):
+        sine.decision_figures([])
+    with pytest.raises(spectrum.MeasurementError):
+        sine.decision_figures([1.0e-9, float("nan")])
+
+
+def test_held_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(spectrum.MeasurementError):
+        sine.held_decision_times(str(tmp_path), SUPPLY, record=4, settle=1)
+    (tmp_path / "held.txt").write_text("time xdut.upper_held\n0 0\n1e-7 0\n")
+    with pytest.raises(spectrum.MeasurementError):
+        sine.held_decision_times(str(tmp_path), SUPPLY, record=4, settle=1)

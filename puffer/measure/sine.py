@@ -17,6 +17,8 @@ SAMPLE_PHASE = 0.9            # late in the period, long after the flip-flops sw
 INPUT_PHASE = -0.125          # the quantizer input one output step before each decision
 THRESHOLD_V = 1.0 / 12        # ladder taps 11 and 13 of 24 across 1 V
 NEAR_V = 0.5e-3               # half width of the window counted around each threshold
+CLOCK_EDGE = 100e-12          # rise time of the bench's clock, which first rises at 0
+LATE_DECISION = 4e-9          # decisions after this time from the clock's rise are counted late
 
 
 def codes_from_run(folder, record=RECORD_CLOCKS):
@@ -43,6 +45,23 @@ def quantizer_inputs(folder, record=RECORD_CLOCKS):
     return waveform.sample(table["time"], table["quantizer"], instants)
 
 
+def decision_figures(times):
+    """Share of decisions later than LATE_DECISION, and the latest in ns."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise spectrum.MeasurementError("no decision to time")
+    return float(np.count_nonzero(times > LATE_DECISION)) / times.size, float(times.max()) * 1e9
+
+
+def held_decision_times(folder, supply, record=RECORD_CLOCKS, settle=SETTLE_CLOCKS):
+    """Decision times of the record's clocks, from the held outputs on the simulator's time points."""
+    table = waveform.read_table(os.path.join(folder, "held.txt"),
+                                ["time", "xdut.upper_held", "xdut.lower_held"])
+    # The clock reaches half supply halfway up its edge
+    return waveform.decision_times(table["time"], [table["xdut.upper_held"], table["xdut.lower_held"]],
+                                   supply, PERIOD, CLOCK_EDGE / 2, np.arange(settle, settle + record))
+
+
 def supply_of_run(folder):
     currents = power.read_currents(os.path.join(folder, "currents.txt"))
     if "supply" not in currents:
@@ -56,8 +75,11 @@ def figures(folder, record=RECORD_CLOCKS, signal_bin=SIGNAL_BIN):
     band = record // 128
     if not 0 < signal_bin < band:
         raise spectrum.MeasurementError(f"bin {signal_bin} lies outside the {band} bins of the band")
+    late_share, latest_ns = decision_figures(held_decision_times(folder, supply, record))
     return {
         "sndr_db": spectrum.sndr(codes, signal_bin, band),
+        "late_decision_share": late_share,
+        "latest_decision_ns": latest_ns,
         "hd2_dbc": spectrum.harmonic_dbc(codes, signal_bin, 2),
         "hd3_dbc": spectrum.harmonic_dbc(codes, signal_bin, 3),
         "mean_code": float(np.mean(codes)),

@@ -69,3 +69,45 @@ def thermometer_codes(upper, lower, supply):
 def clock_instants(period, first, count, phase):
     """Instants first*period + phase*period onwards, one a period."""
     return (first + np.arange(count) + phase) * period
+
+
+def decision_times(time, levels, supply, period, first_rise, clocks):
+    """Time from each clock's rising edge to the last half-supply crossing of any level in it.
+
+    The rising edge of clock k is at first_rise + k*period, and its window ends at the next one.
+    levels holds one array for each held output, all on the time axis `time`. Only clocks in which an
+    output crossed are returned, in clock order, as times in seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    clocks = np.asarray(clocks, dtype=int)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("a time axis of at least two points is needed")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time axis is not increasing")
+    if len(levels) == 0:
+        raise MeasurementError("no held output to read")
+    if not supply > 0 or not period > 0:
+        raise MeasurementError("the supply and the period must be positive")
+    if clocks.ndim != 1 or clocks.size == 0 or np.any(np.diff(clocks) <= 0):
+        raise MeasurementError("the clocks to read must be listed once each, in order")
+    starts = first_rise + clocks * period
+    if starts.min() < time[0] or starts.max() + period > time[-1]:
+        raise MeasurementError("a clock lies outside the record")
+
+    # Find every crossing of half supply, by straight lines between points
+    latest = np.full(clocks.size, -np.inf)
+    for level in levels:
+        level = np.asarray(level, dtype=float)
+        if level.shape != time.shape or not np.all(np.isfinite(level)):
+            raise MeasurementError("a held output does not match the time axis")
+        high = level > supply / 2
+        index = np.nonzero(high[:-1] != high[1:])[0]
+        fraction = (supply / 2 - level[index]) / (level[index + 1] - level[index])
+        crossings = time[index] + fraction * (time[index + 1] - time[index])
+
+        # Keep the last crossing in each clock
+        clock = np.floor((crossings - first_rise) / period).astype(int)
+        position = np.searchsorted(clocks, clock)
+        inside = (position < clocks.size) & (clocks[np.minimum(position, clocks.size - 1)] == clock)
+        np.maximum.at(latest, position[inside], crossings[inside] - (first_rise + clock[inside] * period))
+    return latest[np.isfinite(latest)]
