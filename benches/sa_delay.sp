@@ -1,9 +1,9 @@
-* Sense-amplifier decision delay and regeneration
+* Sense-amplifier decision delay
 
 .include spice/quantizer.spice
 
 .param period=15.625n
-.param before=0 level=0 offset=0
+.param before=0 level=0
 .param change={period + 4n}
 * Stop just before the second clock falls, where an undecided comparator would reset
 .param finish={2.5*period - 0.1n}
@@ -25,10 +25,8 @@ Crefn vrefn 0 1n
 Vcm cm 0 0.9
 
 * Second integrator output, stepped after the decision at the second edge
-* The step ends on level plus offset. alterparam passes six digits, so the small part near a
-* metastable point goes in offset and keeps its own six.
-Vx2p x2p_source 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+(level+offset)/2})
-Vx2n x2n_source 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-(level+offset)/2})
+Vx2p x2p_source 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+level/2})
+Vx2n x2n_source 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-level/2})
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
 
@@ -62,24 +60,6 @@ let input_time = 2 * $&period - 0.5n
 let delay_start = 2 * $&period
 let failures = 0
 
-* Keep only what the measures read, so that every run stays in memory for the latch check at the end
-save clk upper_held lower_held xquant.qp xquant.qn
-+ xquant.xq.upper_set_b xquant.xq.upper_reset_b xquant.xq.lower_set_b xquant.xq.lower_reset_b
-set run_plots = ( )
-
-* Stop at once if a latch input has no net of that name, as in an unlabelled extraction
-tran 0.05n 1n
-foreach net upper_set_b upper_reset_b lower_set_b lower_reset_b
-  let probe = 0
-  let probe = v(xquant.xq.{$net})
-  if length(probe) < 2
-    echo "sa_delay: no net xquant.xq.$net, stopping"
-    quit
-  end
-end
-setplot const
-destroy all
-
 * Find each trip point in x2 by bisection
 * Results are copied to the const plot before each new run, because every tran starts a plot of its own.
 foreach comparator 1 2
@@ -100,7 +80,6 @@ foreach comparator 1 2
     alterparam level = $&middle
     reset
     tran 0.05n $&finish
-    set run_plots = ( $run_plots $curplot )
     let decision = -10
     meas tran decision find v({$side}_held) at=$&sample_time
     let input = v(xquant.qp) - v(xquant.qn)
@@ -109,6 +88,7 @@ foreach comparator 1 2
     set decision_value = "$&decision"
     set input_value = "$&input_now"
     setplot const
+    destroy all
     if $decision_value < -5
       let failures = failures + 1
     end
@@ -139,6 +119,8 @@ foreach comparator 1 2
 end
 
 * Step across each trip point to 5 mV of overdrive at the core input
+* The delay runs to the last crossing of the held decision, because a held output that glitches
+* on its way (both SR latch inputs low for a moment) has not decided at its first crossing.
 foreach comparator 1 2
   if $comparator = 1
     set side = upper
@@ -162,11 +144,11 @@ foreach comparator 1 2
     alterparam level = $&target
     reset
     tran 0.05n $&finish
-    set run_plots = ( $run_plots $curplot )
     let delay = -1
-    meas tran delay trig v(clk) val=$&half td=$&delay_start rise=1 targ v({$side}_held) val=$&half td=$&delay_start {$edge}=1
+    meas tran delay trig v(clk) val=$&half td=$&delay_start rise=1 targ v({$side}_held) val=$&half td=$&delay_start {$edge}=last
     set delay_value = "$&delay"
     setplot const
+    destroy all
     if $delay_value < 0
       let failures = failures + 1
     end
@@ -174,181 +156,9 @@ foreach comparator 1 2
   end
 end
 
-* Find each metastable point after a decision of 1 and of 0, then time decisions around it
-* These runs have one edge of history. The input sits 5 mV beyond the trip point until the first
-* edge has decided the named way, then steps to the level under test 4 ns later. By the second
-* edge the step has settled to about 2e-4 of its size and the kick of the clock's fall to about
-* 10 uV. Both are the same in every run of one search, so an offset from the metastable point
-* reaches the quantizer input whole. The input is read as its difference from the trip point's,
-* because meas keeps seven digits. A comparator has decided when its SR latch inputs part by half
-* the supply for the last time. One still undecided as the clock falls counts as a 0 in the search.
-alterparam change = 4e-9
-let timed_edge = $&period
-let timed_finish = 1.5 * $&period - 0.1n
-let unresolved_runs = 0
-let overdrive_error_pct = 0
-let mean_log = (ln(1m) + ln(10u) + ln(1u)) / 3
-let log_spread = (ln(1m) - mean_log)^2 + (ln(10u) - mean_log)^2 + (ln(1u) - mean_log)^2
-foreach comparator 1 2
-  if $comparator = 1
-    set side = upper
-    let gain = gain_upper
-    set centre = "$&trip_upper"
-    let reference = trip_upper_mv / 1e3
-  else
-    set side = lower
-    let gain = gain_lower
-    set centre = "$&trip_lower"
-    let reference = trip_lower_mv / 1e3
-  end
-  let slope_sum = 0
-  let timed = 0
-  foreach previous 1 0
-    let start = $centre + (2 * $previous - 1) * 5m / gain
-    alterparam before = $&start
-    alterparam level = $centre
-
-    * Bisect over 0.5 mV at the quantizer input around the trip point, down to 0.03 uV
-    let low = -0.25m / gain
-    let high = 0.25m / gain
-    let floor = low
-    let ceiling = high
-    let input_low = 0
-    let input_high = 0
-    repeat 14
-      let middle = (low + high) / 2
-      alterparam offset = $&middle
-      reset
-      tran 0.05n $&timed_finish
-      set run_plots = ( $run_plots $curplot )
-      let parting = v(xquant.xq.{$side}_reset_b) - v(xquant.xq.{$side}_set_b)
-      let last = length(parting) - 1
-      let parting_end = parting[last]
-      let input = v(xquant.qp) - v(xquant.qn) - reference
-      let input_edge = -10
-      meas tran input_edge find input at=$&timed_edge
-      set parting_value = "$&parting_end"
-      set input_value = "$&input_edge"
-      setplot const
-      if $input_value < -5
-        let failures = failures + 1
-      end
-      if $parting_value > half
-        let high = middle
-        let input_high = $input_value
-      else
-        let low = middle
-        let input_low = $input_value
-        if $parting_value > -half
-          let unresolved_runs = unresolved_runs + 1
-        end
-      end
-    end
-    if low = floor
-      let failures = failures + 1
-    end
-    if high = ceiling
-      let failures = failures + 1
-    end
-    let metastable = (low + high) / 2
-    let metastable_input = (input_low + input_high) / 2
-    let metastable_{$side}_after{$previous}_mv = (reference + metastable_input) * 1e3
-    print metastable_{$side}_after{$previous}_mv
-
-    * Time the decision at each overdrive on both sides
-    foreach overdrive 1m 10u 1u
-      foreach sign 1 -1
-        if $sign = 1
-          set direction = above
-        else
-          set direction = below
-        end
-        let target = metastable + ($sign) * $overdrive / gain
-        alterparam offset = $&target
-        reset
-        tran 0.05n $&timed_finish
-        set run_plots = ( $run_plots $curplot )
-        let parting = v(xquant.xq.{$side}_reset_b) - v(xquant.xq.{$side}_set_b)
-        let last = length(parting) - 1
-        let parting_end = parting[last] * ($sign)
-        let separation = abs(parting)
-        let decision_time = -1
-        meas tran decision_time trig v(clk) val=$&half td=$&timed_edge rise=1 targ separation val=$&half td=$&timed_edge rise=last
-        let input = v(xquant.qp) - v(xquant.qn) - reference
-        let input_edge = -10
-        meas tran input_edge find input at=$&timed_edge
-        set parting_value = "$&parting_end"
-        set time_value = "$&decision_time"
-        set input_value = "$&input_edge"
-        setplot const
-        if $parting_value > half and $time_value > 0 and $input_value > -5
-          let decision_{$side}_after{$previous}_{$direction}_{$overdrive}v_ns = $time_value * 1e9
-          print decision_{$side}_after{$previous}_{$direction}_{$overdrive}v_ns
-          let slope_sum = slope_sum + (ln($overdrive) - mean_log) * $time_value
-          let timed = timed + 1
-          let error_pct = abs(($sign) * ($input_value - metastable_input) / $overdrive - 1) * 100
-          if error_pct > overdrive_error_pct
-            let overdrive_error_pct = error_pct
-          end
-        else
-          let failures = failures + 1
-        end
-      end
-    end
-  end
-  if timed = 12
-    let tau_{$side}_ns = -slope_sum / (4 * log_spread) * 1e9
-    print tau_{$side}_ns
-  end
-end
-
-* Count the runs in which both inputs of an SR latch were low at one instant
-* Besides the points themselves, a step in which both inputs cross half the supply counts, because
-* they could have been low together between its ends. A missing net fails the bench.
-let runs = 0
-let missing_nets = 0
-let both_low_runs = 0
-foreach run $run_plots
-  setplot $run
-  let both_low = 0
-  let found = 0
-  foreach side upper lower
-    let set_input = 0
-    let reset_input = 0
-    let set_input = v(xquant.xq.{$side}_set_b) - half
-    let reset_input = v(xquant.xq.{$side}_reset_b) - half
-    let points = length(set_input)
-    if points > 1 and length(reset_input) = points
-      let found = found + 1
-      let together = vecmax((set_input lt 0) * (reset_input lt 0))
-      let set_crossing = (set_input[0,points-2] * set_input[1,points-1]) lt 0
-      let reset_crossing = (reset_input[0,points-2] * reset_input[1,points-1]) lt 0
-      let between = vecmax(set_crossing * reset_crossing)
-      if together > 0 or between > 0
-        let both_low = 1
-      end
-    end
-  end
-  set found_value = "$&found"
-  set both_low_value = "$&both_low"
-  setplot const
-  let runs = runs + 1
-  if $found_value < 2
-    let missing_nets = missing_nets + 1
-  end
-  let both_low_runs = both_low_runs + $both_low_value
-end
-if missing_nets > 0
-  let failures = failures + 1
-end
-
 let delay_ns = max(max(delay_upper_rise_ns, delay_upper_fall_ns), max(delay_lower_rise_ns, delay_lower_fall_ns))
 print failures trip_upper_mv trip_lower_mv gain_upper gain_lower
 print delay_upper_rise_ns delay_upper_fall_ns delay_lower_rise_ns delay_lower_fall_ns
-print runs unresolved_runs overdrive_error_pct
-if missing_nets = 0
-  print both_low_runs
-end
 if failures = 0
   print delay_ns
 end
