@@ -5,7 +5,9 @@
 .param period=15.625n
 .param alpha={sum_rc_ohm / 2 / (sum_rx_ohm + sum_rc_ohm / 2)}
 .param threshold=83.3m
-.param coarse_span=24m coarse_clocks=12
+* The coarse ramps reach about 31 mV either side at the quantizer input, past six sigma of offset
+* beside the few millivolts that the drawn core shifts every trip point.
+.param coarse_span=36m coarse_clocks=18
 .param fine_span=4m fine_clocks=16
 .param upper_centre={threshold/alpha} lower_centre={-threshold/alpha}
 .param upper_start={upper_centre - coarse_span} upper_stop={upper_centre + coarse_span}
