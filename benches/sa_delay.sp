@@ -1,6 +1,7 @@
 * Sense-amplifier decision delay
 
 .include spice/quantizer.spice
+.include spice/retime_clock.spice
 
 .param period=15.625n
 .param before=0 level=0
@@ -11,7 +12,9 @@
 .csparam period={period}
 .csparam finish={finish}
 
-Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk vrefp vrefn upper lower upper_held lower_held vdd vss quantizer
+Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn upper lower upper_held lower_held
++ upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
+Xclock clk clkc clkc_n clkb clkb_n vdd vss retime_clock
 
 * Supply and references
 Vvdd vdd 0 {vdd}

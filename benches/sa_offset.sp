@@ -1,6 +1,7 @@
 * Sense-amplifier trip points
 
 .include spice/quantizer.spice
+.include spice/retime_clock.spice
 
 .param period=15.625n
 .param alpha={sum_rc_ohm / 2 / (sum_rx_ohm + sum_rc_ohm / 2)}
@@ -23,7 +24,9 @@
 .csparam fine_jump={fine_jump}
 .csparam fine_end={fine_finish - period} fine_finish={fine_finish}
 
-Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk vrefp vrefn upper lower upper_held lower_held vdd vss quantizer
+Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn upper lower upper_held lower_held
++ upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
+Xclock clk clkc clkc_n clkb clkb_n vdd vss retime_clock
 
 * Supply and references
 Vvdd vdd 0 {vdd}
@@ -65,11 +68,13 @@ Rsel sel_source test_sel 50
 Vclk clk_source 0 PULSE(0 {vdd} 0 100p 100p {period/2-100p} {period})
 Rclk clk_source clk 50
 
-* Loads of the retimed code (logic) and of the held decision (three DAC inputs and their wire)
+* Loads of the retimed code (logic) and of the captured decisions (DAC and rotation inputs and their wire)
 Cupper upper 0 30f
 Clower lower 0 30f
-Cupper_held upper_held 0 50f
-Clower_held lower_held 0 50f
+Cupper_captured upper_captured 0 40f
+Cupper_captured_b upper_captured_b 0 30f
+Clower_captured lower_captured 0 30f
+Clower_captured_b lower_captured_b 0 40f
 
 .control
 set num_threads=1

@@ -153,9 +153,11 @@ QUANTIZER_DECK = """* Test-mode trip search {title}
 .include {header}
 .include {netlist}
 {quantizer}
+{clock}
 
-Xquant x2p x2n cp1 cp2 cn1 cn2 test_p test_n test_sel clk vrefp vrefn upper lower upper_held lower_held
-+ vdd vss quantizer
+Xquant x2p x2n cp1 cp2 cn1 cn2 test_p test_n test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn
++ upper lower upper_held lower_held upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
+Xclock clk clkc clkc_n clkb clkb_n vdd vss retime_clock
 
 * Supply and references
 """ + SUPPLIES + """
@@ -180,11 +182,13 @@ Rtestp testp_source test_p 50
 Vtestn testn_source 0 PWL({negative})
 Rtestn testn_source test_n 50
 
-* Loads of the retimed code (logic) and of the held decision (three DAC inputs and their wire)
+* Loads of the retimed code (logic) and of the captured decisions (DAC and rotation inputs and their wire)
 Cupper upper 0 30f
 Clower lower 0 30f
-Cupper_held upper_held 0 50f
-Clower_held lower_held 0 50f
+Cupper_captured upper_captured 0 40f
+Cupper_captured_b upper_captured_b 0 30f
+Clower_captured lower_captured 0 30f
+Clower_captured_b lower_captured_b 0 40f
 
 """ + RECORD
 
@@ -326,7 +330,8 @@ def main():
     header = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
     link_cosim(folder, os.getcwd())
     environment = dict(header, modulator=inline("spice/modulator.spice", os.getcwd()))
-    quantizer = dict(header, quantizer=inline("spice/quantizer.spice", os.getcwd()))
+    quantizer = dict(header, quantizer=inline("spice/quantizer.spice", os.getcwd()),
+                     clock=inline("spice/retime_clock.spice", os.getcwd()))
 
     # Measure the mid-rail switches
     output = os.path.join(folder, "switches.txt")

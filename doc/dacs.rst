@@ -4,13 +4,14 @@ DAC switches and test logic
 Design
 ------
 
-The DACs take the held decisions of ``qcore`` (``upper_held``,
-``lower_held``). These are valid from the decision until the next rising edge
-of ``clk``, so they are stable around the rising edge of ``clkb``. Each DAC has
+The DACs take the captured decisions of ``qcore`` (``upper_captured``,
+``lower_captured`` and their complements), which the decision capture holds
+from the falling edge of ``clk`` until the next rising edge. Each DAC has
 two unit elements per side, and there are four distinct element drives: the two
 rotated drives of DAC1 (ea and eb) and the upper and lower drives that DAC2 and
-the compensation DAC share. Each drive is gated with ``hold`` and retimed once,
-by a ``dac_retime`` flip-flop on the rising edge of ``clkb``. The flip-flop
+the compensation DAC share. Each drive is computed with ``hold`` in one gate
+and retimed once, by a ``dac_retime`` flip-flop on the rising edge of
+``clkb``. The flip-flop
 gives its drive in both polarities, and every element node has its own
 ``dac_switch``, which is one inverter driving the gates of a PMOS to VREFP and
 an NMOS to VREFN. No code-dependent gate lies after the edge, and every
@@ -49,19 +50,21 @@ inverter, the switch driver and the switch.
 While ``hold`` is high the gate ahead of each flip-flop forces the code-zero
 state (ea and upper low, eb and lower high), so every element goes to its
 level in the table from the next ``clkb`` edge, one element of each side at
-VREFP and one at VREFN. The gates are a NOR with ``hold`` (``hold_nor``) or a
-NAND with its complement (``hold_nand``), whichever gives the wanted polarity
-without an extra inverter. A NAND output is retimed with the flip-flop outputs
-swapped, because both polarities come out together.
+VREFP and one at VREFN. The fixed drives pass a NAND with the complement of
+``hold`` (``hold_nand``), upper from ``upper_captured`` and lower from
+``lower_captured_b``, and the DAC1 drives an AOI gate in ``dac_rotate``. Where
+a gate gives the inverted drive, the flip-flop outputs are swapped, because
+both polarities come out together.
 
 ``dac_retime`` has a dynamic master latch and two equal dynamic slave latches,
 one fed from each side of the master. Both slaves open on the same edge and
 their inputs have settled half a clock earlier, so both polarities of a drive
 change together. No latch has a keeper, because each holds for only half a
 clock of the running 64 MHz clock; the modulator is not meant to work with
-its clock stopped. The two clock phases come from ``clock_inverter``, once
-for all five flip-flops: ``clkb_n`` is its second stage and ``clkb`` its
-third, so ``clkb_n`` leads by one stage. The slave PMOS therefore opens
+its clock stopped. The two clock phases come from ``retime_clock``, once
+for all seven flip-flops (the four ``dac_retime``, the pair flip-flop and the
+two output flip-flops of ``qcore``), and ``clkb_n`` leads ``clkb`` by one
+stage. The slave PMOS therefore opens
 before the slave NMOS, which keeps q rising with its fall (see the problems
 below). A true single-phase flip-flop would need no clock
 phases at all, but it gives one polarity from one latch chain, so each drive
@@ -83,26 +86,33 @@ DAC) for the shared drives, with 5 fF and 10 fF of estimated wire. The DAC1
 nodes therefore switch about 20 ps before those of DAC2 and the compensation
 DAC at every corner. That offset does not depend on the code.
 
-``dac_rotate`` computes ``ea_b = not (upper or (lower and pair))`` and
-``eb_b = not (upper or (lower and not pair))``. For a thermometer code this
-gives ea from ``lower`` and eb from ``upper`` while ``pair`` is high, and the
-other way round while it is low. Its pair flip-flop takes ``pair xor zero``
-on the same ``clkb`` edge, where ``zero`` marks a code 0 that is being sent,
-and is cleared while ``hold`` is high. The element pair thus alternates after
-every code 0. The pair flip-flop has the same dynamic master and one dynamic
-slave on the same two phases.
+``dac_rotate`` makes both DAC1 drives with ``hold`` in one AOI gate each,
+``ea_b = not ((upper and hold_b) or (lower and pair_h))`` and
+``eb = not ((lower_b and hold_b) or (upper_b and pair_h))``, where
+``pair_h`` is ``pair`` cleared in hold. For a thermometer code this gives ea
+from ``lower`` and eb from ``upper`` while ``pair`` is high, and the other
+way round while it is low. Its pair flip-flop takes ``pair xor zero`` on the
+same ``clkb`` edge, where ``zero`` marks a code 0 that is being sent, and is
+cleared while ``hold`` is high. ``zero`` and its complement each come from
+one gate on both polarities of the capture, and they steer a transmission-gate
+mux between ``pair_h`` and ``pair_bh`` (the complement cleared in hold). The
+element pair thus alternates after every code 0. The pair flip-flop has the
+same dynamic master and one dynamic slave on the same two phases.
 
 A new ``pair`` reaches the master of the DAC1 flip-flops through the pair
-slave, its output inverter, the AOI gate and the hold gate. The pair slave
-starts to pass it when ``clkb_n`` falls, and the DAC1 masters close fully
-when ``clkb`` rises one stage later, so the hold margin of the rotation path
-is the delay of those three gates less one clock stage. Keep it when the
-cells are drawn: take both phases from ``clock_inverter`` for every
+slave, its output inverter, the NOR that clears it in hold and the AOI gate,
+and its own master through the slave, the inverter, the NOR and the mux. The
+pair slave starts to pass it when ``clkb_n`` falls, and the masters close
+fully when ``clkb`` rises one stage later, so the hold margin of the rotation
+path is the delay of those gates less one clock stage. Keep it when the
+cells are drawn: take both phases from ``retime_clock`` for every
 flip-flop, and never buffer them into one flip-flop alone.
 
-A decision that is still moving at the ``clkb`` edge could be taken
-differently by the four flip-flops, so the held decisions must settle before
-``clkb`` at every corner. The least setup seen is given in the results below.
+A decision that is still moving when a master closes could be taken
+differently by the flip-flops. The decision capture in ``qcore`` holds every
+decision still from the falling edge of ``clkc``, a delay D before ``clkb``
+rises, so that no consumer can see it change. doc/quantizer.rst describes the
+capture and ``retime_clock``.
 
 .. list-table:: Ports of the DAC cells
    :header-rows: 1
@@ -118,7 +128,7 @@ differently by the four flip-flops, so the held decisions must settle before
    * - 
      - clkb, clkb_n
      - in
-     - retiming clock phases from ``clock_inverter``, rising edge of clkb
+     - retiming clock phases from ``retime_clock``, rising edge of clkb
    * - 
      - q, q_b
      - out
@@ -136,25 +146,25 @@ differently by the four flip-flops, so the held decisions must settle before
      - inout
      - references
    * - ``dac_rotate``
-     - clkb, clkb_n, upper, lower, hold
+     - clkb, clkb_n, upper, upper_b, lower, lower_b, hold
      - in
-     - clock phases, held decisions, hold
+     - clock phases, captured decisions in both polarities, hold
    * - 
-     - ea_b, eb_b
+     - ea_b, eb
      - out
-     - rotated drives of DAC1, inverted
+     - rotated drives of DAC1 with hold, ea inverted
    * - ``dac1``
-     - clkb, clkb_n, upper, lower, hold
+     - clkb, clkb_n, upper, upper_b, lower, lower_b, hold
      - in
-     - clock phases, held decisions, hold
+     - clock phases, captured decisions in both polarities, hold
    * - 
      - ep1, ep2, en1, en2
      - out
      - element nodes
    * - ``dac_fixed_drive``
-     - clkb, clkb_n, upper, lower, hold
+     - clkb, clkb_n, upper, lower_b, hold
      - in
-     - clock phases, held decisions, hold
+     - clock phases, captured decisions, hold
    * - 
      - qu, qu_b, ql, ql_b
      - out
@@ -169,20 +179,22 @@ differently by the four flip-flops, so the held decisions must settle before
      - element nodes
 
 Every cell also has ``vdd`` and ``vss``, and ``dac1`` and ``dac_fixed`` have
-``vrefp`` and ``vrefn``. ``dac1`` keeps its ports. ``dac_fixed`` now takes
-the retimed drives instead of ``clkb``, the decisions and ``hold``, and
+``vrefp`` and ``vrefn``. ``dac_fixed`` takes the retimed drives, and
 ``modulator`` places one ``dac_fixed_drive`` for both fixed DACs.
 
-``clock_inverter`` makes ``clkb_n`` (second stage) and ``clkb`` (third
-stage) from ``clk`` for the five flip-flops: 23 um of flip-flop gates and
-20 fF of estimated wire on ``clkb_n``, 11 um of gates and 30 fF on
+``retime_clock`` drives 27 um of flip-flop gates and 30 fF of estimated wire
+on ``clkb_n``, and 15 um of gates and 40 fF on ``clkb``. The master input
+gates of ``dac_retime`` are twice the minimum (0.84 um NMOS, 1.68 um PMOS),
+so that a drive that changes late settles the heavy master node before
 ``clkb``.
 
 Results
 -------
 
-The figures come from the whole modulator on transistors (qcore extracted,
-the other cells schematic), with a copy of the sine deck shortened to 16
+The figures of this section were measured on the drive logic before the
+decision capture, with the hold gates after the rotation and the former
+``clock_inverter``. They come from the whole modulator on transistors (qcore
+extracted, the other cells schematic), with a copy of the sine deck shortened to 16
 settling and 256 recorded clocks that writes ``clkb``, the held decisions and
 every element node at every time point. It ran through ``signoff sim`` with a
 scratch configuration at tt, ss_cold and ff_hot, beside the same record of the

@@ -148,11 +148,53 @@ DAC1 takes a late decision that DAC2 and the output miss
    on signoff's extraction had no decision in that window and read 73.2 dB.
    The 43.4 dB of the former flip-flops above may have had the same cause;
    that was not checked.
-   Fix: none yet. Making the drives of DAC2 and the compensation DAC pass an
-   equal gate would bring the DACs together but leave the output code's own
-   capture point apart; a deadline on the held decisions, or one capture of
-   them that every drive and the output take, changes the architecture and
-   comes with its review. Listed in signoff/pending.
+   Fix: one capture of each decision. Each held decision feeds one static
+   latch in qcore that closes when clkc falls, and its outputs are the only
+   source of every drive, the rotation and the output flip-flops, which all
+   take them on one clkb edge a delay D later (doc/quantizer.rst). The
+   decision-path bench, which moves the held edge across the capture's close
+   and onto its balance, found no clock in which the consumers differ at tt,
+   ss_cold and ss, 1.62 V, 125 C (schematic of qcore). The sine record at
+   ss_cold has not been run again, because the drawn core has not been
+   redrawn for the capture yet.
+
+Retiming clock that moved with the code
+   Cause: the first cut of ``retime_clock`` started its chain at clkc, which
+   also drives the four capture gates. Their gate charge depends on the
+   captured level, so clkc fell 11.5 ps later for each captured 1, and clkb
+   followed: 772.7, 787.3 and 801.0 ps after clk fell for codes -1, 0 and +1
+   at tt (scratch copy of the bench's calibration deck with a 20 ps step).
+   That is a code-dependent DAC edge.
+   Fix: the first stage drives only the clkc stage and the chain, clkc_n comes
+   straight from clk, and the chain begins with a replica of the clkc stage
+   whose capture gates are held at fixed levels. clkb then moved by less
+   than 2 ps from clock to clock.
+
+clkb scattered by ngspice's step control
+   Cause: at ngspice's default truncation tolerance of 7, clkb scattered over
+   13 ps from clock to clock in one deck and came 17 ps later than with a
+   tolerance of 1 or a 20 ps step (scratch copies of the calibration deck,
+   tt). The spread of the DAC delay read 74 and 84 ps at tt and ss_cold.
+   Fix: the decision-path decks set trtol=3, within 3 ps of the run at 1 with
+   175 time points a clock against 263. The spread then read 55 and 58 ps.
+
+Decision capture resolving after the masters closed
+   Cause: the capture is met at its balance (the held edge bisected to
+   0.01 ps), where it resolves slowly, and a dynamic master of dac_retime
+   that is still moving when clkb rises keeps a middle level. With a first
+   latch of 0.84 um lvt nfets, 2x output buffers, minimum master input gates
+   and D of 0.58 ns at tt, one case 0.5 ps from the balance left DAC1's master
+   at 0.82 V, and element node d1p2 was still at 0.85 V 1 ns after clkb. With
+   D of 0.91 and 0.95 ns at ss_cold and ss, 1.62 V, 125 C, the capture resolved
+   611 and 674 ps after clkc fell in one balance case each, and DAC2 and the
+   compensation DAC took the other level than DAC1 and the output
+   (development runs of the bench with a 200 ps sweep step).
+   Fix: latch nfets of 2.52 um beside 2.52/0.35 um pfets, which cut the time
+   constant at ss_cold from about 80 ps to about 55 ps in a scratch latch,
+   3x output buffers, 2.1/4.2 um AOI gates, master input gates of twice the
+   minimum, and four stages of the latch's inverter in the chain as a
+   resolution allowance. D is now 0.77, 1.03 and 1.10 ns at tt, ss_cold and
+   ss, 1.62 V, 125 C, and no case of the bench splits.
 
 Integrators
 -----------

@@ -1,7 +1,7 @@
 * Modulator
 
 .include spice/integrator.spice
-.include spice/clock_inverter.spice
+.include spice/retime_clock.spice
 .include spice/dacs.spice
 .include spice/quantizer.spice
 .include spice/test_logic.spice
@@ -14,13 +14,17 @@ Xint1 inp inn d1p1 d1p2 d1n1 d1n2 x1p x1n vcm ibias1 loop_open vdd vss integrato
 Xint2 x1p x1n d2p1 d2p2 d2n1 d2n2 x2p x2n vcm ibias2 loop_open vdd vss integrator2
 
 * Quantizer with the compensation DAC at its summer
-Xquant x2p x2n dcp1 dcp2 dcn1 dcn2 test_p test_n test_sel clk vrefp vrefn upper lower upper_held lower_held
-+ vdd vss quantizer
+Xquant x2p x2n dcp1 dcp2 dcn1 dcn2 test_p test_n test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn
++ upper lower upper_held lower_held upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
 
-* Feedback DACs, each element drive retimed once on clkb from the held decisions
-Xclock clk clkb clkb_n vdd vss clock_inverter
-Xdac1 clkb clkb_n upper_held lower_held loop_open d1p1 d1p2 d1n1 d1n2 vrefp vrefn vdd vss dac1
-Xdrive clkb clkb_n upper_held lower_held loop_open upper_q upper_q_b lower_q lower_q_b vdd vss dac_fixed_drive
+* Retiming clock of the decision capture and of every flip-flop
+Xclock clk clkc clkc_n clkb clkb_n vdd vss retime_clock
+
+* Feedback DACs, each element drive retimed once on clkb from the captured decisions
+Xdac1 clkb clkb_n upper_captured upper_captured_b lower_captured lower_captured_b loop_open d1p1 d1p2 d1n1 d1n2
++ vrefp vrefn vdd vss dac1
+Xdrive clkb clkb_n upper_captured lower_captured_b loop_open upper_q upper_q_b lower_q lower_q_b vdd vss
++ dac_fixed_drive
 Xdac2 upper_q upper_q_b lower_q lower_q_b d2p1 d2p2 d2n1 d2n2 vrefp vrefn vdd vss dac_fixed
 Xdacc upper_q upper_q_b lower_q lower_q_b dcp1 dcp2 dcn1 dcn2 vrefp vrefn vdd vss dac_fixed
 

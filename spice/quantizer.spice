@@ -3,8 +3,8 @@
 .include build/loop/values.spice
 .include spice/loop_resistor.spice
 
-.subckt quantizer x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk vrefp vrefn upper lower upper_held lower_held
-+ vdd vss
+.subckt quantizer x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn
++ upper lower upper_held lower_held upper_captured upper_captured_b lower_captured lower_captured_b vdd vss
 
 * Summer, positive side
 xrxp x2p sump vss loop_resistor w={sum_rx_w} l={sum_rx_l}
@@ -24,7 +24,8 @@ cwire_qn qn vss 20f $ estimated wire load
 * Test input, thresholds and core
 Xmux test_sel sump sumn testp testn qp qn vdd vss test_mux
 Xladder vrefp vrefn thp thn vss ladder
-Xq clk qp qn thp thn upper lower upper_held lower_held vdd vss qcore
+Xq clk qp qn thp thn clkc clkc_n clkb clkb_n upper lower upper_held lower_held
++ upper_captured upper_captured_b lower_captured lower_captured_b vdd vss qcore
 
 * Kickback cancellation on the quantizer input
 * Each evaluation lifts the common mode of qp and qn by about 40 mV through the 9 kohm summer, while the

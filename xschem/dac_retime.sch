@@ -19,13 +19,13 @@ C {devices/iopin.sym} -300 10 0 0 {name=p5 lab=vdd}
 C {devices/lab_pin.sym} -300 10 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=vss}
 C {devices/lab_pin.sym} -300 50 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MMIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MMIN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l23 sig_type=std_logic lab=master}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 sig_type=std_logic lab=clkb_n}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l25 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {master open while clkb is low, holds on MMVN and MMVP for half a clock} 1200 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MMIP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {master open while clkb is low, 2x minimum to settle the master node early} 1200 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MMIP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l27 sig_type=std_logic lab=master}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l28 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l29 sig_type=std_logic lab=d}

@@ -12,12 +12,12 @@ the quantizer and counts each comparator's ones over 256 clocks.
 
 ```
             R1                       R21                 Rx
-  in ──────/\/\──┬──[OTA1]──x1──────/\/\──┬──[OTA2]──x2──/\/\──┬── q ──[mux]──┬─[SA upper]─[SR]─[FF]─┐
-                 │   C1                   │   C2               │     test ─┘   └─[SA lower]─[SR]─[FF]─┤
+  in ──────/\/\──┬──[OTA1]──x1──────/\/\──┬──[OTA2]──x2──/\/\──┬── q ──[mux]──┬─[SA upper]─[SR]─[cap]┐
+                 │   C1                   │   C2               │     test ─┘   └─[SA lower]─[SR]─[cap]┤
           DAC1 ──┘                 DAC2 ──┘            DACC ──/\/\ Rc                                 │
             ▲                        ▲                  ▲   thresholds: ladder VREFP..VREFN          │
       [dac_rotate]                   │                  │                                           │
-            └────────────────────────┴──────────────────┴──── upper, lower, retimed on clkb ────────┘
+            └────────────────────────┴──────────────────┴──── captured, retimed on clkb ────────────┘
 ```
 
 ## Results
@@ -146,14 +146,15 @@ loop reaches the netlists through `make`.
 |---|---|---|
 | ota | `xschem/ota.sch` | two-stage Miller OTA, NMOS input, resistive-sense CMFB; its sense output and common-mode gate are ports (cmsense, cmgate) so that the loop benches can open the common-mode loop |
 | int_reset | `xschem/int_reset.sch` | low-threshold transmission gate across an integrating capacitor |
-| qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held, for the DACs), retiming flip-flops on clkb (upper, lower); drawn and extracted in Magic |
+| qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | sense clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held), one capture latch for each held decision (upper_captured, lower_captured and their complements, the only source of the DACs and the output), output flip-flops on clkb (upper, lower); drawn and extracted in Magic (the layout predates the capture) |
 | ladder | `xschem/ladder.sch` | 24 res_high_po units between the references, bypassed taps |
 | test_mux | `xschem/test_mux.sch` | low-threshold transmission gates, summer or test pins to qcore |
 | dac_retime | `xschem/dac_retime.sch` | retimes one element drive on clkb and gives it in both polarities; four serve the three DACs |
 | dac_switch | `xschem/dac_switch.sch` | one driver and a PMOS to VREFP and an NMOS to VREFN on one DAC element node |
 | dac_rotate | `xschem/dac_rotate.sch` | alternates DAC1's element pair at each code-0 decision |
 | integrators | `spice/integrator.spice` | OTA, segmented input and DAC resistors, MIM capacitors, reset |
-| DACs | `spice/dacs.spice`, `spice/clock_inverter.spice` | hold gating, the four retiming flip-flops and the switch sides of DAC1, DAC2 and the compensation DAC, and the clkb driver of their flip-flops |
+| DACs | `spice/dacs.spice` | hold gating, the four retiming flip-flops and the switch sides of DAC1, DAC2 and the compensation DAC |
+| retiming clock | `spice/retime_clock.spice` | clkc and clkc_n for the decision capture, and clkb and clkb_n, a delay D later, for every flip-flop |
 | quantizer | `spice/quantizer.spice` | summer, test_mux, ladder, qcore, and the kickback cancellation on the quantizer input |
 | test logic | `rtl/test_ctrl.sv`, `spice/test_logic.spice` | SystemVerilog test controller, run in ngspice through d_cosim (Icarus) |
 | modulator | `spice/modulator.spice` | the IP |
