@@ -7,6 +7,9 @@ file mkdir $build_dir
 set track_pitch 0.7
 set channel_margin 0.6
 
+# Widest finger in the comparator and logic rows, which sets their height
+set finger_width 2.0
+
 proc um {value} {
     return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um"
 }
@@ -17,41 +20,44 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Device geometry of the kit generator, with its guard ring and a top gate contact only
-proc ring_half_width {length {fingers 1}} {
-    set half_width [expr {$length > 0.3 ? 1.05 : 0.875}]
-    return [expr {$half_width + ($fingers - 1) * [stripe_offset $length]}]
+proc stripe_offset {length} {
+    return [expr {$length / 2.0 + 0.145}]
 }
 
-proc stripe_offset {length} {
-    if {$length > 0.3} {return 0.395}
-    return 0.22
+proc ring_half_width {length {fingers 1}} {
+    return [expr {0.8 + $length / 2.0 + ($fingers - 1) * [stripe_offset $length]}]
+}
+
+proc is_pmos {model} {
+    return [string match pfet* $model]
 }
 
 proc ring_height {model width} {
-    return [expr {$width + ($model eq "pfet" ? 1.48 : 1.43)}]
+    return [expr {$width + ([is_pmos $model] ? 1.48 : 1.43)}]
 }
 
 # Gap from the top of the diffusion to the gate contact
 proc gate_gap {model} {
-    return [expr {$model eq "pfet" ? 0.205 : 0.16}]
+    return [expr {[is_pmos $model] ? 0.205 : 0.16}]
 }
 
 # Draw each device size once into its own cell
 # A ring overlaps the left side of its right neighbour, so it gets right-side contacts only where
 # there is no neighbour, or the two rows of contacts would be too close.
 proc device_cell {model width length fingers right_contacts} {
-    set name [string map {. p} "qcore_${model}_w${width}_l${length}_f${fingers}_r${right_contacts}"]
+    set finger [format %.3f [expr {$width / $fingers}]]
+    set name [string map {. p} "qcore_${model}_w${finger}_l${length}_f${fingers}_r${right_contacts}"]
     if {[lsearch [cellname list allcells] $name] < 0} {
         load $name -silent
         box values 0 0 0 0
-        set params [sky130::sky130_fd_pr__${model}_01v8_defaults]
-        dict set params w [expr {$width / $fingers}]
+        set params [sky130::sky130_fd_pr__${model}_defaults]
+        dict set params w $finger
         dict set params l $length
         dict set params nf $fingers
         dict set params topc 1
         dict set params botc 0
         dict set params grc $right_contacts
-        sky130::sky130_fd_pr__${model}_01v8_draw $params
+        sky130::sky130_fd_pr__${model}_draw $params
         load qcore -silent
     }
     return $name
@@ -60,7 +66,7 @@ proc device_cell {model width length fingers right_contacts} {
 # Map a token to the net name of one half
 proc net_of {token side} {
     switch -- $token {
-        vss - vdd - clk - clk_n - clk_sense - clk_retime - clkb - qp - qn - dummy {return $token}
+        vss - vdd - clk - clk_n - clk_sense - clkc - clkc_n - clkb - clkb_n - qp - qn - dummy {return $token}
         out {return $side}
         threshold_p_gate {return [expr {$side eq "upper" ? "thn" : "thp"}]}
         threshold_n_gate {return [expr {$side eq "upper" ? "thp" : "thn"}]}
@@ -74,12 +80,13 @@ proc role_of {net} {
     return $role
 }
 
-# Device lists: {name model width length inner gate outer ?fingers?}, inner being the stripe nearer
-# the spine. A device of two fingers (L = 0.5 um only, where the kit puts every gate contact on
-# top) has its first net on both edges and its second in the middle.
+# Device lists: {name model width length inner gate outer}, with the schematic's total width and
+# inner being the stripe nearer the spine. A device wider than finger_width is folded where the
+# kit puts every gate contact on top (L of 0.26 um and more), with its first net on both edges,
+# and otherwise drawn as parallel devices of alternating orientation.
 # Each comparator core is mirror-symmetric about its own axis, p side inner and n side outer,
 # and its logic lies beyond it, away from the spine.
-set quad_unit {nfet 4 0.5}
+set quad_unit {nfet_01v8 4 0.5}
 set quad_rows {
     {{dummy_a dummy} {signal_p input_p qp vss} {signal_n input_n qn vss}
      {threshold_p vss threshold_p_gate input_p} {threshold_n vss threshold_n_gate input_n} {dummy_b dummy}}
@@ -88,97 +95,129 @@ set quad_rows {
 }
 
 set nmos_core {
-    {latch_np nfet 4 0.5 drain_p out_n out_p 2}
-    {switch_p nfet 4 0.5 input_p clk_sense drain_p 2}
-    {switch_n nfet 4 0.5 input_n clk_sense drain_n 2}
-    {latch_nn nfet 4 0.5 drain_n out_p out_n 2}
+    {latch_np nfet_01v8 4 0.5 drain_p out_n out_p}
+    {switch_p nfet_01v8 4 0.15 input_p clk_sense drain_p}
+    {switch_n nfet_01v8 4 0.15 input_n clk_sense drain_n}
+    {latch_nn nfet_01v8 4 0.5 drain_n out_p out_n}
 }
 
 set nmos_logic {
-    {buffer_pn nfet 0.42 0.15 buffer_p out_p vss}
-    {buffer_nn nfet 0.42 0.15 buffer_n out_n vss}
-    {set_drivern nfet 0.42 0.15 set_b buffer_p vss}
-    {reset_drivern nfet 0.42 0.15 reset_b buffer_n vss}
-    {set_nb nfet 1 0.15 vss set_b set_stack}
-    {set_na nfet 1 0.15 set_stack held_b held}
-    {reset_na nfet 1 0.15 held_b held reset_stack}
-    {reset_nb nfet 1 0.15 reset_stack reset_b vss}
-    {master_passn nfet 0.42 0.15 held clk_retime master}
-    {master_holdn nfet 0.42 0.15 master clkb master_feedback}
-    {master_invn nfet 0.42 0.15 master_b master vss}
-    {master_keepn nfet 0.42 0.15 master_feedback master_b vss}
-    {slave_passn nfet 0.42 0.15 master_b clkb slave}
-    {slave_holdn nfet 0.42 0.15 slave clk_retime slave_feedback}
-    {slave_invn nfet 0.42 0.15 slave_b slave vss}
-    {slave_keepn nfet 0.42 0.15 slave_feedback slave_b vss}
-    {outn nfet 1 0.15 out slave vss}
+    {buffer_pn nfet_01v8 1 0.15 buffer_p out_p vss}
+    {buffer_nn nfet_01v8 1 0.15 buffer_n out_n vss}
+    {set_drivern nfet_01v8 2 0.15 set_b buffer_p vss}
+    {reset_drivern nfet_01v8 2 0.15 reset_b buffer_n vss}
+    {set_nb nfet_01v8 8 0.15 vss set_b set_stack}
+    {set_na nfet_01v8 8 0.15 set_stack held_b held}
+    {reset_na nfet_01v8 4 0.15 held_b held reset_stack}
+    {reset_nb nfet_01v8 4 0.15 reset_stack reset_b vss}
+    {capture_passn nfet_01v8_lvt 1.26 0.15 held clkc capture}
+    {capture_holdn nfet_01v8_lvt 1.26 0.15 capture clkc_n capture_keep}
+    {capture_keepn nfet_01v8_lvt 2.52 0.15 capture_keep capture_b vss}
+    {capture_invn nfet_01v8_lvt 2.52 0.15 vss capture capture_b}
+    {captured_bn nfet_01v8 1.26 0.15 captured_b capture vss}
+    {captured_n nfet_01v8 1.26 0.15 vss capture_b captured}
+    {master_passn nfet_01v8 0.42 0.15 captured clkb_n master}
+    {master_holdn nfet_01v8 0.42 0.15 master clkb master_feedback}
+    {master_invn nfet_01v8 0.42 0.15 master_b master vss}
+    {master_keepn nfet_01v8 0.42 0.15 master_feedback master_b vss}
+    {slave_passn nfet_01v8 0.42 0.15 master_b clkb slave}
+    {slave_holdn nfet_01v8 0.42 0.15 slave clkb_n slave_feedback}
+    {slave_invn nfet_01v8 0.42 0.15 slave_b slave vss}
+    {slave_keepn nfet_01v8 0.42 0.15 slave_feedback slave_b vss}
+    {outn nfet_01v8 1 0.15 out slave vss}
 }
 
 set pmos_core {
-    {reset_drain_p pfet 1 0.15 drain_p clk_sense vdd}
-    {reset_out_p pfet 1 0.15 vdd clk_sense out_p}
-    {latch_pp pfet 4 0.5 vdd out_n out_p 2}
-    {latch_pn pfet 4 0.5 vdd out_p out_n 2}
-    {reset_out_n pfet 1 0.15 out_n clk_sense vdd}
-    {reset_drain_n pfet 1 0.15 vdd clk_sense drain_n}
+    {reset_drain_p pfet_01v8 1 0.15 drain_p clk_sense vdd}
+    {reset_out_p pfet_01v8 1 0.15 vdd clk_sense out_p}
+    {latch_pp pfet_01v8_lvt 8 0.5 vdd out_n out_p}
+    {latch_pn pfet_01v8_lvt 8 0.5 vdd out_p out_n}
+    {reset_out_n pfet_01v8 1 0.15 out_n clk_sense vdd}
+    {reset_drain_n pfet_01v8 1 0.15 vdd clk_sense drain_n}
 }
 
 set pmos_logic {
-    {buffer_pp pfet 0.84 0.15 buffer_p out_p vdd}
-    {buffer_np pfet 0.84 0.15 buffer_n out_n vdd}
-    {set_driverp pfet 0.84 0.15 set_b buffer_p vdd}
-    {reset_driverp pfet 0.84 0.15 reset_b buffer_n vdd}
-    {set_pb pfet 1 0.15 vdd set_b held}
-    {set_pa pfet 1 0.15 held held_b vdd}
-    {reset_pa pfet 1 0.15 vdd held held_b}
-    {reset_pb pfet 1 0.15 held_b reset_b vdd}
-    {master_passp pfet 0.42 0.15 held clkb master}
-    {master_holdp pfet 0.42 0.15 master clk_retime master_feedback}
-    {master_invp pfet 0.84 0.15 master_b master vdd}
-    {master_keepp pfet 0.42 0.15 master_feedback master_b vdd}
-    {slave_passp pfet 0.42 0.15 master_b clk_retime slave}
-    {slave_holdp pfet 0.42 0.15 slave clkb slave_feedback}
-    {slave_invp pfet 0.84 0.15 slave_b slave vdd}
-    {slave_keepp pfet 0.42 0.15 slave_feedback slave_b vdd}
-    {outp pfet 2 0.15 out slave vdd}
+    {buffer_pp pfet_01v8 2 0.15 buffer_p out_p vdd}
+    {buffer_np pfet_01v8 2 0.15 buffer_n out_n vdd}
+    {set_driverp pfet_01v8 4 0.15 set_b buffer_p vdd}
+    {reset_driverp pfet_01v8 4 0.15 reset_b buffer_n vdd}
+    {set_pb pfet_01v8 6 0.15 vdd set_b held}
+    {set_pa pfet_01v8 4 0.15 held held_b vdd}
+    {reset_pa pfet_01v8 2 0.15 vdd held held_b}
+    {reset_pb pfet_01v8 4 0.15 held_b reset_b vdd}
+    {capture_passp pfet_01v8_lvt 1.68 0.35 held clkc_n capture}
+    {capture_holdp pfet_01v8_lvt 1.68 0.35 capture clkc capture_keep}
+    {capture_keepp pfet_01v8_lvt 2.52 0.35 capture_keep capture_b vdd}
+    {capture_invp pfet_01v8_lvt 2.52 0.35 vdd capture capture_b}
+    {captured_bp pfet_01v8 2.52 0.15 captured_b capture vdd}
+    {captured_p pfet_01v8 2.52 0.15 vdd capture_b captured}
+    {master_passp pfet_01v8 0.42 0.15 captured clkb master}
+    {master_holdp pfet_01v8 0.42 0.15 master clkb_n master_feedback}
+    {master_invp pfet_01v8 0.84 0.15 master_b master vdd}
+    {master_keepp pfet_01v8 0.42 0.15 master_feedback master_b vdd}
+    {slave_passp pfet_01v8 0.42 0.15 master_b clkb_n slave}
+    {slave_holdp pfet_01v8 0.42 0.15 slave clkb slave_feedback}
+    {slave_invp pfet_01v8 0.84 0.15 slave_b slave vdd}
+    {slave_keepp pfet_01v8 0.42 0.15 slave_feedback slave_b vdd}
+    {outp pfet_01v8 2 0.15 out slave vdd}
 }
 
 # Clock spine, left to right: {name model width length left gate right}
 set nmos_spine {
-    {clkbn nfet 1 0.15 clkb clk_retime vss}
-    {clkretimen nfet 1 0.15 clk_retime clk_n vss}
-    {clkinn nfet 1 0.15 clk_n clk vss}
-    {clksensen_a nfet 2 0.15 clk_sense clk_n vss}
-    {clksensen_b nfet 2 0.15 vss clk_n clk_sense}
+    {clkinn nfet_01v8 2 0.15 clk_n clk vss}
+    {clksensen nfet_01v8 8 0.15 clk_sense clk_n vss}
 }
 set pmos_spine {
-    {clkbp pfet 2 0.15 clkb clk_retime vdd}
-    {clkretimep pfet 2 0.15 clk_retime clk_n vdd}
-    {clkinp pfet 2 0.15 clk_n clk vdd}
-    {clksensep_a pfet 2 0.15 clk_sense clk_n vdd}
-    {clksensep_b pfet 2 0.15 vdd clk_n clk_sense}
-    {clksensep_c pfet 2 0.15 clk_sense clk_n vdd}
-    {clksensep_d pfet 2 0.15 vdd clk_n clk_sense}
+    {clkinp pfet_01v8 4 0.15 clk_n clk vdd}
+    {clksensep pfet_01v8 16 0.15 clk_sense clk_n vdd}
 }
 
-# Risers of the nets with tracks in more than one band: the core's at an offset from its axis
-# (mirrored p to n), the logic's at the centre of one of its devices, the shared nets at a fixed x
+# Risers of the core nets sit at an offset from their axis (mirrored p to n), those of the spine
+# at a fixed x, and those of the logic as near the middle of their pins as the metal4 pitch allows
 set riser_offset {
-    input_p -0.35 input_n 0.35 out_p -1.4 out_n 1.4 drain_p -2.6 drain_n 2.6
-}
-set riser_device {
-    clk_retime_far master_holdn clkb_far slave_holdn
-    buffer_p buffer_pn buffer_n buffer_nn set_b set_drivern reset_b reset_drivern held set_na
-    held_b reset_na master master_passn master_b master_invn master_feedback master_keepn
-    slave slave_passn slave_b slave_invn slave_feedback slave_keepn out outn
+    input_p -0.8 input_n 0.8 out_p -1.4 out_n 1.4 drain_p -2.6 drain_n 2.6
 }
 set riser_fixed {
     qp -1.5 qn -0.5 thp 0.5 thn 1.5
-    clkb -1.4 clk_retime -0.7 clk 0 clk_n 0.7 clk_sense 1.4
+    clk -0.7 clk_n 0 clk_sense 0.7
 }
 
 # Nets that run up to the latch-node capacitors
 set capacitor_nets {drain_p drain_n}
+
+# The retiming clocks switch while the comparators decide, so they must not run beside the core
+# nets. Each half's pins of a clock get a net of their own here, joined over the capacitors by a
+# bridge track along the top edge.
+set bridged_nets {clkc clkc_n clkb clkb_n}
+
+# Split each device into the fingers or parallel devices that are drawn
+# Each becomes {name model width length inner gate outer fingers}, width being that of the
+# drawn device.
+proc expand {specs} {
+    global finger_width
+    set drawn {}
+    foreach spec $specs {
+        lassign $spec name model width length inner gate outer
+        set count [expr {int(ceil($width / $finger_width - 1e-6))}]
+        if {$count <= 1} {
+            lappend drawn [list $name $model $width $length $inner $gate $outer 1]
+        } elseif {$length >= 0.26} {
+            set fingers [expr {$count + $count % 2}]
+            lappend drawn [list $name $model $width $length $inner $gate $outer $fingers]
+        } else {
+            for {set index 0} {$index < $count} {incr index} {
+                set unit ${name}_[string index abcdefghijklmnop $index]
+                set unit_width [expr {$width / $count}]
+                if {$index % 2 == 0} {
+                    lappend drawn [list $unit $model $unit_width $length $inner $gate $outer 1]
+                } else {
+                    lappend drawn [list $unit $model $unit_width $length $outer $gate $inner 1]
+                }
+            }
+        }
+    }
+    return $drawn
+}
 
 # Place devices: each becomes {name model x row width length left gate right fingers}
 set devices {}
@@ -195,22 +234,36 @@ proc device_height {device} {
     return [ring_height [lindex $device 1] [expr {[lindex $device 4] / [lindex $device 9]}]]
 }
 
-# Stripes as {net x}: a folded device has its first net on both edges and its second in the middle
+# Stripes as {net x}: a folded device has its first net on the edges and at every other stripe
 proc device_stripes {device} {
     lassign $device name model x row width length left gate right fingers
     set offset [stripe_offset $length]
-    if {$fingers == 2} {
-        return [list [list $left [expr {$x - 2 * $offset}]] [list $right $x] [list $left [expr {$x + 2 * $offset}]]]
+    set stripes {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        set net [expr {$index % 2 == 0 ? $left : $right}]
+        lappend stripes [list $net [expr {$x + (2 * $index - $fingers) * $offset}]]
     }
-    return [list [list $left [expr {$x - $offset}]] [list $right [expr {$x + $offset}]]]
+    return $stripes
 }
 
-proc place_half {specs row start side {overlap 0}} {
+proc unit_width {spec} {
+    return [expr {2 * [ring_half_width [lindex $spec 3] [lindex $spec 7]] - 0.17}]
+}
+
+proc row_width {specs} {
+    set total 0.17
+    foreach spec $specs {
+        set total [expr {$total + [unit_width $spec]}]
+    }
+    return $total
+}
+
+proc place_half {specs row start side} {
     set direction [expr {$side eq "upper" ? 1 : -1}]
     set edge $start
+    set overlap 0
     foreach spec $specs {
         lassign $spec name model width length inner gate outer fingers
-        if {$fingers eq ""} {set fingers 1}
         set half_width [ring_half_width $length $fingers]
         set x [expr {$edge + $direction * ($half_width - $overlap)}]
         set edge [expr {$x + $direction * $half_width}]
@@ -218,7 +271,7 @@ proc place_half {specs row start side {overlap 0}} {
         set inner [net_of $inner $side]
         set outer [net_of $outer $side]
         set gate [net_of $gate $side]
-        if {$direction > 0 || $fingers == 2} {
+        if {$direction > 0 || $fingers % 2 == 0} {
             add_device ${side}_$name $model $width $length $x $row $inner $gate $outer $fingers
         } else {
             add_device ${side}_$name $model $width $length $x $row $outer $gate $inner $fingers
@@ -228,15 +281,10 @@ proc place_half {specs row start side {overlap 0}} {
 }
 
 proc place_spine {specs row} {
-    set total 0
-    foreach spec $specs {
-        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3] [expr {[llength $spec] > 7 ? [lindex $spec 7] : 1}]] - 0.17}]
-    }
-    set edge [expr {-($total + 0.17) / 2.0}]
+    set edge [expr {-[row_width $specs] / 2.0}]
     set overlap 0
     foreach spec $specs {
         lassign $spec name model width length left gate right fingers
-        if {$fingers eq ""} {set fingers 1}
         set half_width [ring_half_width $length $fingers]
         set x [expr {$edge + $half_width - $overlap}]
         set edge [expr {$x + $half_width}]
@@ -246,17 +294,12 @@ proc place_spine {specs row} {
     return $edge
 }
 
-proc row_width {specs} {
-    set total 0.17
-    foreach spec $specs {
-        set total [expr {$total + 2 * [ring_half_width [lindex $spec 3] [expr {[llength $spec] > 7 ? [lindex $spec 7] : 1}]] - 0.17}]
-    }
-    return $total
-}
-
 load qcore -silent
 
-# Expand the quads into row specs
+# Expand the lists into the drawn devices
+foreach list {nmos_core nmos_logic pmos_core pmos_logic nmos_spine pmos_spine} {
+    set $list [expand [set $list]]
+}
 set quad_specs {}
 set row 0
 foreach quad $quad_rows {
@@ -264,9 +307,9 @@ foreach quad $quad_rows {
     foreach unit $quad {
         set name [lindex $unit 0]
         if {[lindex $unit 1] eq "dummy"} {
-            lappend specs [list $name {*}$quad_unit dummy dummy dummy]
+            lappend specs [list $name {*}$quad_unit dummy dummy dummy 1]
         } else {
-            lappend specs [list ${name}@$row {*}$quad_unit {*}[lrange $unit 1 end]]
+            lappend specs [list ${name}@$row {*}$quad_unit {*}[lrange $unit 1 end] 1]
         }
     }
     lappend quad_specs $specs
@@ -312,17 +355,46 @@ foreach device $devices {
     set device_x([lindex $device 0]) [lindex $device 2]
 }
 
+# Stop on a core that is not the mirror image of itself, p for n
+proc twin_of {net} {
+    if {[regsub {_p$} $net _n twin]} {return $twin}
+    if {[regsub {_n$} $net _p twin]} {return $twin}
+    return $net
+}
+set core_names {}
+foreach spec [concat $nmos_core $pmos_core] {
+    lappend core_names upper_[lindex $spec 0]
+}
+set terminals {}
+foreach device $devices {
+    lassign $device name model x device_row
+    if {$name ni $core_names} {continue}
+    foreach stripe [device_stripes $device] {
+        lappend terminals [list $device_row [lindex $stripe 1] [lindex $stripe 0]]
+    }
+    lappend terminals [list $device_row $x gate:[lindex $device 7]]
+}
+foreach terminal $terminals {
+    lassign $terminal terminal_row terminal_x net
+    set found 0
+    foreach other $terminals {
+        lassign $other other_row other_x other_net
+        if {$other_row == $terminal_row && abs($other_x + $terminal_x - 2 * $axis) < 0.001
+            && $other_net eq [twin_of $net]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {error "core is not symmetric: $net at $terminal_x in row $terminal_row has no twin"}
+}
+
 # Mark the core region of each half, with the buffers that load the latch outputs
 set core_low [expr {$axis - $core_width / 2.0 - 1.0}]
 set core_high [expr {max($device_x(upper_buffer_np), $device_x(upper_buffer_nn)) + 1.5}]
 set row_count $row
 set row_supply {vss vss vss vdd}
 
-# Pins: S/D stripes go down to the band below their row, gates up to the band above.
-# The flip-flop clocks switch while the comparators decide, so they must not run beside the latch
-# outputs. Their pins in the logic get a net of their own here, joined to the spine over the
-# capacitors by a bridge track far above the core.
-set bridged_nets {clk_retime clkb}
+# Pins: S/D stripes go down to the band below their row, gates up to the band above
 set pins {}
 foreach device $devices {
     lassign $device name model x row width length left gate right
@@ -340,51 +412,118 @@ foreach device $devices {
             set channel [expr {$row + 1}]
             set band lower
         }
-        if {$net in $bridged_nets && abs($pin_x) > $core_high} {
+        if {$net in $bridged_nets} {
+            if {abs($pin_x) < $core_high} {error "$net reaches into the core at $pin_x"}
             set net [expr {$pin_x > 0 ? "upper" : "lower"}]_${net}_far
         }
         lappend pins [list $net $pin_x $kind $device $channel $band]
     }
 }
 
-# Collect the bands of each net
+# Collect the bands of each net and the centre of its pins
 array set net_bands {}
+array set pin_sum {}
+array set pin_count {}
 foreach pin $pins {
     lassign $pin net pin_x kind device channel band
-    if {![info exists net_bands($net)]} {set net_bands($net) {}}
+    if {![info exists net_bands($net)]} {
+        set net_bands($net) {}
+        set pin_sum($net) 0
+        set pin_count($net) 0
+    }
     if {[lsearch -exact $net_bands($net) $channel,$band] < 0} {lappend net_bands($net) $channel,$band}
+    set pin_sum($net) [expr {$pin_sum($net) + $pin_x}]
+    incr pin_count($net)
 }
 
-# Choose the riser x of each net that has tracks in more than one band or reaches a capacitor
+# Rank the bands from the bottom, for the reach of each riser
+proc band_rank {key} {
+    lassign [split $key ,] channel band
+    return [expr {2 * $channel + ($band eq "upper")}]
+}
+set top_rank 1000
+
+proc riser_reach {net} {
+    global net_bands capacitor_nets top_rank
+    set low $top_rank
+    set high 0
+    foreach key $net_bands($net) {
+        set low [expr {min($low, [band_rank $key])}]
+        set high [expr {max($high, [band_rank $key])}]
+    }
+    if {[role_of $net] in $capacitor_nets || [string match *_far $net]} {set high $top_rank}
+    return [list $low $high]
+}
+
+proc riser_free {x low high} {
+    global riser_x riser_span
+    foreach other [array names riser_x] {
+        lassign $riser_span($other) other_low other_high
+        if {abs($x - $riser_x($other)) < 0.66 && $low <= $other_high && $other_low <= $high} {return 0}
+    }
+    return 1
+}
+
+# Choose the riser x of each net that has tracks in more than one band, reaches a capacitor or
+# crosses to the bridge: fixed ones first, then the logic's from the widest reach down
 array set riser_x {}
+array set riser_span {}
+set logic_nets {}
 foreach net [lsort [array names net_bands]] {
     set role [role_of $net]
-    set to_capacitor [expr {[lsearch -exact $capacitor_nets $role] >= 0}]
-    if {[llength $net_bands($net)] < 2 && !$to_capacitor} {continue}
+    if {[llength $net_bands($net)] < 2 && $role ni $capacitor_nets && ![string match *_far $net]} {continue}
     set sign [expr {[string match lower* $net] ? -1 : 1}]
+    set riser_span($net) [riser_reach $net]
     if {[dict exists $riser_fixed $net]} {
         set riser_x($net) [dict get $riser_fixed $net]
     } elseif {[dict exists $riser_offset $role]} {
         set riser_x($net) [expr {$sign * ($axis + [dict get $riser_offset $role])}]
-    } elseif {[dict exists $riser_device $role]} {
-        set side [expr {$sign > 0 ? "upper" : "lower"}]
-        set riser_x($net) $device_x(${side}_[dict get $riser_device $role])
     } else {
-        error "net $net needs a riser"
+        lappend logic_nets $net
     }
+}
+foreach net [lsort -command {apply {{a b} {
+    global riser_span
+    lassign $riser_span($a) a_low a_high
+    lassign $riser_span($b) b_low b_high
+    set order [expr {($b_high - $b_low) - ($a_high - $a_low)}]
+    if {$order == 0} {return [string compare $a $b]}
+    return $order
+}}} $logic_nets] {
+    lassign $riser_span($net) low high
+    set centre [expr {round($pin_sum($net) / $pin_count($net) / 0.05) * 0.05}]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$centre + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.05}]
+        if {[riser_free $x $low $high]} {break}
+    }
+    if {$step == 400} {error "no room for the riser of $net"}
+    set riser_x($net) $x
 }
 
 # Tracks of the core nets in a fixed order, p beside n and an empty track between groups, so
-# that each p net runs beside and crosses nearly the same nets as its n twin
+# that each p net runs beside and crosses nearly the same nets as its n twin. Where a pair has
+# its pins on its own half of the core, as S/D stripes do, p and n share one track split at
+# the axis (p/n), which makes that band an exact mirror image.
 set band_order {
     0,upper {input_p input_n}
-    1,lower {qp qn thp thn}
+    1,lower {qp qn thn thp}
     1,upper {input_p input_n}
-    2,lower {qp qn thp thn}
-    2,upper {out_p out_n - drain_p drain_n - input_p input_n}
-    3,lower {out_p clk_sense out_n}
-    3,upper {out_p out_n - drain_p drain_n}
-    4,lower {out_p clk_sense out_n}
+    2,lower {qp qn thn thp}
+    2,upper {input_p/input_n - drain_p/drain_n - out_p/out_n}
+    3,lower {clk_sense out_p - out_n}
+    3,upper {out_p/out_n - drain_p/drain_n}
+    4,lower {clk_sense out_n - out_p}
+}
+
+proc order_index {band role} {
+    global band_order
+    if {![dict exists $band_order $band]} {return -1}
+    set index 0
+    foreach entry [dict get $band_order $band] {
+        if {$role in [split $entry /]} {return $index}
+        incr index
+    }
+    return -1
 }
 
 # Span each track over its stubs and its riser, at least 0.4 um between the outer vias
@@ -403,23 +542,27 @@ foreach pin $pins {
     widen $net,$channel,$band $pin_x
     if {[info exists riser_x($net)]} {widen $net,$channel,$band $riser_x($net)}
 }
+
 # Shared nets that switch while the comparators decide run over each core from end to end, so
 # that they load the p and n sides alike
 foreach key [array names track_span] {
     lassign [split $key ,] net channel band
     if {[role_of $net] ni {clk_sense qp qn thp thn}} {continue}
-    if {![dict exists $band_order $channel,$band]} {continue}
-    if {[role_of $net] ni [dict get $band_order $channel,$band]} {continue}
+    if {[order_index $channel,$band [role_of $net]] < 0} {continue}
     widen $key [expr {$axis + $core_width / 2.0}]
     widen $key [expr {-$axis - $core_width / 2.0}]
 }
 
-# The latch outputs reach their buffers beyond the core, so each p and n pair shares one span
+# The latch outputs reach their buffers beyond the core. Each p and n pair on tracks of its own
+# runs over its core from end to end as well and shares one span, so that within the core both
+# tracks lie mirror-symmetric about the axis.
 foreach key [array names track_span] {
     lassign [split $key ,] net channel band
     if {![string match *_out_p $net]} {continue}
+    if {"out_p/out_n" in [dict get $band_order $channel,$band]} {continue}
+    set sign [expr {[string match lower* $net] ? -1 : 1}]
+    widen $key [expr {$sign * ($axis - $core_width / 2.0)}]
     set twin [string range $net 0 end-1]n,$channel,$band
-    if {![info exists track_span($twin)]} {continue}
     foreach x [concat $track_span($key) $track_span($twin)] {
         widen $key $x
         widen $twin $x
@@ -462,11 +605,12 @@ foreach key [lsort -command {apply {{a b} {
     expr {[lindex $track_span($a) 0] < [lindex $track_span($b) 0] ? -1 : 1}
 }}} [array names track_span]] {
     lassign [split $key ,] net channel band
-    set index -1
-    if {[dict exists $band_order $channel,$band] && [role_of $net] ne "-"} {
-        set index [lsearch -exact [dict get $band_order $channel,$band] [role_of $net]]
-    }
+    set index [order_index $channel,$band [role_of $net]]
     if {$index >= 0} {
+        lassign $track_span($key) low high
+        if {![fits [lindex $band_tracks($channel,$band) $index] $low $high]} {
+            error "$net overlaps its twin in band $channel,$band"
+        }
         set track_index($key) $index
         lset band_tracks($channel,$band) $index end+1 $track_span($key)
     } else {
@@ -494,7 +638,7 @@ foreach key $free_keys {
     set track_index($key) $index
 }
 
-# Stack the channels and rows, then the bridge and the capacitor row
+# Stack the channels and rows, then the capacitor row and the bridge
 set row_height {}
 for {set row 0} {$row < $row_count} {incr row} {
     set height 0
@@ -522,8 +666,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
         set y [expr {$y + [lindex $row_height $channel]}]
     }
 }
-set bridge_y [expr {$y + 2.2}]
-set capacitor_y [expr {$bridge_y + $track_pitch * ([llength $bridged_nets] - 1) + 0.18 + 1.6 + 2.2}]
+set capacitor_y [expr {$y + 2.2 + 1.0}]
+set bridge_y [expr {$capacitor_y + 2.2 + 1.6}]
 foreach key [array names track_index] {
     lassign [split $key ,] net channel band
     set track_y($key) [expr {$band_y($channel,$band) + $track_pitch * $track_index($key)}]
@@ -594,7 +738,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     rect nwell [expr {$low - 0.3}] [expr {$y - 0.3}] [expr {$high + 0.3}] [expr {$y + [lindex $row_height $row] + 0.3}]
 }
 
-# Tie supply sources to the rail and dummy gates to the ring, and join the two gates of a folded
+# Tie supply sources to the rail and dummy gates to the ring, and join the gates of a folded
 # device on metal1
 foreach device $devices {
     lassign $device name model x row width length left gate right fingers
@@ -610,8 +754,8 @@ foreach device $devices {
     if {$gate eq "dummy"} {
         rect li [expr {$x - 0.085}] [expr {$diff_top + 0.3}] [expr {$x + 0.085}] [expr {$diff_top + 0.75}]
     }
-    if {$fingers == 2} {
-        set reach [expr {[stripe_offset $length] + 0.23}]
+    if {$fingers > 1} {
+        set reach [expr {($fingers - 1) * [stripe_offset $length] + 0.23}]
         set pad [expr {$diff_top + [gate_gap $model]}]
         rect m1 [expr {$x - $reach}] $pad [expr {$x + $reach}] [expr {$pad + 0.23}]
     }
@@ -652,8 +796,18 @@ foreach net [lsort [array names riser_x]] {
         set high [expr {max($high, $y)}]
         rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     }
-    if {[lsearch -exact $capacitor_nets [role_of $net]] >= 0} {set high $capacitor_y}
-    regsub {_far$} [role_of $net] {} bridged
+    if {[role_of $net] in $capacitor_nets} {set high $capacitor_y}
+
+    # Give the risers of a core pair the same reach, so that each runs beside its neighbours
+    # for as long as its twin does
+    if {[dict exists $riser_offset [role_of $net]]} {
+        foreach key $net_bands([twin_of $net]) {
+            set y $track_y([twin_of $net],$key)
+            set low [expr {min($low, $y)}]
+            set high [expr {max($high, $y)}]
+        }
+    }
+    regsub {^(upper|lower)_(.*)_far$} $net {\2} bridged
     set bridge_index [lsearch -exact $bridged_nets $bridged]
     if {$bridge_index >= 0} {
         set high [expr {$bridge_y + $track_pitch * $bridge_index}]
@@ -664,10 +818,11 @@ foreach net [lsort [array names riser_x]] {
 }
 
 # Draw the bridge tracks from the far riser of one half to that of the other
-foreach net $bridged_nets index {0 1} {
-    set y [expr {$bridge_y + $track_pitch * $index}]
-    set reach [expr {abs($riser_x(upper_${net}_far))}]
-    rect m3 [expr {-$reach - 0.25}] [expr {$y - 0.18}] [expr {$reach + 0.25}] [expr {$y + 0.18}]
+foreach net $bridged_nets {
+    set y [expr {$bridge_y + $track_pitch * [lsearch -exact $bridged_nets $net]}]
+    set low $riser_x(lower_${net}_far)
+    set high $riser_x(upper_${net}_far)
+    rect m3 [expr {$low - 0.25}] [expr {$y - 0.18}] [expr {$high + 0.25}] [expr {$y + 0.18}]
 }
 
 # Stop on two risers closer than the metal4 pitch
@@ -690,7 +845,7 @@ foreach key [array names track_span] {
     rect m3 [expr {$low - 0.25}] [expr {$y - 0.18}] [expr {$high + 0.25}] [expr {$y + 0.18}]
 }
 
-# Place the latch-node capacitors above the bridge, bottom plates joined to the ground trunk
+# Place the latch-node capacitors over the core, bottom plates joined to the ground trunk
 set capacitor_cell qcore_cap_mim_m3_1_w4_l4
 load $capacitor_cell -silent
 box values 0 0 0 0
@@ -702,7 +857,7 @@ load qcore -silent
 
 foreach riser $risers {
     lassign $riser net x
-    if {[lsearch -exact $capacitor_nets [role_of $net]] < 0} {continue}
+    if {[role_of $net] ni $capacitor_nets} {continue}
     set sign [expr {[string match lower* $net] ? -1 : 1}]
     set offset [dict get $riser_offset [role_of $net]]
     set outward [expr {$sign * ($offset > 0 ? 1 : -1)}]
@@ -718,25 +873,38 @@ rect m3 [expr {$vss_trunk_x - 0.5}] [expr {$capacitor_y - 2.2}] [expr {0.5 - $vs
 rect via2 [expr {$vss_trunk_x - 0.4}] [expr {$capacitor_y - 0.5}] [expr {$vss_trunk_x + 0.4}] [expr {$capacitor_y + 0.5}]
 
 # Draw the supply trunks on metal2
-set top_y [expr {$capacitor_y + 2.2}]
+set top_y [expr {$bridge_y + $track_pitch * ([llength $bridged_nets] - 1) + 0.18 + 0.6}]
 rect m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] $top_y
 rect m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] $top_y
 
-# Label the ports
-proc port_label {net layer x1 y1 x2 y2} {
+# Label the ports, and the SR latch inputs so that they keep their names in the extraction
+proc net_label {net layer x1 y1 x2 y2 {port 1}} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
-    port make
+    if {$port} {port make}
 }
 
-port_label vss m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] 1
-port_label vdd m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] 1
-foreach net {clk qp qn thp thn upper lower upper_held lower_held} {
+proc track_label {net {port 1}} {
+    global track_span track_y
     set key [lindex [lsort [array names track_span $net,*]] 0]
-    lassign [split $key ,] net channel band
     set y $track_y($key)
     set x [lindex $track_span($key) 0]
-    port_label $net m3 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x - 0.18}] [expr {$y + 0.1}]
+    net_label $net m3 [expr {$x - 0.24}] [expr {$y - 0.1}] [expr {$x - 0.18}] [expr {$y + 0.1}] $port
+}
+
+net_label vss m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] 1
+net_label vdd m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] 1
+foreach net {clk qp qn thp thn upper lower upper_held lower_held
+             upper_captured upper_captured_b lower_captured lower_captured_b} {
+    track_label $net
+}
+foreach net $bridged_nets {
+    set y [expr {$bridge_y + $track_pitch * [lsearch -exact $bridged_nets $net]}]
+    set x $riser_x(lower_${net}_far)
+    net_label $net m3 [expr {$x + 0.3}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+}
+foreach net {upper_set_b upper_reset_b lower_set_b lower_reset_b} {
+    track_label $net 0
 }
 
 # Write the layout
