@@ -49,11 +49,14 @@ Rsel sel_source test_sel 50
 Vclk clk_source 0 PULSE(0 {vdd} 0 100p 100p {period/2-100p} {period})
 Rclk clk_source clk 50
 
-* Loads of the retimed code (logic) and of the held decision (three DAC inputs and their wire)
+* Loads of the retimed code (logic) and of the captured decisions (DAC and rotation inputs and their wire)
+* The held decisions load only the capture latches inside qcore, as in the modulator.
 Cupper upper 0 30f
 Clower lower 0 30f
-Cupper_held upper_held 0 50f
-Clower_held lower_held 0 50f
+Cupper_captured upper_captured 0 40f
+Cupper_captured_b upper_captured_b 0 30f
+Clower_captured lower_captured 0 30f
+Clower_captured_b lower_captured_b 0 40f
 
 .control
 set num_threads=1
