@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists loop cosim layout test check signoff sine sine-corners crossed clean
+.PHONY: all setup netlists loop cosim layout test check signoff sine sine-corners decision-sweep crossed clean
 
 all: netlists loop cosim layout
 
@@ -85,6 +85,12 @@ sine: all
 sine-corners: all
 	signoff sim signoff/puffer.toml sine --corner ss_cold,ff_hot --out build/sine_corners & \
 	signoff sim crossed/puffer_crossed.toml sine --corner ss_hot_lowrc --out build/sine_crossed; \
+	status=$$?; wait $$! || status=1; exit $$status
+
+# Sweep the held edge in 20 ps steps at the locked corners and the slow, hot, low-RC crossing, recorded outside CI
+decision-sweep: all
+	signoff sim signoff/puffer.toml decision_path_whole --corner tt,ss_cold,ff_hot --out build/decision_sweep & \
+	signoff sim crossed/puffer_crossed.toml decision_path_whole --corner ss_hot_lowrc --out build/decision_crossed; \
 	status=$$?; wait $$! || status=1; exit $$status
 
 # Run every block and the whole modulator at the crossed corners, recorded outside CI

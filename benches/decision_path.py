@@ -12,7 +12,9 @@ from puffer.measure.spectrum import MeasurementError  # noqa: E402
 
 PERIOD = 15.625e-9
 EDGE = 100e-12
-STEP = 20e-12                 # held-edge step of the sweep
+STEP = 20e-12                 # held-edge step of the whole sweep, and of the short one near the close
+COARSE = 200e-12              # held-edge step of the short sweep away from the close
+NEAR_CLOSE = 40e-12           # half width of the short sweep's fine steps about the capture close
 LATE = 1.0e-9                 # last held edge, after clkb
 EARLY = 1.5e-9                # first held edge, before clkb
 LEAD = 0.5e-9                 # first held edge before the capture closes, if that is earlier
@@ -20,7 +22,7 @@ MARGIN = 60e-12               # sweep start moved earlier, since decisions come 
 PREPARE = 3.0e-9              # held edge of a clock that only sets up the next, before clkb
 LEVEL = 0.25                  # differential test level of codes +1 and -1 at the core input
 NEAR = 1e-12                  # cases either side of the balance
-PRECISION = 0.01e-12          # bisection interval at the balance
+PRECISION = {True: 0.01e-12, False: 0.1e-12}   # bisection interval at the balance, whole and short
 READ = 1e-9                   # element nodes and outputs read after clkb
 WINDOW = 3e-9                 # master edges looked for before each clkb
 HOLD_AFTER = 0.3e-9           # hold edges after a clock rise, as the test logic drives it
@@ -322,13 +324,28 @@ def calibrate(bench):
                     "capture": float(np.median(record.clkb - record.clkc[:len(record.clkb)]))}
 
 
-def sweep(bench):
-    """Every step and element pair with the held edge moved in STEP from well before the close to after clkb."""
+def offsets(bench, whole):
+    """Held-edge times against clkb, from well before the capture closes to after clkb.
+
+    The whole sweep steps by STEP throughout. The short one steps by COARSE and adds STEP near the
+    close, because away from it every consumer reads a captured level that no longer moves.
+    """
     first = -max(EARLY, bench.timing["capture"] + LEAD) - MARGIN
     count = int(np.floor((LATE + STEP - first) / STEP + 1e-6)) + 1
+    grid = first + np.arange(count) * STEP
+    if whole:
+        return grid
+    close = -bench.timing["capture"]
+    coarse = first + np.arange(int(np.floor((LATE - first) / COARSE + 1e-6)) + 2) * COARSE
+    fine = grid[np.abs(grid - close) <= NEAR_CLOSE + 1e-15]
+    return np.unique(np.concatenate([coarse, fine]))
+
+
+def sweep(bench, whole):
+    """Every step and element pair at each held-edge time of the sweep."""
     clocks = [(CYCLE[-1], -PREPARE, True)]
-    for index in range(count):
-        clocks += [(code, first + index * STEP, False) for code in CYCLE]
+    for offset in offsets(bench, whole):
+        clocks += [(code, offset, False) for code in CYCLE]
     clocks += [(CYCLE[-1], -PREPARE, False)]
     return bench.run("sweep", clocks)
 
@@ -370,11 +387,11 @@ def case_clocks(step, pair, offset):
     return [(step[0], -PREPARE, True)] + [(code, -PREPARE, False) for code in codes] + [(step[1], offset, False)]
 
 
-def bisect(bench, bounds):
+def bisect(bench, bounds, precision):
     """Narrow each step's bracket onto the capture latch's balance, each step set up as in the balance run."""
     steps = sorted(bounds)
     iteration = 0
-    while max(late - early for early, late in bounds.values()) > PRECISION:
+    while max(late - early for early, late in bounds.values()) > precision:
         clocks = []
         for step in steps:
             early, late = bounds[step]
@@ -395,12 +412,13 @@ def bisect(bench, bounds):
     return {step: (early + late) / 2 for step, (early, late) in bounds.items()}
 
 
-def balance(bench, centres):
-    """The twelve cases at each step's balance and a picosecond either side."""
+def balance(bench, centres, whole):
+    """The twelve cases at each step's balance, and in the whole run a picosecond either side too."""
     clocks, cases = [], []
+    shifts = (-NEAR, 0.0, NEAR) if whole else (0.0,)
     for step, centre in sorted(centres.items()):
         for pair in (False, True):
-            for shift in (-NEAR, 0.0, NEAR):
+            for shift in shifts:
                 clocks += case_clocks(step, pair, centre + shift)
                 cases.append((step, pair, shift, len(clocks) - 1))
     clocks.append((clocks[-1][0], -PREPARE, False))
@@ -427,12 +445,13 @@ def judged(record):
 
 
 def main():
+    whole = "--whole" in sys.argv[1:]
     bench = Bench()
     calibrate(bench)
     print(f"capture_to_clkb_ns = {1e9 * bench.timing['capture']:.4f}")
 
     # Sweep the held edge across the capture close
-    record = sweep(bench)
+    record = sweep(bench, whole)
     keep = judged(record)
     swept = range(1, len(record.clocks) - 1)
     held = record.held_offsets(swept)
@@ -448,19 +467,21 @@ def main():
     slack = record.slack()
 
     # Bisect onto each step's capture balance and run the cases there
-    centres = bisect(bench, brackets(record, bench))
-    near, cases_near = balance(bench, centres)
+    centres = bisect(bench, brackets(record, bench), PRECISION[whole])
+    near, cases_near = balance(bench, centres, whole)
     keep = judged(near)
     balance_split = decision.split_clocks(near.codes()[keep])
     balance_midswing = decision.midswing_count(near.element_levels(keep), 0.4, 1.4)
     resolution = near.resolution([index for _, _, _, index in cases_near])
 
     print(f"cases_swept = {len(cases)}")
+    print(f"held_edge_times = {len(offsets(bench, whole))}")
     print(f"first_held_edge_ns = {1e9 * held.min():.4f}")
     print(f"last_held_edge_ns = {1e9 * held.max():.4f}")
     print(f"balance_earliest_ns = {1e9 * min(centres.values()):.4f}")
     print(f"balance_latest_ns = {1e9 * max(centres.values()):.4f}")
-    print(f"balance_cases_bracketed = {bracketed(near, cases_near, bench)}")
+    if whole:
+        print(f"balance_cases_bracketed = {bracketed(near, cases_near, bench)}")
     print(f"balance_resolution_ns = {1e9 * resolution:.4f}")
     print(f"setup_slack_ns = {1e9 * slack:.4f}")
     print(f"dac_delay_ns = {1e9 * mean:.4f}")
