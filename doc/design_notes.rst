@@ -196,6 +196,26 @@ Decision capture resolving after the masters closed
    resolution allowance. D is now 0.77, 1.03 and 1.10 ns at tt, ss_cold and
    ss, 1.62 V, 125 C, and no case of the bench splits.
 
+Capture resolving slower on the extracted core
+   Cause: qcore's output flip-flops were not labelled in the drawn core, so
+   the decision-path bench stopped at its first run on the extraction ("no
+   such vector xquant.xq.upper_master"). The CI run of dfb39f7 ended in
+   SIGNOFF FAIL on its spec check, which this explains; only the end of that
+   log was read.
+   With the masters labelled, the bench read 3 split clocks at tt with D of
+   0.75 ns (``signoff sim signoff/puffer.toml decision_path``, extracted
+   core). Every split was a balance case: the capture, bisected to 0.1 ps of
+   its balance, resolved 0.53 ns after clkc fell, against about 0.4 ns on
+   the schematic, because the drawn wires load its nodes, and the masters of
+   the DAC flip-flops then changed within 130 ps of clkb. With ten stages in
+   the chain's resolution allowance (D of 1.03 ns at tt and 1.38 ns at
+   ss_cold) tt read 0 and ss_cold 2, where the capture resolved 1.01 ns
+   after clkc fell. Each halving of the balance interval added about 70 ps
+   at tt and 150 ps at ss_cold.
+   Fix: the master nets carry labels in layout/qcore.tcl, and the resolution
+   allowance is fourteen stages of the capture latch's inverter, not four.
+   D is 1.22, 1.60 and 1.05 ns at tt, ss_cold and ff_hot.
+
 Integrators
 -----------
 

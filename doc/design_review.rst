@@ -194,3 +194,115 @@ These cases came from that reading. Each names the run that now covers it.
        extraction and 56.0 dB on the merged one, through the split decision
        of case 16, not the loop.
      - doc/corners.rst. The model's SNDR row is not built yet (pending).
+
+Decision capture and the slow corners
+-------------------------------------
+
+After the core was drawn and the modulator ran on its extraction, the
+quantizer, its retiming and the CI benches were read again against the
+specification's whole range (cases 18 to 21). The plan of the fix was then
+read before it was built (cases 22 to 28). Each case names the run that now
+covers it; the figures are in doc/quantizer.rst, doc/dacs.rst and
+doc/corners.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Four storage elements read the held decisions at four capture points
+       (qcore's output flip-flops, the DAC2 and compensation drives, DAC1's
+       drives, the rotation pair). A held edge between them splits the code:
+       at ss_cold one clock of the sine record had DAC1 take the old level
+       and the others the new one (56.0 dB against 73.2 dB).
+     - blocker
+     - One regenerating capture latch for each held decision in qcore,
+       closed when clkc falls. Its outputs are the only source of every DAC
+       drive, the rotation pair and the output flip-flops, which all take
+       them on one clkb edge a chain D later (``retime_clock``). The loop's
+       K2 and K0 are fitted to the longer DAC delay.
+     - decision_path at tt, ss_cold and ff_hot in CI (rows
+       decision_split_clocks, decision_midswing_nodes,
+       decision_setup_slack); ``make decision-sweep`` at those and at
+       ss_hot_lowrc; the sine records of ``make sine-corners``.
+   * - 19
+     - The decision delay is slowest at ss, 1.62 V, 125 C, inside the range
+       and at no locked corner: 3.24 ns on the extracted core against 3 ns.
+     - major
+     - Corner ss_hot in signoff/qcore.toml; sense amplifier resized (case
+       20) and the core redrawn.
+     - decision_delay of signoff/qcore.toml at four corners, extracted.
+   * - 20
+     - The latch regenerates in weak inversion at ss_cold (0.17 uA in one
+       latch inverter at its metastable point), and sa_delay's 0.5 and
+       0.05 mV steps did not carry the overdrive they named.
+     - major
+     - Latch PMOS pfet_01v8_lvt, wider SR latch and drivers; sa_delay keeps
+       the 5 mV steps and a new bench, sa_regeneration, bisects onto each
+       comparator's metastable point.
+     - sa_regeneration at four corners, extracted (rows
+       sr_inputs_low_together and undecided_runs); sa_offset at three
+       corners.
+   * - 21
+     - rst_n opened the loop asynchronously, so a release near the DAC
+       capture could free some drives a clock before others.
+     - minor
+     - loop_open is set at once when rst_n falls and cleared by a flip-flop
+       on a rising edge of clk.
+     - reset_release at tt, ss_cold and ff_hot (row reset_split_clocks);
+       tests/test_test_logic.py. Random release phases in the Icarus reset
+       test are not built yet (pending, logic_reset).
+   * - 22
+     - In the first plan D was shorter than the longest drive path (held
+       decision to DAC1's master 1.19 ns at ss_cold).
+     - blocker
+     - The chain that makes clkb repeats that path's gates with their loads,
+       so that it follows the path over process, supply and temperature,
+       and adds a resolution allowance of the capture latch's own inverters.
+     - decision_setup_slack at three corners.
+   * - 23
+     - A capture latch of standard devices regenerates with a time constant
+       of about 1.5 ns at ss_cold.
+     - major
+     - Capture latch of nfet_01v8_lvt and pfet_01v8_lvt.
+     - decision_path's balance cases at ss_cold.
+   * - 24
+     - The whole 20 ps sweep costs about 2500 CPU s a corner, too much for
+       CI and for a fault that reruns it.
+     - blocker
+     - CI sweeps in 200 ps steps with 20 ps steps within 40 ps of the
+       capture's close and bisects to 0.1 ps; ``make decision-sweep`` runs
+       the whole 20 ps sweep, bisecting to 0.01 ps with cases 1 ps either
+       side.
+     - doc/cpu_time.rst; doc/corners.rst.
+   * - 25
+     - A 20 ps grid never lands on the capture's aperture, so it cannot
+       show a metastable capture.
+     - major
+     - The bench bisects each code step onto the capture latch's balance
+       and runs every case there.
+     - decision_path (balance cases).
+   * - 26
+     - A decision that comes after the capture closes is dropped, not taken
+       a clock later.
+     - minor
+     - Accepted: every consumer keeps the older level, so the loop sees a
+       larger quantization error, which it shapes.
+     - late_decision_share and latest_decision_ns of the sine records.
+   * - 27
+     - The reset release was tested before clkb only.
+     - minor
+     - reset_release also releases rst_n just before, at and after a
+       rising edge of clk.
+     - reset_release.
+   * - 28
+     - The bisection of the regeneration run would have tripled sa_delay's
+       cost in both configurations.
+     - minor
+     - sa_regeneration is a bench of its own in signoff/qcore.toml only.
+     - doc/cpu_time.rst.

@@ -4,17 +4,55 @@ Quantizer design notes
 Design
 ------
 
-Each sense amplifier in ``qcore`` has a signal pair (qp, qn) and a threshold
-pair in parallel, every device 8/0.5 um in two fingers. Their sources are
-grounded. A clocked evaluation switch (4/0.5 um) joins each side's drains to
-the latch node below a cross-coupled latch (4/0.5 um NMOS and PMOS). The latch
-nodes and outputs are precharged to VDD while clk is low. A 34 fF MIM capacitor
-(4 um by 4 um) loads each latch node. Each output drives two inverters, and
-these drive a NAND SR latch, whose output leaves the cell as ``upper_held`` or
-``lower_held``. A static master-slave flip-flop takes the latch on the rising
-edge of clkb and drives ``upper`` or ``lower``. Local inverters make
-``clk_sense`` (both sense amplifiers), ``clk_retime`` and ``clkb`` (the
-flip-flops) from the ``clk`` pin.
+``qcore`` holds two StrongARM-type sense amplifiers, their SR latches, one
+decision capture for each and the output flip-flops. The table gives each
+stage of one comparator (device sizes W/L in um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Why
+   * - Input and threshold pairs
+     - nfet_01v8 8/0.5 (two fingers), sources grounded
+     - matching for the 6 mV offset limit
+   * - Evaluation switches
+     - nfet_01v8 4/0.15 on clk_sense
+     - short first phase; a slower switch added 0.1 ns at ss, 1.62 V, 125 C
+   * - Integrating capacitors
+     - 4x4 um MIM (34 fF) on each latch node
+     - offset; 3.5x3.5 um gave no gain in delay
+   * - Latch
+     - nfet_01v8 4/0.5, pfet_01v8_lvt 8/0.5 (two fingers)
+     - strong inversion at the metastable point at every corner (23 uA at
+       ss_cold against 0.17 uA with the standard PMOS)
+   * - Precharge
+     - pfet_01v8 1/0.15 on the latch nodes and the outputs
+     -
+   * - Buffers and drivers
+     - inverters 1/2, then 2/4 (n/p width)
+     - equal loads on both latch outputs; drivers for the SR latch
+   * - SR latch
+     - NAND pair; set side n 8, 8 and p 4, 6; reset side n 4, 4 and p 2, 4
+     - set_b and reset_b never low together (sa_regeneration)
+   * - Decision capture
+     - static latch of nfet_01v8_lvt 2.52/0.15 and pfet_01v8_lvt 2.52/0.35,
+       lvt transmission gates (1.26 and 1.68), open while clkc is high
+     - regenerates, so a decision taken as it closes resolves to 0 or 1
+   * - Capture outputs
+     - inverters 1.26/2.52 for ``upper_captured`` and ``upper_captured_b``
+     - the only source of every DAC drive, the rotation pair and the output
+   * - Output flip-flop
+     - static master-slave, minimum devices, on clkb
+     - ``upper`` and ``lower`` for the test logic and the pins
+
+``clk`` drives ``clk_n`` (2/4) and ``clk_sense`` (8/16), which clocks both
+sense amplifiers. ``retime_clock`` (``spice/retime_clock.spice``, outside the
+drawn core) makes ``clkc`` and ``clkc_n`` from clk, and ``clkb`` and
+``clkb_n`` a chain D later. The chain repeats the longest drive path's gates
+with their loads and adds fourteen stages of the capture latch's inverter, so
+that D covers the capture's resolution and that path at every corner.
 
 The quantizer level (``spice/quantizer.spice``) cancels the kickback of both
 sense amplifiers on the quantizer input. An inverter twice the minimum size

@@ -877,7 +877,8 @@ set top_y [expr {$bridge_y + $track_pitch * ([llength $bridged_nets] - 1) + 0.18
 rect m2 [expr {$vss_trunk_x - 0.5}] 0 [expr {$vss_trunk_x + 0.5}] $top_y
 rect m2 [expr {$vdd_trunk_x - 0.5}] 0 [expr {$vdd_trunk_x + 0.5}] $top_y
 
-# Label the ports, and the SR latch inputs so that they keep their names in the extraction
+# Label the ports, and the SR latch inputs and output flip-flop masters so that they keep their
+# names in the extraction
 proc net_label {net layer x1 y1 x2 y2 {port 1}} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
@@ -903,7 +904,7 @@ foreach net $bridged_nets {
     set x $riser_x(lower_${net}_far)
     net_label $net m3 [expr {$x + 0.3}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
 }
-foreach net {upper_set_b upper_reset_b lower_set_b lower_reset_b} {
+foreach net {upper_set_b upper_reset_b lower_set_b lower_reset_b upper_master lower_master} {
     track_label $net 0
 }
 

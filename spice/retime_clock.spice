@@ -166,7 +166,9 @@ xr6p r6 r5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.78 nf=1
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* Resolution allowance, four stages of the capture latch's inverter, each with the buffer's load
+* Resolution allowance, fourteen stages of the capture latch's inverter, each with the buffer's load
+* On the extracted core a capture balanced to within 0.1 ps of its close took 0.42 ns to resolve
+* at tt and 1.01 ns at ss_cold, so the allowance is fourteen stages, not four.
 * equal to the capture's forward nfet
 xr7n r7 r6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -248,14 +250,224 @@ xr10bp vdd r10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* equal to the capture's forward nfet
+xr11n r11 r10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr11p r11 r10 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr11bn vss r11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr11bp vdd r11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr12n r12 r11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr12p r12 r11 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr12bn vss r12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr12bp vdd r12 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr13n r13 r12 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr13p r13 r12 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr13bn vss r13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr13bp vdd r13 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr14n r14 r13 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr14p r14 r13 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr14bn vss r14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr14bp vdd r14 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr15n r15 r14 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr15p r15 r14 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr15bn vss r15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr15bp vdd r15 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr16n r16 r15 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr16p r16 r15 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr16bn vss r16 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr16bp vdd r16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr17n r17 r16 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr17p r17 r16 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr17bn vss r17 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr17bp vdd r17 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr18n r18 r17 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr18p r18 r17 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr18bn vss r18 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr18bp vdd r18 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr19n r19 r18 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr19p r19 r18 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr19bn vss r19 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr19bp vdd r19 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* equal to the capture's forward nfet
+xr20n r20 r19 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* equal to the capture's forward pfet
+xr20p r20 r19 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr20bn vss r20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* the capture's output buffer as load
+xr20bp vdd r20 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 * clkb_n for 27 um of flip-flop gates, the clkb stage and 30 fF
 * drives 100 fF
-xbnn clkb_n r10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
+xbnn clkb_n r20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * twice the n width for equal edges
-xbnp clkb_n r10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
+xbnp clkb_n r20 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -20,8 +20,12 @@ LADDER_TAPS = (11, 13)        # thn and thp, counted from VREFN
 
 @dataclass(frozen=True)
 class DesignPoint:
-    """Delays in ns that the compensation is fitted to, and the scaling choices."""
-    dac_delay_ns: float = 0.5
+    """Delays in ns that the compensation is fitted to, and the scaling choices.
+
+    The DAC delay is the decision-path bench's dac_delay_ns at tt on the extracted core: clk fall
+    through the decision capture, the retiming chain and the drives to the element nodes.
+    """
+    dac_delay_ns: float = 1.62
     integrator_lag_ns: float = 1.6
     summer_tau_ns: float = 0.7
     first_state_v: float = 0.38      # s1, differential volts per loop unit of x1
