@@ -67,6 +67,7 @@ let delay_start = 2 * $&period
 let failures = 0
 
 * Find each trip point in x2 by bisection
+* Eleven halvings of the 120 mV span leave 0.06 mV, about a hundredth of the 5 mV step.
 * Results are copied to the const plot before each new run, because every tran starts a plot of its own.
 foreach comparator 1 2
   if $comparator = 1
@@ -80,7 +81,7 @@ foreach comparator 1 2
   end
   let floor = low
   let ceiling = high
-  repeat 16
+  repeat 11
     let middle = (low + high) / 2
     alterparam before = $&middle
     alterparam level = $&middle

@@ -191,7 +191,56 @@ so that a drive that changes late settles the heavy master node before
 Results
 -------
 
-The figures of this section were measured on the drive logic before the
+The decision-path bench (``benches/decision_path.py``) drives the quantizer,
+``retime_clock`` and the three DACs, each element into its resistor, with the
+sense amplifiers on a clock of their own, so that each held edge arrives at
+a chosen time against clkb. In CI it sweeps every code step with the element
+pair low and high in 200 ps steps from before the capture closes to 1 ns
+after clkb, and in 20 ps steps within 40 ps of the close. It then bisects
+each step onto the capture's balance to 0.1 ps and runs every case there. It
+reads the codes of the three DACs' element nodes and of the output 1 ns after
+each clkb. D runs from clkc falling to clkb rising, the DAC delay from clk
+falling to an element node crossing 0.9 V, and the setup slack is the least
+time from the last move of a flip-flop master to clkb. The table gives the
+runs of ``signoff sim signoff/puffer.toml decision_path`` on commit 7a70740
+(qcore extracted, the other cells schematic).
+
+.. list-table:: Decision path, qcore extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - D, clkc fall to clkb rise (ns)
+     - 1.22
+     - 1.60
+     - 1.05
+   * - DAC delay, mean (ns)
+     - 1.62
+     - 2.14
+     - 1.37
+   * - DAC delay spread over nodes and codes (ps)
+     - 98
+     - 129
+     - 89
+   * - Capture resolution at the balance, after clkc falls (ns)
+     - 0.62
+     - 0.95
+     - 0.42
+   * - Setup slack (ns)
+     - 0.72
+     - 0.81
+     - 0.67
+   * - Split clocks, element nodes mid-swing
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The whole 20 ps sweep, bisected to 0.01 ps with cases 1 ps either side of
+each balance, is ``make decision-sweep``; doc/corners.rst holds its runs.
+
+The figures below were measured on the drive logic before the
 decision capture, with the hold gates after the rotation and the former
 ``clock_inverter``. They come from the whole modulator on transistors (qcore
 extracted, the other cells schematic), with a copy of the sine deck shortened to 16

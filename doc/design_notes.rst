@@ -409,3 +409,54 @@ Late decisions at ss_cold
    prints how many decisions a clock fall within 0.5 mV of a threshold
    (threshold_density_per_mv), so that the rate can be followed at each
    corner.
+
+Decision delay past 3 ns at ss, 1.62 V, 125 C
+   Cause: on the extracted core sa_delay read 3.24 ns at that point (res and
+   cap low) and 3.20 ns with them high, against 3 ns, while the locked
+   corners passed. One latch inverter (nfet_01v8 and pfet_01v8, 4/0.5 um)
+   at its metastable point drew 0.17 uA at ss_cold, 7.0 uA at the slow-hot
+   point and 7.6 uA at tt (DC runs of one inverter with its input tied to
+   its output), so the latch regenerated in weak inversion at ss_cold. The
+   slow edge was the falling one (rise 2.19, fall 3.24 ns), and the cause
+   of that is the next note.
+   Fix: latch PMOS pfet_01v8_lvt 8/0.5 um, evaluation
+   switches 4/0.15 um, clock drivers 2/4 and 8/16 um, and a wider SR latch
+   (next note). The inverter at its metastable point now draws 95.9, 23.2,
+   185.5 and 61.4 uA at tt, ss_cold, ff_hot and the slow-hot point. The
+   redrawn core reads 1.16, 1.55, 1.06 and 1.63 ns (sa_delay in
+   signoff/qcore.toml, extracted). These trials were not kept: lvt latch
+   NMOS (offset sigma 5.37 mV at ff_hot against 4.65), a latch PMOS of
+   L = 0.35 um (about three times the offset gain), skewed buffers
+   (0.32 ns slower), 3.5 um integrating capacitors (no gain), slower
+   switches (1.98 and 1.85 ns) and the former clock drivers (0.12 ns
+   slower), each judged first by sa_delay at the slow-hot point on the
+   schematic.
+
+Both SR latch inputs low together
+   Cause: the sense amplifier's outputs dip in common mode as it
+   regenerates, so set_b and reset_b could both fall for a moment, the
+   held decision glitched, and the falling delay was set by the glitch's
+   recovery. In a bisection onto the metastable point of the former core
+   both were low together in about 106 of 116 runs, and at ss_cold a band
+   of inputs about the trip point never decided before the clock fell.
+   Fix: the stronger latch of the note above, 2/4 um drivers and a wider
+   SR latch (set NAND n 8 and 8, p 4 and 6 um; reset NAND n 4 and 4, p 2
+   and 4 um). sa_delay times each step to the last crossing of the held
+   decision. sa_regeneration, which bisects onto each comparator's
+   metastable point, counts runs with both inputs low and runs left
+   undecided at clk fall; both read 0 at the four corners of
+   signoff/qcore.toml.
+
+Capture latch of standard devices
+   Cause: the first plan of the decision capture used standard devices.
+   Their time constant at the metastable point was about 1.5 ns at ss_cold,
+   longer than any D the loop could carry.
+   Fix: every device in the capture's loop is lvt (nfet_01v8_lvt 2.52/0.15,
+   pfet_01v8_lvt 2.52/0.35 um).
+
+Layout fault no longer caught
+   Cause: with the faster latch, the planted fault's 150 um strap on a
+   latch output moved the decision delay too little to fail the row.
+   Fix: the strap is 800 um long. It reads 3.18 ns at ss, 1.62 V, 125 C
+   with two of four corners above 3 ns (``signoff run signoff/qcore.toml
+   --only faults`` on dfb39f7).

@@ -25,8 +25,10 @@ the pending list (signoff/pending).
        peak.
      - major
      - The loop design fits K2 and K0 to the discrete-time pulse response
-       with the delays included (K0 = 0.79, K2 = 1.42 at the design point)
-       and derives the summer ratio and s2 from them. Sine tones sit near
+       with the delays included and derives the summer ratio and s2 from
+       them. With the DAC delay of the decision capture (1.62 ns at tt,
+       decision-path bench on the extracted core) the fit gives K0 = 0.89
+       and K2 = 1.46. Sine tones sit near
        150 kHz so that their harmonics fall in band.
      - tests/test_loop.py: pulse response within 1% for n = 1 to 8, the
        ideal K0 shown to miss, and behavioural runs at integrator gains 0.76
@@ -182,8 +184,8 @@ These cases came from that reading. Each names the run that now covers it.
        crosses the threshold during the evaluation, at about one clock in
        250 at ss_cold. The shared retiming makes every DAC and the output
        take the same code when the decision comes after clkb. One that
-       comes 0.49 ns before clkb at ss_cold split DAC1 from the others and
-       cost the record 17 dB; that case is open (pending).
+       came 0.49 ns before clkb at ss_cold split DAC1 from the others and
+       cost the record 17 dB; case 18 covers it.
      - sa_delay at every corner, the sine records, doc/design_notes.rst.
    * - 17
      - Short scratch records put the in-band floor 11 to 14 dB above tt's

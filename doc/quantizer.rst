@@ -24,7 +24,7 @@ stage of one comparator (device sizes W/L in um).
      - 4x4 um MIM (34 fF) on each latch node
      - offset; 3.5x3.5 um gave no gain in delay
    * - Latch
-     - nfet_01v8 4/0.5, pfet_01v8_lvt 8/0.5 (two fingers)
+     - nfet_01v8 4/0.5, pfet_01v8_lvt 8/0.5 (drawn as four 2 um fingers)
      - strong inversion at the metastable point at every corner (23 uA at
        ss_cold against 0.17 uA with the standard PMOS)
    * - Precharge
