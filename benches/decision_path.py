@@ -14,7 +14,8 @@ PERIOD = 15.625e-9
 EDGE = 100e-12
 STEP = 20e-12                 # held-edge step of the whole sweep, and of the short one near the close
 COARSE = 200e-12              # held-edge step of the short sweep away from the close
-NEAR_CLOSE = 40e-12           # half width of the short sweep's fine steps about the capture close
+NEAR_BALANCE = 40e-12         # half width of the short sweep's fine steps about the capture balance
+BALANCE_LEAD = 0.21e-9        # held edge of the capture's balance before clkc falls, 0.19 to 0.24 ns
 LATE = 1.0e-9                 # last held edge, after clkb
 EARLY = 1.5e-9                # first held edge, before clkb
 LEAD = 0.5e-9                 # first held edge before the capture closes, if that is earlier
@@ -328,16 +329,17 @@ def offsets(bench, whole):
     """Held-edge times against clkb, from well before the capture closes to after clkb.
 
     The whole sweep steps by STEP throughout. The short one steps by COARSE and adds STEP near the
-    close, because away from it every consumer reads a captured level that no longer moves.
+    capture's balance, because away from it every consumer reads a captured level that no longer
+    moves. A balance inside the fine steps leaves the bisection a 20 ps bracket, not 200 ps.
     """
     first = -max(EARLY, bench.timing["capture"] + LEAD) - MARGIN
     count = int(np.floor((LATE + STEP - first) / STEP + 1e-6)) + 1
     grid = first + np.arange(count) * STEP
     if whole:
         return grid
-    close = -bench.timing["capture"]
+    balance = -bench.timing["capture"] - BALANCE_LEAD
     coarse = first + np.arange(int(np.floor((LATE - first) / COARSE + 1e-6)) + 2) * COARSE
-    fine = grid[np.abs(grid - close) <= NEAR_CLOSE + 1e-15]
+    fine = grid[np.abs(grid - balance) <= NEAR_BALANCE + 1e-15]
     return np.unique(np.concatenate([coarse, fine]))
 
 

@@ -196,7 +196,9 @@ The decision-path bench (``benches/decision_path.py``) drives the quantizer,
 sense amplifiers on a clock of their own, so that each held edge arrives at
 a chosen time against clkb. In CI it sweeps every code step with the element
 pair low and high in 200 ps steps from before the capture closes to 1 ns
-after clkb, and in 20 ps steps within 40 ps of the close. It then bisects
+after clkb, and in 20 ps steps within 40 ps of where the capture balances
+(0.21 ns before it closes), so that the bisection starts from a 20 ps
+bracket. It then bisects
 each step onto the capture's balance to 0.1 ps and runs every case there. It
 reads the codes of the three DACs' element nodes and of the output 1 ns after
 each clkb. D runs from clkc falling to clkb rising, the DAC delay from clk

@@ -278,7 +278,7 @@ doc/corners.rst.
        CI and for a fault that reruns it.
      - blocker
      - CI sweeps in 200 ps steps with 20 ps steps within 40 ps of the
-       capture's close and bisects to 0.1 ps; ``make decision-sweep`` runs
+       capture's balance and bisects to 0.1 ps; ``make decision-sweep`` runs
        the whole 20 ps sweep, bisecting to 0.01 ps with cases 1 ps either
        side.
      - doc/cpu_time.rst; doc/corners.rst.

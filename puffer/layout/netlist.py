@@ -4,8 +4,8 @@ Reads Magic's flat extraction, shares each node's junction area among its
 devices, drops dummies whose terminals are all one net, merges the halves of
 each common-centroid pair into one device, and writes the subcircuit with the
 schematic's port order. A merged device gets the summed width and areas and
-one finger a half, as the schematic draws it, so that its mismatch is one
-draw scaled by its whole area, as on the schematic.
+one finger for each part merged, so that its mismatch is one draw scaled by
+its whole area, as on the schematic.
 
     python3 -m puffer.layout.netlist MAGIC_NETLIST SCHEMATIC_NETLIST OUTPUT
 """
