@@ -86,6 +86,7 @@ setplot const
 destroy all
 
 * Find each trip point in x2 by bisection
+* Eleven halvings leave 0.06 mV, well inside the 0.5 mV span of the metastable search below.
 * Results are copied to the const plot before each new run, because every tran starts a plot of its own.
 foreach comparator 1 2
   if $comparator = 1
@@ -99,7 +100,7 @@ foreach comparator 1 2
   end
   let floor = low
   let ceiling = high
-  repeat 16
+  repeat 11
     let middle = (low + high) / 2
     alterparam before = $&middle
     alterparam level = $&middle

@@ -7,6 +7,25 @@ so that the slowest switches meet the highest integrator gain and the skewed
 processes move the sense-amplifier offsets. None of them gates CI. You start
 them with two make targets, and their results are kept here, failures too.
 
+Current figures
+---------------
+
+The table holds the latest run of each record on the present design: the
+quantizer with the lvt latch, the decision capture and the retiming chain of
+fourteen resolution stages, redrawn and extracted, and the loop fitted to a
+DAC delay of 1.62 ns. Every figure is on the extracted core with the other
+blocks as schematics. The sine records are noise-free, since ngspice's
+devices are silent in transient, and a late decision is one that reached
+its held output more than 4 ns after clk rose.
+
+@@CURRENT
+
+What changed since the sections below: the split capture of case 17 of the
+design review is mended by one capture of each decision, and the decision
+delay at ss, 1.62 V, 125 C by the resized sense amplifier (doc/quantizer.rst
+and doc/design_notes.rst). The sections below keep the earlier runs, each
+naming its commit.
+
 Crossed corners
 ---------------
 

@@ -23,58 +23,51 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-commit 951e876 (`signoff run` on `signoff/qcore.toml` and
-`signoff/puffer.toml`), by the bench named in the first column, except the
-sine records at ss_cold and ff_hot, which `doc/corners.rst` names. Rows marked extracted simulate the drawn
-quantizer core as Magic extracts it (flattened, capacitance only; in
-`signoff/puffer.toml` with the halves of each pair merged, see
-`doc/qcore_layout.rst`) with the other blocks as schematics, and the rest simulate schematics with junction areas and
-estimated wire loads. Since the drawn core is part of the modulator, the
-modulator rows (sine, track, testmode) run on the extracted core too. Offsets
-are the sigma of 30 fixed-seed mismatch samples. Nothing here comes from the
-real-number model, which is not built yet.
+commit @@CI (`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`),
+by the bench named in the first column, except the sine records at ss_cold,
+ff_hot and ss_hot_lowrc, which `make sine-corners` made on commit 7a70740
+(`doc/corners.rst`). Rows marked extracted simulate the drawn quantizer core
+as Magic extracts it (flattened, capacitance only; in `signoff/puffer.toml`
+with the halves of each pair merged, see `doc/qcore_layout.rst`) with the
+other blocks as schematics, and the rest simulate schematics with junction
+areas and estimated wire loads. Since the drawn core is part of the
+modulator, the modulator rows (sine, track, testmode, decision_path,
+reset_release) run on the extracted core too. Offsets are the sigma of 30
+fixed-seed mismatch samples. ss_hot is ss at 1.62 V and 125 C with
+resistors and capacitors low, a corner of `signoff/qcore.toml` alone.
+Nothing here comes from the real-number model, which is not built yet.
 
-| Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.0 | 56.0 | 75.2 | extracted (ss_cold and ff_hot outside CI, `make sine-corners` at 951e876) |
-| Power, mW (sine) | at most 5.5, tt | 2.10 | 1.86 | 2.42 | as above |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0.39 | 0.39 | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | 717 | 523 | 678 | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | 5.04 | 4.95 | 5.46 | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | 4.74 | 4.38 | 5.34 | extracted |
-| Decision delay at 5 mV, ns (sa_delay, both configurations) | at most 3 | 1.88 | 2.84 | 1.50 | extracted |
-| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.6 | schematic |
-| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
-| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | 79.6 | 89.1 | 72.3 | schematic |
-| Integrator 2 phase margin, deg (int2_loop) | at least 45 | 85.4 | 95.6 | 75.6 | schematic |
-| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | 80.2 | 89.7 | 72.9 | schematic |
-| OTA output common-mode error after start-up, mV (startup) | at most 20 | 0.52 | 0.55 | 0.34 | schematic |
-| Test-mode count 2 mV above each trip point (testmode) | at least 256 | 256 | 256 | 256 | extracted |
-| Test-mode count 2 mV below each trip point (testmode) | at most 0 | 0 | 0 | 0 | extracted |
-| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | 550 | 4480 | 328 | schematic |
-| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | 812 | 4140 | 500 | schematic |
-| qcore DRC, LVS (signoff/qcore.toml) | clean, matched | clean, matched | | | layout |
-| qcore area, um² (signoff/qcore.toml) | none | 6285 | | | layout |
-| Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | |
+| Figure (bench) | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
+|---|---|---|---|---|---|---|
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | @@ | @@ | @@ | @@ (ss_hot_lowrc) | extracted |
+| Power, mW (sine) | at most 5.5, tt | @@ | @@ | @@ | | extracted |
+| DC tracking error, % FS (track) | at most 1 | @@ | @@ | @@ | | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | @@ | @@ | @@ | | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | @@ | @@ | @@ | | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | @@ | @@ | @@ | | extracted |
+| Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | @@ | @@ | @@ | @@ | extracted |
+| Decision delay at 5 mV, ns (sa_delay, signoff/puffer.toml) | at most 3 | @@ | @@ | @@ | | extracted, merged |
+| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | @@ | @@ | @@ | | schematic |
+| Integrator 1 phase margin, deg (int1_loop) | at least 55 | @@ | @@ | @@ | | schematic |
+| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | @@ | @@ | @@ | | schematic |
+| Integrator 2 phase margin, deg (int2_loop) | at least 45 | @@ | @@ | @@ | | schematic |
+| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | @@ | @@ | @@ | | schematic |
+| OTA output common-mode error after start-up, mV (startup) | at most 20 | @@ | @@ | @@ | | schematic |
+| Test-mode count 2 mV above each trip point (testmode) | at least 256 | @@ | @@ | @@ | | extracted |
+| Test-mode count 2 mV below each trip point (testmode) | at most 0 | @@ | @@ | @@ | | extracted |
+| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | @@ | @@ | @@ | | schematic |
+| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | @@ | @@ | @@ | | schematic |
+| Clocks whose DAC and output codes differ (decision_path, project row) | 0 | @@ | @@ | @@ | @@ (ss_hot_lowrc, whole sweep) | extracted |
+| Element nodes mid-swing 1 ns after clkb (decision_path, project row) | 0 | @@ | @@ | @@ | @@ (ss_hot_lowrc, whole sweep) | extracted |
+| Setup slack of the flip-flop masters, ns (decision_path, project row) | at least 0 | @@ | @@ | @@ | | extracted |
+| Clocks whose codes differ after the reset release (reset_release, project row) | 0 | @@ | @@ | @@ | | extracted |
+| Regeneration runs with both SR latch inputs low (sa_regeneration, project row) | 0 | @@ | @@ | @@ | @@ | extracted |
+| Regeneration runs undecided at clk fall (sa_regeneration, project row) | 0 | @@ | @@ | @@ | @@ | extracted |
+| qcore DRC, LVS (signoff/qcore.toml) | clean, matched | clean, matched | | | | layout |
+| qcore area, um² (signoff/qcore.toml) | none | 8968 | | | | layout |
+| Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | | |
 
-The tt sine record reads HD2 at -80.9 dBc and HD3 at -76.0 dBc. The same
-record read 73.75 dB in the CI run of ea0ae61 and 75.83 dB in that of
-a5335cf, so one record's SNDR scatters by about 2 dB between runs from the
-same sources (`doc/cpu_time.rst`). It holds no
-device noise, because ngspice's devices are silent in transient, so its SNDR
-is that of quantization and distortion alone. Each OTA draws 450 to 453 uA at
-every corner (startup). The nominal trip points sit at 86.3 and -81.1 mV (tt),
-85.7 and -81.7 mV (ss_cold) and 87.0 and -81.4 mV (ff_hot) on the extracted
-core against the ladder's 83.3 mV, and within 1 mV of it on the schematic
-(`signoff sim signoff/puffer.toml sa_delay` with the schematic of qcore,
-`doc/quantizer.rst`). The upper one stands on the pending list. The crossed corners and
-the transistor sine at ss_cold and ff_hot are in `doc/corners.rst`. Every
-row met its limit at the crossings. The sine record at ss_cold reads 56.0 dB
-against an aim of 72 dB: in one of its clocks a decision came 0.49 ns before
-clkb, and DAC1 took the old level while the other DACs and the output took
-the new one. That failure is in `doc/design_notes.rst` and on the pending
-list. A tracking error of 0.39% FS is one code of the
-256-clock mean.
+@@NOTES
 
 The spectrum of the tt sine record of that CI run (`make sine` writes it again):
 
@@ -97,20 +90,17 @@ Run these two commands from the project root:
 | `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
-On eight cores the whole of `.ci/run` took 36.5 minutes and 150 CPU-minutes
-in the CI run of 951e876, 26.6 minutes and 109 CPU-minutes in that of
-ea0ae61, the same design while the machine ran 27% faster, and 27.4 minutes
-and 131 CPU-minutes in that of a5335cf (`doc/cpu_time.rst`);
-on two cores expect 55 to 75 minutes.
+@@CPU
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two longer runs stay outside CI. Their results, failures too, are kept in
+Three longer runs stay outside CI. Their results, failures too, are kept in
 `doc/corners.rst`.
 
 | Command | What it does |
 |---|---|
-| `make sine-corners` | runs the transistor sine at ss_cold and ff_hot |
+| `make sine-corners` | runs the transistor sine at ss_cold and ff_hot, and the crossed configuration's sine at ss_hot_lowrc, each printing its share of late decisions beside SNDR |
+| `make decision-sweep` | runs the decision-path bench's whole 20 ps sweep, bisected to 0.01 ps, at tt, ss_cold, ff_hot and ss_hot_lowrc |
 | `make crossed` | runs `signoff run crossed/puffer_crossed.toml`: each block's shortest bench at six crossed corners, offsets at sf and fs, and the whole modulator at the crossing with the slowest switches and the highest integrator gain |
 
 ## Ports
@@ -124,7 +114,7 @@ Two longer runs stay outside CI. Their results, failures too, are kept in
 | ibias1, ibias2 | in | 20 uA bias currents into OTA1 and OTA2 |
 | test_en | in | test mode enable, synchronised inside |
 | test_p, test_n | in | differential DC test level for the quantizer |
-| rst_n | in | reset, active low; holds the integrators in reset and clears the test logic |
+| rst_n | in | reset, active low; holds the integrators in reset, opens the loop at once and clears the test logic; the loop closes on the first rising edge of clk after release |
 | upper, lower | out | thermometer code: 11 is +1, 01 is 0, 00 is -1 |
 | tdo, tvalid | out | serial test counts, upper count first, MSB first, 18 bits while tvalid is high |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -147,7 +137,7 @@ loop reaches the netlists through `make`.
 |---|---|---|
 | ota | `xschem/ota.sch` | two-stage Miller OTA, NMOS input, resistive-sense CMFB; its sense output and common-mode gate are ports (cmsense, cmgate) so that the loop benches can open the common-mode loop |
 | int_reset | `xschem/int_reset.sch` | low-threshold transmission gate across an integrating capacitor |
-| qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | sense clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held), one capture latch for each held decision (upper_captured, lower_captured and their complements, the only source of the DACs and the output), output flip-flops on clkb (upper, lower); drawn and extracted in Magic (the layout predates the capture) |
+| qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | sense clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held), one capture latch for each held decision (upper_captured, lower_captured and their complements, the only source of the DACs and the output), output flip-flops on clkb (upper, lower); drawn and extracted in Magic |
 | ladder | `xschem/ladder.sch` | 24 res_high_po units between the references, bypassed taps |
 | test_mux | `xschem/test_mux.sch` | low-threshold transmission gates, summer or test pins to qcore |
 | dac_retime | `xschem/dac_retime.sch` | retimes one element drive on clkb and gives it in both polarities; four serve the three DACs |
