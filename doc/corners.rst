@@ -18,7 +18,107 @@ blocks as schematics. The sine records are noise-free, since ngspice's
 devices are silent in transient, and a late decision is one that reached
 its held output more than 4 ns after clk rose.
 
-@@CURRENT
+.. list-table:: Transistor sine records, 2048 clocks at -3 dBFS in bin 5 (``make sine-corners`` on commit 7a70740, qcore extracted, no device noise)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_hot_lowrc (crossed)
+   * - SNDR in 500 kHz, dB (aim at least 72)
+     - 71.4, missed
+     - 77.3
+     - 72.1
+   * - HD2, HD3, dBc
+     - -79.3, -71.5
+     - -83.1, -78.4
+     - -81.1, -72.6
+   * - Share of decisions later than 4 ns
+     - 0
+     - 0
+     - 0
+   * - Latest decision after clk, ns
+     - 2.40
+     - 1.36
+     - 2.46
+   * - Power, mW
+     - 1.98
+     - 2.71
+     - 2.02
+   * - x1 a side, V (least to greatest)
+     - 0.66 to 1.15
+     - 0.59 to 1.21
+     - 0.56 to 1.26
+   * - x2 a side, V (least to greatest)
+     - 0.71 to 1.09
+     - 0.61 to 1.18
+     - 0.55 to 1.27
+
+No decision in the three records came later than 2.5 ns, so none came near
+the capture's close, which comes a gate after clk falls, about 8 ns after
+clk rises. The ss_cold record misses the 72 dB aim by 0.6 dB, and not through a
+split decision: the three DACs and the output agree in every clock of the
+decision-path runs below. The loop's behavioural runs at integrator gain 0.76
+and a DAC delay of 2.14 ns read 72.1 and 72.2 dB for the two test tones
+(tests/test_loop.py), so the record sits at what the loop gives at the
+high-RC extreme. Scaling the fitted K2 by 0.96 to 1.04 and K0 by 0.9 to 1.0
+did not raise the behavioural ss_cold figure above 72.1 dB and lowered
+ff_hot and ss_hot_lowrc (scratch scan of the loop design). Raising the
+nominal integrator gain would help ss_cold and cost the fast-RC side, where
+ss_hot_lowrc already sits at 72.1 dB. The aim stays on the pending list
+(corners:sine_ss_cold).
+
+.. list-table:: Whole decision-path sweep, 20 ps steps, bisected to 0.01 ps with cases 1 ps either side (``make decision-sweep`` on commit 7a70740, qcore extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_lowrc (crossed)
+   * - Held-edge times swept
+     - 141
+     - 160
+     - 132
+     - 167
+   * - D, clkc fall to clkb rise, ns
+     - 1.22
+     - 1.60
+     - 1.05
+     - 1.75
+   * - Capture resolution at the balance, ns
+     - 0.52
+     - 0.99
+     - 0.53
+     - 1.05
+   * - Balance cases bracketed (of 12)
+     - 12
+     - 11
+     - 12
+     - 12
+   * - Setup slack, ns
+     - 0.62
+     - 0.48
+     - 0.48
+     - 0.84
+   * - DAC delay, mean and spread over nodes and codes
+     - 1.62 ns, 100 ps
+     - 2.14 ns, 134 ps
+     - 1.37 ns, 89 ps
+     - 2.32 ns, 118 ps
+   * - Split clocks, element nodes mid-swing
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+No case of the four sweeps split the codes or left an element node
+mid-swing. A case is bracketed when its balance run 1 ps early is taken in its
+own clock and 1 ps late a clock later. At ss_cold one of the twelve was not:
+that step's balance moved by more than 1 ps between the bisection and the
+balance run, so its centre case lay up to a picosecond from the balance. The
+four runs took 11157 CPU s together, and the three sine records 6821 CPU s,
+side by side with up to fourteen other runs.
 
 What changed since the sections below: the split capture of case 17 of the
 design review is mended by one capture of each decision, and the decision

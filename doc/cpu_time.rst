@@ -1,6 +1,79 @@
 CPU time
 ========
 
+Current figures
+---------------
+
+Every bench is a plain ngspice run on one thread, and the whole modulator
+dominates. The table gives the present cost of each bench, each from the run
+named beside it. Runs marked "beside others" shared the 8 cores with up to
+fourteen other runs, which inflates their CPU time a little.
+
+.. list-table:: CPU time of one run of each bench on the present design
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU a run (s)
+     - Run
+   * - sine, 2048 clocks
+     - 1 (tt)
+     - @@
+     - CI run of @@
+   * - track
+     - 3
+     - @@
+     - CI run of @@
+   * - testmode
+     - 3
+     - 549 (tt)
+     - ``signoff sim signoff/puffer.toml testmode --corner tt`` on dfb39f7, beside others
+   * - decision_path (short)
+     - 3
+     - 483 (tt)
+     - ``signoff sim ... decision_path --corner tt`` on 9a85dc5, beside others
+   * - reset_release
+     - 3
+     - 105 (tt)
+     - ``signoff sim ... reset_release --corner tt`` on dfb39f7, beside others
+   * - sa_delay, signoff/puffer.toml
+     - 3
+     - 85 (tt)
+     - ``signoff sim ... sa_delay --corner tt`` on 9a85dc5, beside others
+   * - sa_delay, signoff/qcore.toml
+     - 4, and 4 more for the layout fault
+     - 102 (tt)
+     - ``signoff sim signoff/qcore.toml sa_delay --corner tt`` on ca7dbe2, beside others
+   * - sa_regeneration, signoff/qcore.toml
+     - 4
+     - 299 (tt)
+     - ``signoff sim signoff/qcore.toml sa_regeneration --corner tt`` on ca7dbe2, beside others
+   * - sa_offset
+     - 90 (30 samples at three corners)
+     - @@
+     - CI run of @@
+   * - decision_path_whole (``make decision-sweep``)
+     - none
+     - 2789 on average
+     - ``make decision-sweep`` on 7a70740, four corners, beside others
+   * - sine at ss_cold, ff_hot, ss_hot_lowrc (``make sine-corners``)
+     - none
+     - 2274 on average
+     - ``make sine-corners`` on 7a70740, beside others
+
+@@CITOTAL
+
+What changed: the decision capture added the decision-path bench (three
+runs), the reset-release bench (three) and, in signoff/qcore.toml, the
+ss_hot corner and the regeneration bench (four runs). To pay for part of
+that, sa_delay and sa_regeneration bisect their trip points in 11 steps, not
+16, and the decision-path bench places its fine steps where the capture
+balances, which cut its run at tt from 725 to 483 CPU s. The sections below
+are the history of the CPU work, each naming its runs.
+
+History
+-------
+
 Every bench is a plain ngspice run on one thread, and the whole modulator
 dominates. Its cost is the device evaluation of about 370 transistors (140 of
 them in the extracted core) at each of about 76 time points a clock in the

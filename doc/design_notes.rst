@@ -27,6 +27,20 @@ x2 peak at integrator gain 1.32
    each gain to the swing of its own corner and keeps the plan's 0.37 V at
    gain 1.32 as a listed miss.
 
+Transistor sine at ss_cold 0.6 dB under its aim
+   Cause: with the decision capture the DAC delay is 1.62 ns at tt and
+   2.14 ns at ss_cold (decision-path bench, extracted core), and the loop
+   is fitted at tt (K2 = 1.46, K0 = 0.89). The ss_cold record of ``make
+   sine-corners`` on 7a70740 read 71.4 dB against the 72 dB aim, with no
+   late or split decision. The behavioural loop at integrator gain 0.76 and
+   2.14 ns reads 72.1 dB, so the record holds what the loop gives at the
+   high-RC extreme, as in the note above. Scaling K2 by 0.96 to 1.04 and K0
+   by 0.9 to 1.0 kept it at or under 72.1 dB and lowered the fast-RC side
+   (scratch scan of the loop design).
+   Fix: none yet. A higher nominal integrator gain would trade ss_cold
+   against ss, 1.62 V, 125 C with low RC, which reads 72.1 dB on
+   transistors. The aim is on the pending list.
+
 Modulator
 ---------
 

@@ -11,12 +11,11 @@ CLOCKS = 65536
 BAND_BINS = CLOCKS // (2 * design.OVERSAMPLING)
 TONE_BINS = (83, 151)                 # 81 and 147 kHz, harmonics in band
 PERIOD_NS = 1e9 / design.CLOCK_HZ
-# DAC delays of the decision-path bench on the extracted core (dac_delay_ns), 2.14 ns at ss_cold and
-# 1.37 ns at ff_hot; the slow, hot, low-RC crossing's is taken as ss_cold's plus 0.11 ns, the step
-# that the schematic showed between them
+# DAC delays of the decision-path bench on the extracted core (dac_delay_ns): 2.14 ns at ss_cold,
+# 1.37 ns at ff_hot and 2.32 ns at the slow, hot, low-RC crossing
 SLOW = continuous.Delays(dac=2.14 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
 FAST = continuous.Delays(dac=1.37 / PERIOD_NS, integrator=1.6 / PERIOD_NS, summer=0.7 / PERIOD_NS)
-SLOW_HOT = continuous.Delays(dac=2.25 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
+SLOW_HOT = continuous.Delays(dac=2.32 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
 
 
 @pytest.fixture(scope="module")
@@ -148,8 +147,9 @@ def test_behavioural_fast_corner(loop_design, tone_bin):
 
 
 # Pair the high integrator gain with the slow switches at ss, 1.62 V, 125 C, res and cap low
-@pytest.mark.xfail(reason="listed miss: at integrator gain 1.32 with the slow corner's DAC delay the "
-                          "147 kHz tone reads about 68 dB and x2 peaks near 0.65 V a side", strict=False)
+@pytest.mark.xfail(reason="listed miss: at integrator gain 1.32 with the crossing's DAC delay the "
+                          "147 kHz tone reads about 67 dB and x2 peaks near 0.7 V a side, while the "
+                          "transistor record there reads 72.1 dB", strict=False)
 @pytest.mark.parametrize("tone_bin", TONE_BINS)
 def test_behavioural_slow_hot_crossing(loop_design, tone_bin):
     figure, peaks = run(loop_design, 1.32, SLOW_HOT, tone_bin)

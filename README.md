@@ -67,7 +67,16 @@ Nothing here comes from the real-number model, which is not built yet.
 | qcore area, um² (signoff/qcore.toml) | none | 8968 | | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | | |
 
-@@NOTES
+The tt sine record reads HD2 at @@ dBc and HD3 at @@ dBc. One record's SNDR
+scatters by about 2 dB between runs from the same sources (`doc/cpu_time.rst`).
+It holds no device noise, because ngspice's devices are silent in transient,
+so its SNDR is that of quantization and distortion alone. The trip points of
+the extracted core sit at @@ (`doc/quantizer.rst`); the lower one at ss_hot
+stands on the pending list. The sine record at ss_cold misses the 72 dB aim
+by 0.6 dB and stands on the pending list; no decision in the three slow and
+fast records came later than 2.5 ns, and the whole decision-path sweep found
+no split clock at any of its four corners (`doc/corners.rst`). A tracking
+error of 0.39% FS is one code of the 256-clock mean.
 
 The spectrum of the tt sine record of that CI run (`make sine` writes it again):
 
