@@ -12,8 +12,8 @@ from puffer.measure.spectrum import MeasurementError  # noqa: E402
 
 PERIOD = 15.625e-9
 EDGE = 100e-12
-STEP = 20e-12                 # held-edge step of the whole sweep, and of the short one near the close
-COARSE = 200e-12              # held-edge step of the short sweep away from the close
+STEP = 20e-12                 # held-edge step of the whole sweep, and of the short one near the balance
+COARSE = 200e-12              # held-edge step of the short sweep away from the balance
 NEAR_BALANCE = 40e-12         # half width of the short sweep's fine steps about the capture balance
 BALANCE_LEAD = 0.21e-9        # held edge of the capture's balance before clkc falls, 0.19 to 0.24 ns
 LATE = 1.0e-9                 # last held edge, after clkb

@@ -177,12 +177,17 @@ Results
 The offset is the trip point minus its ideal threshold, referred to the
 differential input of qcore. The ideal threshold is the +(thp-thn) of the
 ladder in the same run for upper, and -(thp-thn) for lower. Sigma is over 30
-mismatch samples. The delay runs from clk (50%) to the SR latch output (50%)
-at 5 mV beyond the measured trip point, the worst of both comparators and
-both signs. The extracted figures come from the CI run of ``make check`` on
-b2f91fa, where qcore is the drawn core, and the schematic ones from ``signoff sim
-signoff/puffer.toml sa_delay`` and ``sa_offset`` with the schematic of qcore.
-Both carry the kickback cancellation.
+mismatch samples. The delay runs from clk (50%) to the last crossing of the
+held decision (50%) at 5 mV beyond the measured trip point, the worst of
+both comparators and both signs. sa_regeneration bisects onto each
+comparator's metastable point after a decision of 1 and of 0, times the
+decision at 1 mV, 10 uV and 1 uV on either side of it, and fits the
+regeneration time constant to their slope. Every figure below is on the
+extracted core and comes from the CI run of ``make check`` on ca7dbe2:
+sa_offset from signoff/puffer.toml (merged extraction), the rest from
+signoff/qcore.toml (signoff's extraction), which alone has ss_hot (ss, 1.62 V,
+125 C, res and cap low). signoff/puffer.toml's sa_delay read within 0.01 ns
+of these delays at its three corners.
 
 .. list-table::
    :header-rows: 1
@@ -192,50 +197,61 @@ Both carry the kickback cancellation.
      - tt
      - ss_cold
      - ff_hot
-   * - Offset sigma, upper and lower, extracted (mV)
+     - ss_hot
+   * - Offset sigma, upper and lower (mV)
      - sa_offset
-     - 4.70, 4.80
-     - 4.44, 4.60
-     - 5.45, 5.44
-   * - Offset sigma, upper and lower, schematic (mV)
-     - sa_offset
+     - @@
+     - @@
+     - @@
      - not run
-     - not run
-     - 4.61, 3.69
-   * - Decision delay at 5 mV, extracted (ns)
+   * - Decision delay at 5 mV (ns)
      - sa_delay
-     - 1.88
-     - 2.84
-     - 1.50
-   * - Decision delay at 5 mV, schematic (ns)
+     - 1.13
+     - 1.52
+     - 1.03
+     - 1.59
+   * - Nominal trip points (mV)
      - sa_delay
-     - 1.25
-     - 1.68
-     - 1.01
-   * - Delay at 0.5 and 0.05 mV, extracted (ns)
-     - sa_delay
-     - 1.70, 1.71
-     - 4.83, 5.86
-     - 1.26, 1.27
-   * - Nominal trip points, extracted (mV)
-     - sa_delay
-     - 86.31, -81.09
-     - 85.63, -81.75
-     - 87.00, -81.42
-   * - Nominal trip points, schematic (mV)
-     - sa_delay
-     - 83.39, -83.39
-     - 83.48, -84.14
-     - 83.21, -83.21
+     - 82.96, -81.57
+     - 82.57, -82.01
+     - 83.47, -81.56
+     - 84.86, -80.27
+   * - Decision time at 1 mV, 10 uV and 1 uV (ns)
+     - sa_regeneration
+     - 1.16, 1.65, 1.89
+     - 1.55, 2.27, 2.63
+     - 1.08, 1.56, 1.80
+     - 1.64, 2.37, 2.73
+   * - Regeneration time constant (ns)
+     - sa_regeneration
+     - 0.106
+     - 0.157
+     - 0.104
+     - 0.157
+   * - Runs with both SR latch inputs low, runs undecided at clk fall
+     - sa_regeneration
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - test_mux on-resistance at 0.9 V (kohm)
      - testmode
      - 0.55
      - 4.48
      - 0.33
+     - not run
 
-Both benches load ``upper`` and ``lower`` with 30 fF and ``upper_held`` and
-``lower_held`` with 50 fF, which stands for the inputs of the three DACs and
-their wire. sa_offset first ramps x2 by +-24 mV around each threshold over 12
+The decision times are the latest of both comparators, both sides and both
+previous decisions, which lie within 10 ps of each other at each corner. A
+decision 1 uV from the metastable point takes 2.73 ns at ss_hot, so even
+that decision is held long before the capture closes, about 8 ns after clk
+rises. The schematic of the former sense amplifier read 1.25, 1.68 and
+1.01 ns at 5 mV, and its extraction 1.88, 2.84 and 1.50 ns at tt, ss_cold
+and ff_hot and 3.24 ns at ss_hot (doc/design_notes.rst).
+
+The benches load ``upper`` and ``lower`` with 30 fF and the captured
+decisions as the DACs do (40, 30, 30 and 40 fF), and leave the held decisions
+to the capture latches inside qcore, as in the modulator. sa_offset first ramps x2 by +-24 mV around each threshold over 12
 clocks, which covers more than four sigma of offset, and finds the first clock
 that trips each comparator. It then ramps x2 by +-4 mV over 16 clocks around
 half a coarse step below that input, in steps of 0.5 mV, and reads the trip
@@ -248,9 +264,7 @@ counts on the whole modulator.
 Open points
 -----------
 
-- The drawn core trips about 2.6 mV high in both comparators (pending list).
-  doc/qcore_layout.rst tells what a second layout found.
-- At tt and ff_hot the delays at 0.5 and 0.05 mV lie within 0.1 ns of each
-  other, so a step from below leaves more effective overdrive than intended
-  there. Their meaning is limited to ss_cold.
+- The lower trip point at ss_hot sits 3.0 mV inside its threshold, past the
+  2 mV aim (pending list, quantizer_trip_points). The other trip points of
+  the redrawn core lie within 1.8 mV.
 - The supply current of qcore has not been measured on its own.

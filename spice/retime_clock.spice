@@ -166,9 +166,10 @@ xr6p r6 r5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.78 nf=1
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* Resolution allowance, fourteen stages of the capture latch's inverter, each with the buffer's load
-* On the extracted core a capture balanced to within 0.1 ps of its close took 0.42 ns to resolve
-* at tt and 1.01 ns at ss_cold, so the allowance is fourteen stages, not four.
+* Resolution allowance, six stages of the capture latch's inverter, each loaded by a MIM capacitor
+* On the extracted core a capture balanced to within 0.1 ps of its close took up to 0.62 ns to
+* resolve at tt and 1.10 ns at ss_cold. Six loaded stages give the delay of twenty unloaded ones
+* with fewer edges for the simulator to follow.
 * equal to the capture's forward nfet
 xr7n r7 r6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -179,16 +180,9 @@ xr7p r7 r6 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr7bn vss r7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr7bp vdd r7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc7 r7 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
+
 * equal to the capture's forward nfet
 xr8n r8 r7 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -199,16 +193,9 @@ xr8p r8 r7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr8bn vss r8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr8bp vdd r8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc8 r8 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
+
 * equal to the capture's forward nfet
 xr9n r9 r8 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -219,16 +206,9 @@ xr9p r9 r8 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr9bn vss r9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr9bp vdd r9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc9 r9 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
+
 * equal to the capture's forward nfet
 xr10n r10 r9 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -239,16 +219,8 @@ xr10p r10 r9 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr10bn vss r10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr10bp vdd r10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc10 r10 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
 * equal to the capture's forward nfet
 xr11n r11 r10 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
@@ -260,16 +232,8 @@ xr11p r11 r10 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr11bn vss r11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr11bp vdd r11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc11 r11 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
 * equal to the capture's forward nfet
 xr12n r12 r11 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
@@ -281,193 +245,17 @@ xr12p r12 r11 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr12bn vss r12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr12bp vdd r12 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr13n r13 r12 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr13p r13 r12 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr13bn vss r13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr13bp vdd r13 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr14n r14 r13 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr14p r14 r13 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr14bn vss r14 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr14bp vdd r14 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr15n r15 r14 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr15p r15 r14 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr15bn vss r15 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr15bp vdd r15 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr16n r16 r15 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr16p r16 r15 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr16bn vss r16 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr16bp vdd r16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr17n r17 r16 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr17p r17 r16 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr17bn vss r17 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr17bp vdd r17 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr18n r18 r17 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr18p r18 r17 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr18bn vss r18 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr18bp vdd r18 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr19n r19 r18 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr19p r19 r18 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr19bn vss r19 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr19bp vdd r19 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-
-* equal to the capture's forward nfet
-xr20n r20 r19 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* equal to the capture's forward pfet
-xr20p r20 r19 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr20bn vss r20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* the capture's output buffer as load
-xr20bp vdd r20 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* load of about three stages
+xc12 r12 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1 m=1
 
 * clkb_n for 27 um of flip-flop gates, the clkb stage and 30 fF
 * drives 100 fF
-xbnn clkb_n r20 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
+xbnn clkb_n r12 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 * twice the n width for equal edges
-xbnp clkb_n r20 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
+xbnp clkb_n r12 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -11,11 +11,13 @@ CLOCKS = 65536
 BAND_BINS = CLOCKS // (2 * design.OVERSAMPLING)
 TONE_BINS = (83, 151)                 # 81 and 147 kHz, harmonics in band
 PERIOD_NS = 1e9 / design.CLOCK_HZ
-# DAC delays of the decision-path bench on the extracted core (dac_delay_ns): 2.14 ns at ss_cold,
-# 1.37 ns at ff_hot and 2.32 ns at the slow, hot, low-RC crossing
-SLOW = continuous.Delays(dac=2.14 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
-FAST = continuous.Delays(dac=1.37 / PERIOD_NS, integrator=1.6 / PERIOD_NS, summer=0.7 / PERIOD_NS)
-SLOW_HOT = continuous.Delays(dac=2.32 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
+# DAC delays of the decision-path bench on the extracted core (dac_delay_ns): 2.59 ns at ss_cold and
+# 1.41 ns at ff_hot. At the slow, hot, low-RC crossing only the bench's calibration ran (D of 1.87 ns),
+# so its delay is D plus the 0.57 ns from clk fall to clkc and from clkb to the elements that the
+# whole sweep there read with the former chain.
+SLOW = continuous.Delays(dac=2.59 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
+FAST = continuous.Delays(dac=1.41 / PERIOD_NS, integrator=1.6 / PERIOD_NS, summer=0.7 / PERIOD_NS)
+SLOW_HOT = continuous.Delays(dac=2.44 / PERIOD_NS, integrator=1.9 / PERIOD_NS, summer=1.0 / PERIOD_NS)
 
 
 @pytest.fixture(scope="module")
@@ -92,7 +94,8 @@ def test_ideal_compensation_misses_with_delays(loop_design):
 
 
 def test_fitted_direct_path_is_larger(loop_design):
-    assert 0.7 < loop_design.K0 < 0.9
+    # K0 = 0.90 at the DAC delay of 1.80 ns
+    assert 0.8 < loop_design.K0 < 1.0
     assert loop_design.K2 > loop_design.ideal_K2
 
 
@@ -101,7 +104,8 @@ def test_component_values_known_answer(loop_design):
     assert values["int1_cap_f"] == pytest.approx(1.279e-12, rel=0.005)
     assert values["int1_rdac_ohm"] == pytest.approx(2 * values["int1_rin_ohm"])
     assert loop_design.attenuation * loop_design.second_state_v / 2 == pytest.approx(1 / 24 * 2, rel=1e-6)
-    assert 0.85 < loop_design.attenuation < 0.89
+    # alpha = 1 - (2/12) K0, 0.849 at K0 = 0.904
+    assert 0.83 < loop_design.attenuation < 0.87
 
 
 def test_resistor_segments_add_up():

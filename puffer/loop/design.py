@@ -25,7 +25,7 @@ class DesignPoint:
     The DAC delay is the decision-path bench's dac_delay_ns at tt on the extracted core: clk fall
     through the decision capture, the retiming chain and the drives to the element nodes.
     """
-    dac_delay_ns: float = 1.62
+    dac_delay_ns: float = 1.80
     integrator_lag_ns: float = 1.6
     summer_tau_ns: float = 0.7
     first_state_v: float = 0.38      # s1, differential volts per loop unit of x1
