@@ -10,10 +10,14 @@ them with two make targets, and their results are kept here, failures too.
 Current figures
 ---------------
 
-The table holds the latest run of each record on the present design: the
-quantizer with the lvt latch, the decision capture and the retiming chain of
-fourteen resolution stages, redrawn and extracted, and the loop fitted to a
-DAC delay of 1.62 ns. Every figure is on the extracted core with the other
+The tables hold the latest run of each record: the quantizer with the lvt
+latch and the decision capture, redrawn and extracted, on commit 7a70740.
+That commit's retiming chain had fourteen unloaded resolution stages and its
+loop was fitted to a DAC delay of 1.62 ns. The present chain has six
+MIM-loaded stages, which add 0.18 ns to the DAC delay at tt and 0.45 ns at
+ss_cold, and the loop is fitted to 1.80 ns; these records have not been run
+again on it (doc/design_notes.rst, "Capture resolving slower on the
+extracted core"). Every figure is on the extracted core with the other
 blocks as schematics. The sine records are noise-free, since ngspice's
 devices are silent in transient, and a late decision is one that reached
 its held output more than 4 ns after clk rose.

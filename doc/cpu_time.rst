@@ -18,12 +18,12 @@ fourteen other runs, which inflates their CPU time a little.
      - Run
    * - sine, 2048 clocks
      - 1 (tt)
-     - @@
-     - CI run of @@
+     - about 2200 (tt), 36.8 minutes of wall time
+     - CI run of c5cbbb8
    * - track
      - 3
-     - @@
-     - CI run of @@
+     - 810 on average, 14.5 minutes the longest
+     - CI run of c5cbbb8
    * - testmode
      - 3
      - 549 (tt)
@@ -50,8 +50,8 @@ fourteen other runs, which inflates their CPU time a little.
      - ``signoff sim signoff/qcore.toml sa_regeneration --corner tt`` on ca7dbe2, beside others
    * - sa_offset
      - 90 (30 samples at three corners)
-     - @@
-     - CI run of @@
+     - 41 of wall time a sample on average
+     - CI run of c5cbbb8
    * - decision_path_whole (``make decision-sweep``)
      - none
      - 2789 on average
@@ -61,7 +61,21 @@ fourteen other runs, which inflates their CPU time a little.
      - 2274 on average
      - ``make sine-corners`` on 7a70740, beside others
 
-@@CITOTAL
+A whole ``.ci/run`` on a clean clone of c5cbbb8 (HOME empty, CI=true,
+nothing beside the clone) took 45 minutes 14 seconds of wall time and 250.0
+CPU-minutes (14877 s user and 124 s system, from ``/usr/bin/time -v``) on 8
+cores, with three sine records of ``make sine-corners`` beside it at nice 19.
+Both configurations ran side by side: qcore ended in SIGNOFF PASS and puffer
+in SIGNOFF OPEN with 19 of 26 spec items met. The CI run of ca7dbe2, the
+same benches with the former chain, took 55.7 minutes and 253.5
+CPU-minutes, with up to eight other runs beside it for its first 10
+minutes. The longest runs against their ``minutes`` were sine 36.8 of 90,
+testmode 17.1 of 75, track 14.5 of 45 and decision_path 13.7 of 90 (file
+times of the run folders of c5cbbb8). On two cores the 250 CPU-minutes
+would take about 125 minutes, past the two hours that CI has, so both CPU
+bars stay on the pending list. The sine record took about 1.05 s a clock
+(its wall time in CI, beside other runs) against 0.745 CPU s a clock alone
+before the decision capture; the present design was not timed alone.
 
 What changed: the decision capture added the decision-path bench (three
 runs), the reset-release bench (three) and, in signoff/qcore.toml, the

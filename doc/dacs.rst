@@ -204,8 +204,8 @@ reads the codes of the three DACs' element nodes and of the output 1 ns after
 each clkb. D runs from clkc falling to clkb rising, the DAC delay from clk
 falling to an element node crossing 0.9 V, and the setup slack is the least
 time from the last move of a flip-flop master to clkb. The table gives the
-runs of ``signoff sim signoff/puffer.toml decision_path`` on commit 7a70740
-(qcore extracted, the other cells schematic).
+decision-path runs of the CI run of ``make check`` on c5cbbb8 (qcore
+extracted, the other cells schematic).
 
 .. list-table:: Decision path, qcore extracted
    :header-rows: 1
@@ -215,25 +215,25 @@ runs of ``signoff sim signoff/puffer.toml decision_path`` on commit 7a70740
      - ss_cold
      - ff_hot
    * - D, clkc fall to clkb rise (ns)
-     - 1.22
-     - 1.60
-     - 1.05
+     - 1.40
+     - 2.04
+     - 1.09
    * - DAC delay, mean (ns)
-     - 1.62
-     - 2.14
-     - 1.37
+     - 1.80
+     - 2.59
+     - 1.41
    * - DAC delay spread over nodes and codes (ps)
-     - 98
-     - 129
-     - 89
+     - 99
+     - 121
+     - 91
    * - Capture resolution at the balance, after clkc falls (ns)
-     - 0.62
-     - 0.95
-     - 0.42
+     - 0.60
+     - 1.14
+     - 0.31
    * - Setup slack (ns)
-     - 0.72
-     - 0.81
-     - 0.67
+     - 0.80
+     - 0.90
+     - 0.51
    * - Split clocks, element nodes mid-swing
      - 0, 0
      - 0, 0

@@ -28,11 +28,11 @@ x2 peak at integrator gain 1.32
    gain 1.32 as a listed miss.
 
 Transistor sine at ss_cold 0.6 dB under its aim
-   Cause: with the decision capture the DAC delay is 1.62 ns at tt and
-   2.14 ns at ss_cold (decision-path bench, extracted core), and the loop
-   is fitted at tt (K2 = 1.46, K0 = 0.89). The ss_cold record of ``make
-   sine-corners`` on 7a70740 read 71.4 dB against the 72 dB aim, with no
-   late or split decision. The behavioural loop at integrator gain 0.76 and
+   Cause: with the decision capture and the chain of 7a70740 the DAC delay
+   was 1.62 ns at tt and 2.14 ns at ss_cold (decision-path bench, extracted
+   core), and the loop was fitted at tt (K2 = 1.46, K0 = 0.89). The ss_cold
+   record of ``make sine-corners`` on 7a70740 read 71.4 dB against the 72 dB
+   aim, with no late or split decision. The behavioural loop at integrator gain 0.76 and
    2.14 ns reads 72.1 dB, so the record holds what the loop gives at the
    high-RC extreme, as in the note above. Scaling K2 by 0.96 to 1.04 and K0
    by 0.9 to 1.0 kept it at or under 72.1 dB and lowered the fast-RC side
@@ -226,9 +226,17 @@ Capture resolving slower on the extracted core
    ss_cold) tt read 0 and ss_cold 2, where the capture resolved 1.01 ns
    after clkc fell. Each halving of the balance interval added about 70 ps
    at tt and 150 ps at ss_cold.
+   With fourteen stages (D of 1.22, 1.60 and 1.05 ns) the CI run of ca7dbe2
+   still read one split clock at ss_cold: the capture resolved 1.10 ns after
+   clkc fell, and qcore's output flip-flop, whose master moved 0.28 ns before
+   clkb, kept the old code while the DACs took the new one.
    Fix: the master nets carry labels in layout/qcore.tcl, and the resolution
-   allowance is fourteen stages of the capture latch's inverter, not four.
-   D is 1.22, 1.60 and 1.05 ns at tt, ss_cold and ff_hot.
+   allowance is six stages of the capture latch's inverter, each loaded by a
+   4.5 um by 4.5 um MIM capacitor, in place of four unloaded ones. D is 1.40,
+   2.04 and 1.09 ns at tt, ss_cold and ff_hot; the MIM loads follow the
+   capacitor corner, so they add most at ss_cold, where the capture is
+   slowest. Twenty unloaded stages gave 1.50, 1.95 and 1.30 ns with more
+   edges in every clock and were not kept.
 
 Integrators
 -----------

@@ -26,9 +26,9 @@ the pending list (signoff/pending).
      - major
      - The loop design fits K2 and K0 to the discrete-time pulse response
        with the delays included and derives the summer ratio and s2 from
-       them. With the DAC delay of the decision capture (1.62 ns at tt,
-       decision-path bench on the extracted core) the fit gives K0 = 0.89
-       and K2 = 1.46. Sine tones sit near
+       them. With the DAC delay of the decision capture (1.80 ns at tt,
+       decision-path bench on the extracted core) the fit gives K0 = 0.90
+       and K2 = 1.47. Sine tones sit near
        150 kHz so that their harmonics fall in band.
      - tests/test_loop.py: pulse response within 1% for n = 1 to 8, the
        ideal K0 shown to miss, and behavioural runs at integrator gains 0.76

@@ -51,8 +51,9 @@ stage of one comparator (device sizes W/L in um).
 sense amplifiers. ``retime_clock`` (``spice/retime_clock.spice``, outside the
 drawn core) makes ``clkc`` and ``clkc_n`` from clk, and ``clkb`` and
 ``clkb_n`` a chain D later. The chain repeats the longest drive path's gates
-with their loads and adds fourteen stages of the capture latch's inverter, so
-that D covers the capture's resolution and that path at every corner.
+with their loads and adds six stages of the capture latch's inverter, each
+loaded by a 4.5 um by 4.5 um MIM capacitor, so that D covers the capture's
+resolution and that path at every corner.
 
 The quantizer level (``spice/quantizer.spice``) cancels the kickback of both
 sense amplifiers on the quantizer input. An inverter twice the minimum size
@@ -183,10 +184,10 @@ both comparators and both signs. sa_regeneration bisects onto each
 comparator's metastable point after a decision of 1 and of 0, times the
 decision at 1 mV, 10 uV and 1 uV on either side of it, and fits the
 regeneration time constant to their slope. Every figure below is on the
-extracted core and comes from the CI run of ``make check`` on ca7dbe2:
+extracted core and comes from the CI run of ``make check`` on c5cbbb8:
 sa_offset from signoff/puffer.toml (merged extraction), the rest from
 signoff/qcore.toml (signoff's extraction), which alone has ss_hot (ss, 1.62 V,
-125 C, res and cap low). signoff/puffer.toml's sa_delay read within 0.01 ns
+125 C, res and cap low). signoff/puffer.toml's sa_delay read within 0.02 ns
 of these delays at its three corners.
 
 .. list-table::
@@ -200,9 +201,9 @@ of these delays at its three corners.
      - ss_hot
    * - Offset sigma, upper and lower (mV)
      - sa_offset
-     - @@
-     - @@
-     - @@
+     - 4.27, 3.83
+     - 4.06, 3.61
+     - 4.74, 4.37
      - not run
    * - Decision delay at 5 mV (ns)
      - sa_delay
@@ -212,20 +213,20 @@ of these delays at its three corners.
      - 1.59
    * - Nominal trip points (mV)
      - sa_delay
-     - 82.96, -81.57
-     - 82.57, -82.01
-     - 83.47, -81.56
-     - 84.86, -80.27
+     - 83.00, -81.62
+     - 82.60, -82.06
+     - 83.51, -81.51
+     - 84.90, -80.23
    * - Decision time at 1 mV, 10 uV and 1 uV (ns)
      - sa_regeneration
-     - 1.16, 1.65, 1.89
-     - 1.55, 2.27, 2.63
+     - 1.15, 1.64, 1.89
+     - 1.55, 2.26, 2.62
      - 1.08, 1.56, 1.80
      - 1.64, 2.37, 2.73
    * - Regeneration time constant (ns)
      - sa_regeneration
      - 0.106
-     - 0.157
+     - 0.156
      - 0.104
      - 0.157
    * - Runs with both SR latch inputs low, runs undecided at clk fall
@@ -264,7 +265,7 @@ counts on the whole modulator.
 Open points
 -----------
 
-- The lower trip point at ss_hot sits 3.0 mV inside its threshold, past the
+- The lower trip point at ss_hot sits 3.1 mV inside its threshold, past the
   2 mV aim (pending list, quantizer_trip_points). The other trip points of
   the redrawn core lie within 1.8 mV.
 - The supply current of qcore has not been measured on its own.

@@ -23,7 +23,7 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-commit @@CI (`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`),
+commit c5cbbb8 (`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`),
 by the bench named in the first column, except the sine records at ss_cold,
 ff_hot and ss_hot_lowrc, which `make sine-corners` made on commit 7a70740
 (`doc/corners.rst`). Rows marked extracted simulate the drawn quantizer core
@@ -39,40 +39,42 @@ Nothing here comes from the real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | @@ | @@ | @@ | @@ (ss_hot_lowrc) | extracted |
-| Power, mW (sine) | at most 5.5, tt | @@ | @@ | @@ | | extracted |
-| DC tracking error, % FS (track) | at most 1 | @@ | @@ | @@ | | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | @@ | @@ | @@ | | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | @@ | @@ | @@ | | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | @@ | @@ | @@ | | extracted |
-| Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | @@ | @@ | @@ | @@ | extracted |
-| Decision delay at 5 mV, ns (sa_delay, signoff/puffer.toml) | at most 3 | @@ | @@ | @@ | | extracted, merged |
-| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | @@ | @@ | @@ | | schematic |
-| Integrator 1 phase margin, deg (int1_loop) | at least 55 | @@ | @@ | @@ | | schematic |
-| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | @@ | @@ | @@ | | schematic |
-| Integrator 2 phase margin, deg (int2_loop) | at least 45 | @@ | @@ | @@ | | schematic |
-| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | @@ | @@ | @@ | | schematic |
-| OTA output common-mode error after start-up, mV (startup) | at most 20 | @@ | @@ | @@ | | schematic |
-| Test-mode count 2 mV above each trip point (testmode) | at least 256 | @@ | @@ | @@ | | extracted |
-| Test-mode count 2 mV below each trip point (testmode) | at most 0 | @@ | @@ | @@ | | extracted |
-| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | @@ | @@ | @@ | | schematic |
-| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | @@ | @@ | @@ | | schematic |
-| Clocks whose DAC and output codes differ (decision_path, project row) | 0 | @@ | @@ | @@ | @@ (ss_hot_lowrc, whole sweep) | extracted |
-| Element nodes mid-swing 1 ns after clkb (decision_path, project row) | 0 | @@ | @@ | @@ | @@ (ss_hot_lowrc, whole sweep) | extracted |
-| Setup slack of the flip-flop masters, ns (decision_path, project row) | at least 0 | @@ | @@ | @@ | | extracted |
-| Clocks whose codes differ after the reset release (reset_release, project row) | 0 | @@ | @@ | @@ | | extracted |
-| Regeneration runs with both SR latch inputs low (sa_regeneration, project row) | 0 | @@ | @@ | @@ | @@ | extracted |
-| Regeneration runs undecided at clk fall (sa_regeneration, project row) | 0 | @@ | @@ | @@ | @@ | extracted |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.7 | 71.4 | 77.3 | 72.1 (ss_hot_lowrc) | extracted |
+| Power, mW (sine) | at most 5.5, tt | 2.28 | 1.98 | 2.71 |  | extracted |
+| DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0.39 |  | extracted |
+| Integrator headroom to a rail, mV (track) | at least 250 | 682 | 539 | 660 |  | extracted |
+| Upper offset sigma, mV (sa_offset) | at most 6 | 4.27 | 4.06 | 4.74 | | extracted |
+| Lower offset sigma, mV (sa_offset) | at most 6 | 3.83 | 3.61 | 4.37 | | extracted |
+| Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | 1.13 | 1.52 | 1.03 | 1.59 | extracted |
+| Decision delay at 5 mV, ns (sa_delay, signoff/puffer.toml) | at most 3 | 1.13 | 1.51 | 1.03 |  | extracted, merged |
+| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.5 |  | schematic |
+| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 |  | schematic |
+| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | 79.6 | 89.1 | 72.3 |  | schematic |
+| Integrator 2 phase margin, deg (int2_loop) | at least 45 | 85.6 | 95.8 | 75.9 |  | schematic |
+| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | 80.3 | 89.8 | 73.1 |  | schematic |
+| OTA output common-mode error after start-up, mV (startup) | at most 20 | 0.52 | 0.55 | 0.34 |  | schematic |
+| Test-mode count 2 mV above each trip point (testmode) | at least 256 | 256 | 256 | 256 |  | extracted |
+| Test-mode count 2 mV below each trip point (testmode) | at most 0 | 0 | 0 | 0 |  | extracted |
+| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | 550 | 4480 | 328 |  | schematic |
+| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | 812 | 4140 | 500 |  | schematic |
+| Clocks whose DAC and output codes differ (decision_path, project row) | 0 | 0 | 0 | 0 | 0 (ss_hot_lowrc, whole sweep on 7a70740) | extracted |
+| Element nodes mid-swing 1 ns after clkb (decision_path, project row) | 0 | 0 | 0 | 0 | 0 (ss_hot_lowrc, whole sweep on 7a70740) | extracted |
+| Setup slack of the flip-flop masters, ns (decision_path, project row) | at least 0 | 0.80 | 0.90 | 0.51 | | extracted |
+| Clocks whose codes differ after the reset release (reset_release, project row) | 0 | 0 | 0 | 0 |  | extracted |
+| Regeneration runs with both SR latch inputs low (sa_regeneration, project row) | 0 | 0 | 0 | 0 | 0 | extracted |
+| Regeneration runs undecided at clk fall (sa_regeneration, project row) | 0 | 0 | 0 | 0 | 0 | extracted |
 | qcore DRC, LVS (signoff/qcore.toml) | clean, matched | clean, matched | | | | layout |
 | qcore area, um² (signoff/qcore.toml) | none | 8968 | | | | layout |
 | Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | | |
 
-The tt sine record reads HD2 at @@ dBc and HD3 at @@ dBc. One record's SNDR
+The tt sine record reads HD2 at -80.4 dBc and HD3 at -76.1 dBc, and its latest decision came 1.59 ns after clk. One record's SNDR
 scatters by about 2 dB between runs from the same sources (`doc/cpu_time.rst`).
 It holds no device noise, because ngspice's devices are silent in transient,
 so its SNDR is that of quantization and distortion alone. The trip points of
-the extracted core sit at @@ (`doc/quantizer.rst`); the lower one at ss_hot
-stands on the pending list. The sine record at ss_cold misses the 72 dB aim
+the extracted core sit at 83.00 and -81.62 mV (tt), 82.60 and -82.06 mV
+(ss_cold), 83.51 and -81.51 mV (ff_hot) and 84.90 and -80.23 mV (ss_hot)
+against the ladder's 83.3 mV (sa_delay in `signoff/qcore.toml`); the lower
+one at ss_hot, 3.1 mV inside, stands on the pending list. The sine record at ss_cold misses the 72 dB aim
 by 0.6 dB and stands on the pending list; no decision in the three slow and
 fast records came later than 2.5 ns, and the whole decision-path sweep found
 no split clock at any of its four corners (`doc/corners.rst`). A tracking
@@ -99,7 +101,9 @@ Run these two commands from the project root:
 | `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
-@@CPU
+On eight cores the whole of `.ci/run` took 45.2 minutes and 250 CPU-minutes
+in the CI run of c5cbbb8 (`doc/cpu_time.rst`); on two cores expect about two
+hours, which is more than CI may take (pending list).
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -134,9 +138,9 @@ The loop is designed in Python (`puffer/loop`). A second-order NTF with zeros at
 DC and an out-of-band gain of 2 is mapped to CIFB with unit c's
 (a1c1 = 0.5359, a2 = 1.2679). DAC2 (K2) and the direct path at the quantizer
 (K0) are fitted to the discrete-time pulse response with the DAC delay, the
-integrator lag and the summer pole included. At the DAC delay of 1.62 ns that
+integrator lag and the summer pole included. At the DAC delay of 1.80 ns that
 the decision-path bench measures at tt on the extracted core, this gives
-K2 = 1.46 and K0 = 0.89 in place of the ideal 1.27 and 0.567. x1 is scaled by 0.38 V and x2 by
+K2 = 1.47 and K0 = 0.90 in place of the ideal 1.27 and 0.567. x1 is scaled by 0.38 V and x2 by
 0.196 V of differential swing per loop unit, so that the ladder taps 11 and 13 of
 24 are the quantizer thresholds. `make loop` writes the component values to
 `build/loop/values.spice`, which every hand-written level includes, so a changed
