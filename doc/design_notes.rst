@@ -481,4 +481,4 @@ Layout fault no longer caught
    latch output moved the decision delay too little to fail the row.
    Fix: the strap is 800 um long. It reads 3.18 ns at ss, 1.62 V, 125 C
    with two of four corners above 3 ns (``signoff run signoff/qcore.toml
-   --only faults`` on dfb39f7).
+   --only faults`` on dfb39f7, and again in the CI run of c5cbbb8).
