@@ -10,17 +10,61 @@ them with two make targets, and their results are kept here, failures too.
 Current figures
 ---------------
 
-The tables hold the latest run of each record: the quantizer with the lvt
-latch and the decision capture, redrawn and extracted, on commit 7a70740.
-That commit's retiming chain had fourteen unloaded resolution stages and its
-loop was fitted to a DAC delay of 1.62 ns. The present chain has six
-MIM-loaded stages, which add 0.18 ns to the DAC delay at tt and 0.45 ns at
-ss_cold, and the loop is fitted to 1.80 ns; these records have not been run
-again on it (doc/design_notes.rst, "Capture resolving slower on the
-extracted core"). Every figure is on the extracted core with the other
+The first table holds the sine records of the present design, commit
+c5cbbb8: the quantizer with the lvt latch and the decision capture, redrawn
+and extracted, the retiming chain with six MIM-loaded resolution stages and
+the loop fitted to a DAC delay of 1.80 ns. The next two tables hold the
+records of commit 7a70740, whose chain had fourteen unloaded stages and whose
+loop was fitted to 1.62 ns; the whole decision-path sweep has not been run
+again on the present chain. Every figure is on the extracted core with the other
 blocks as schematics. The sine records are noise-free, since ngspice's
 devices are silent in transient, and a late decision is one that reached
 its held output more than 4 ns after clk rose.
+
+.. list-table:: Transistor sine records, 2048 clocks at -3 dBFS in bin 5 (``make sine-corners`` on commit c5cbbb8, qcore extracted, no device noise)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_hot_lowrc (crossed)
+   * - SNDR in 500 kHz, dB (aim at least 72)
+     - 74.0
+     - 76.0
+     - 68.9, missed
+   * - HD2, HD3, dBc
+     - -79.7, -73.9
+     - -84.0, -75.4
+     - -76.8, -69.2
+   * - Share of decisions later than 4 ns
+     - 0
+     - 0
+     - 0
+   * - Latest decision after clk, ns
+     - 2.30
+     - 1.48
+     - 2.32
+   * - Power, mW
+     - 2.00
+     - 2.70
+     - 2.02
+   * - x1 a side, V (least to greatest)
+     - 0.66 to 1.14
+     - 0.59 to 1.20
+     - 0.53 to 1.25
+   * - x2 a side, V (least to greatest)
+     - 0.71 to 1.09
+     - 0.62 to 1.17
+     - 0.52 to 1.24
+
+On the present design the ss_cold record meets the 72 dB aim and the
+ss_hot_lowrc record misses it by 3.1 dB, through its third harmonic
+(-69.2 dBc), while on 7a70740 the same two read 71.4 and 72.1 dB. The
+loop's behavioural runs put ss_hot_lowrc, where the integrator gain is
+1.32 and the switches slowest, as the weakest point (about 67 to 70 dB,
+tests/test_loop.py), and one 2048-clock record scatters by about 2 dB from
+run to run. The ss_hot_lowrc aim is on the pending list
+(corners:sine_ss_hot_lowrc).
 
 .. list-table:: Transistor sine records, 2048 clocks at -3 dBFS in bin 5 (``make sine-corners`` on commit 7a70740, qcore extracted, no device noise)
    :header-rows: 1
@@ -69,8 +113,7 @@ high-RC extreme. Scaling the fitted K2 by 0.96 to 1.04 and K0 by 0.9 to 1.0
 did not raise the behavioural ss_cold figure above 72.1 dB and lowered
 ff_hot and ss_hot_lowrc (scratch scan of the loop design). Raising the
 nominal integrator gain would help ss_cold and cost the fast-RC side, where
-ss_hot_lowrc already sits at 72.1 dB. The aim stays on the pending list
-(corners:sine_ss_cold).
+ss_hot_lowrc sat at 72.1 dB on that commit.
 
 .. list-table:: Whole decision-path sweep, 20 ps steps, bisected to 0.01 ps with cases 1 ps either side (``make decision-sweep`` on commit 7a70740, qcore extracted)
    :header-rows: 1

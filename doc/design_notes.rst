@@ -27,7 +27,7 @@ x2 peak at integrator gain 1.32
    each gain to the swing of its own corner and keeps the plan's 0.37 V at
    gain 1.32 as a listed miss.
 
-Transistor sine at ss_cold 0.6 dB under its aim
+Transistor sine under its aim at the RC extremes
    Cause: with the decision capture and the chain of 7a70740 the DAC delay
    was 1.62 ns at tt and 2.14 ns at ss_cold (decision-path bench, extracted
    core), and the loop was fitted at tt (K2 = 1.46, K0 = 0.89). The ss_cold
@@ -37,9 +37,11 @@ Transistor sine at ss_cold 0.6 dB under its aim
    high-RC extreme, as in the note above. Scaling K2 by 0.96 to 1.04 and K0
    by 0.9 to 1.0 kept it at or under 72.1 dB and lowered the fast-RC side
    (scratch scan of the loop design).
-   Fix: none yet. A higher nominal integrator gain would trade ss_cold
-   against ss, 1.62 V, 125 C with low RC, which reads 72.1 dB on
-   transistors. The aim is on the pending list.
+   Fix: none. On c5cbbb8, with the loop fitted to 1.80 ns, the ss_cold
+   record read 74.0 dB, and the crossed record at ss, 1.62 V, 125 C with
+   low RC fell from 72.1 to 68.9 dB (HD3 -69.2 dBc). A higher nominal
+   integrator gain would trade these two against each other. The crossed
+   aim is on the pending list.
 
 Modulator
 ---------

@@ -25,7 +25,7 @@ the quantizer and counts each comparator's ones over 256 clocks.
 Every figure below comes from the CI run of `make check` on a clean clone of
 commit c5cbbb8 (`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`),
 by the bench named in the first column, except the sine records at ss_cold,
-ff_hot and ss_hot_lowrc, which `make sine-corners` made on commit 7a70740
+ff_hot and ss_hot_lowrc, which `make sine-corners` made on the same commit
 (`doc/corners.rst`). Rows marked extracted simulate the drawn quantizer core
 as Magic extracts it (flattened, capacitance only; in `signoff/puffer.toml`
 with the halves of each pair merged, see `doc/qcore_layout.rst`) with the
@@ -39,8 +39,8 @@ Nothing here comes from the real-number model, which is not built yet.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.7 | 71.4 | 77.3 | 72.1 (ss_hot_lowrc) | extracted |
-| Power, mW (sine) | at most 5.5, tt | 2.28 | 1.98 | 2.71 |  | extracted |
+| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.7 | 74.0 | 76.0 | 68.9 (ss_hot_lowrc) | extracted |
+| Power, mW (sine) | at most 5.5, tt | 2.28 | 2.00 | 2.70 |  | extracted |
 | DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0.39 |  | extracted |
 | Integrator headroom to a rail, mV (track) | at least 250 | 682 | 539 | 660 |  | extracted |
 | Upper offset sigma, mV (sa_offset) | at most 6 | 4.27 | 4.06 | 4.74 | | extracted |
@@ -74,9 +74,9 @@ so its SNDR is that of quantization and distortion alone. The trip points of
 the extracted core sit at 83.00 and -81.62 mV (tt), 82.60 and -82.06 mV
 (ss_cold), 83.51 and -81.51 mV (ff_hot) and 84.90 and -80.23 mV (ss_hot)
 against the ladder's 83.3 mV (sa_delay in `signoff/qcore.toml`); the lower
-one at ss_hot, 3.1 mV inside, stands on the pending list. The sine record at ss_cold misses the 72 dB aim
-by 0.6 dB and stands on the pending list; no decision in the three slow and
-fast records came later than 2.5 ns, and the whole decision-path sweep found
+one at ss_hot, 3.1 mV inside, stands on the pending list. The crossed sine record at ss_hot_lowrc misses
+the 72 dB aim by 3.1 dB and stands on the pending list; no decision in the
+three slow and fast records came later than 2.5 ns, and the whole decision-path sweep found
 no split clock at any of its four corners (`doc/corners.rst`). A tracking
 error of 0.39% FS is one code of the 256-clock mean.
 
