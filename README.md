@@ -76,8 +76,9 @@ the extracted core sit at 83.00 and -81.62 mV (tt), 82.60 and -82.06 mV
 against the ladder's 83.3 mV (sa_delay in `signoff/qcore.toml`); the lower
 one at ss_hot, 3.1 mV inside, stands on the pending list. The crossed sine record at ss_hot_lowrc misses
 the 72 dB aim by 3.1 dB and stands on the pending list; no decision in the
-three slow and fast records came later than 2.5 ns, and the whole decision-path sweep found
-no split clock at any of its four corners (`doc/corners.rst`). A tracking
+three slow and fast records came later than 2.5 ns, and the whole decision-path sweep on 7a70740,
+with the former chain, found no split clock at any of its four corners
+(`doc/corners.rst`). A tracking
 error of 0.39% FS is one code of the 256-clock mean.
 
 The spectrum of the tt sine record of that CI run (`make sine` writes it again):
