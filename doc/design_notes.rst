@@ -237,8 +237,9 @@ Capture resolving slower on the extracted core
    4.5 um by 4.5 um MIM capacitor, in place of four unloaded ones. D is 1.40,
    2.04 and 1.09 ns at tt, ss_cold and ff_hot; the MIM loads follow the
    capacitor corner, so they add most at ss_cold, where the capture is
-   slowest. Twenty unloaded stages gave 1.50, 1.95 and 1.30 ns with more
-   edges in every clock and were not kept.
+   slowest. Twenty unloaded stages gave 1.50, 1.95 and 1.30 ns and were not
+   kept, since they need 68 more transistors; the simulation cost was about
+   the same with either.
 
 Integrators
 -----------

@@ -168,8 +168,8 @@ xr6p r6 r5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.78 nf=1
 
 * Resolution allowance, six stages of the capture latch's inverter, each loaded by a MIM capacitor
 * On the extracted core a capture balanced to within 0.1 ps of its close took up to 0.62 ns to
-* resolve at tt and 1.10 ns at ss_cold. Six loaded stages give the delay of twenty unloaded ones
-* with fewer edges for the simulator to follow.
+* resolve at tt and 1.14 ns at ss_cold. The MIM loads follow the capacitor corner, so they add the
+* most delay at ss_cold, where the capture is slowest.
 * equal to the capture's forward nfet
 xr7n r7 r6 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.52 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
