@@ -152,8 +152,8 @@ def test_behavioural_fast_corner(loop_design, tone_bin):
 
 # Pair the high integrator gain with the slow switches at ss, 1.62 V, 125 C, res and cap low
 @pytest.mark.xfail(reason="listed miss: at integrator gain 1.32 with the crossing's DAC delay the "
-                          "147 kHz tone reads about 67 dB and x2 peaks near 0.7 V a side, while the "
-                          "transistor record there reads 72.1 dB", strict=False)
+                          "147 kHz tone reads about 67 dB and x2 peaks near 0.7 V a side; the "
+                          "transistor record there reads 68.9 dB", strict=False)
 @pytest.mark.parametrize("tone_bin", TONE_BINS)
 def test_behavioural_slow_hot_crossing(loop_design, tone_bin):
     figure, peaks = run(loop_design, 1.32, SLOW_HOT, tone_bin)
