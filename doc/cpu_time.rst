@@ -73,9 +73,12 @@ minutes. The longest runs against their ``minutes`` were sine 36.8 of 90,
 testmode 17.1 of 75, track 14.5 of 45 and decision_path 13.7 of 90 (file
 times of the run folders of c5cbbb8). On two cores the 250 CPU-minutes
 would take about 125 minutes, past the two hours that CI has, so both CPU
-bars stay on the pending list. The sine record took about 1.05 s a clock
-(its wall time in CI, beside other runs) against 0.745 CPU s a clock alone
-before the decision capture; the present design was not timed alone.
+bars stay on the pending list. One modulator clock cost about 0.97 CPU s
+in that run: the sine run spanned 2206 s of wall time for its 2113 clocks
+(64 settling and 2048 recorded, and one more), and its ngspice process had
+used 93% of a core when it was sampled 21 minutes in. That is an estimate
+beside other runs, against 0.745 CPU s a clock alone before the decision
+capture; the present design was not timed alone.
 
 What changed: the decision capture added the decision-path bench (three
 runs), the reset-release bench (three) and, in signoff/qcore.toml, the
