@@ -140,8 +140,9 @@ DC and an out-of-band gain of 2 is mapped to CIFB with unit c's
 (a1c1 = 0.5359, a2 = 1.2679). DAC2 (K2) and the direct path at the quantizer
 (K0) are fitted to the discrete-time pulse response with the DAC delay, the
 integrator lag and the summer pole included. At the DAC delay of 1.80 ns that
-the decision-path bench measures at tt on the extracted core, this gives
-K2 = 1.47 and K0 = 0.90 in place of the ideal 1.27 and 0.567. x1 is scaled by 0.38 V and x2 by
+the decision-path bench measured at tt on the extracted core (CI run of
+c5cbbb8), the loop design (`make loop`, behavioural) gives K2 = 1.47 and
+K0 = 0.90 in place of the ideal 1.27 and 0.567. x1 is scaled by 0.38 V and x2 by
 0.196 V of differential swing per loop unit, so that the ladder taps 11 and 13 of
 24 are the quantizer thresholds. `make loop` writes the component values to
 `build/loop/values.spice`, which every hand-written level includes, so a changed
