@@ -28,8 +28,11 @@ Crefn vrefn 0 1n
 Vcm cm 0 0.9
 
 * Second integrator output, stepped after the decision at the second edge
-Vx2p x2p_source 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+level/2})
-Vx2n x2n_source 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-level/2})
+* The search sources in series are zero except while the trip points are searched.
+Vx2p x2p_step 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+level/2})
+Vx2n x2n_step 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-level/2})
+Vsearchp x2p_source x2p_step dc 0
+Vsearchn x2n_source x2n_step dc 0
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
 
@@ -66,64 +69,95 @@ let input_time = 2 * $&period - 0.5n
 let delay_start = 2 * $&period
 let failures = 0
 
-* Find each trip point in x2 by bisection
-* Eleven halvings of the 120 mV span leave 0.06 mV, about a hundredth of the 5 mV step.
-* Results are copied to the const plot before each new run, because every tran starts a plot of its own.
-foreach comparator 1 2
-  if $comparator = 1
-    set side = upper
-    let low = 0.04
-    let high = 0.16
+* Find each trip point in x2 by bisection, one clock a step, upper comparator first
+* Every result is made in the const plot first, so that it outlives the runs' own plots.
+* The run stops at every clock's fall, once the decision of its rise is held, reads that decision and
+* sets the next input, which then settles for half a clock before the next rise. Eleven halvings of
+* the 120 mV span leave 0.06 mV, about a hundredth of the 5 mV step.
+let steps = 11
+let clock = 1
+let last = 0
+let decision = 0
+let upper_clock = 0
+let lower_clock = 0
+let trip_upper = 0
+let trip_lower = 0
+let trip_upper_mv = 0
+let trip_lower_mv = 0
+let gain_upper = 0
+let gain_lower = 0
+while clock <= 2 * steps
+  let at = (clock + 0.5) * $&period
+  stop when time = $&at
+  let clock = clock + 1
+end
+let low = 0.04
+let high = 0.16
+let middle = (low + high) / 2
+let positive = middle / 2
+let negative = -middle / 2
+alter vsearchp dc = $&positive
+alter vsearchn dc = $&negative
+let search_finish = (2 * steps + 0.75) * $&period
+tran 0.1n $&search_finish
+let clock = 1
+while clock <= 2 * steps
+  let last = length(upper_held) - 1
+  if clock <= steps
+    let decision = upper_held[last]
   else
-    set side = lower
+    let decision = lower_held[last]
+  end
+  if decision > half
+    let high = middle
+  else
+    let low = middle
+  end
+  if clock = steps
+    if low = 0.04
+      let failures = failures + 1
+    end
+    if high = 0.16
+      let failures = failures + 1
+    end
+    let trip_upper = middle
+    let upper_clock = clock
     let low = -0.16
     let high = -0.04
   end
-  let floor = low
-  let ceiling = high
-  repeat 11
-    let middle = (low + high) / 2
-    alterparam before = $&middle
-    alterparam level = $&middle
-    reset
-    tran 0.05n $&finish
-    let decision = -10
-    meas tran decision find v({$side}_held) at=$&sample_time
-    let input = v(xquant.qp) - v(xquant.qn)
-    let input_now = -10
-    meas tran input_now find input at=$&input_time
-    set decision_value = "$&decision"
-    set input_value = "$&input_now"
-    setplot const
-    destroy all
-    if $decision_value < -5
+  if clock = 2 * steps
+    if low = -0.16
       let failures = failures + 1
     end
-    if $decision_value > half
-      let high = middle
-    else
-      let low = middle
+    if high = -0.04
+      let failures = failures + 1
     end
-  end
-  if $input_value < -5
-    let failures = failures + 1
-  end
-  if low = floor
-    let failures = failures + 1
-  end
-  if high = ceiling
-    let failures = failures + 1
-  end
-  if $comparator = 1
-    let trip_upper = middle
-    let trip_upper_mv = $input_value * 1e3
-    let gain_upper = $input_value / middle
-  else
     let trip_lower = middle
-    let trip_lower_mv = $input_value * 1e3
-    let gain_lower = $input_value / middle
+    let lower_clock = clock
   end
+  let middle = (low + high) / 2
+  let positive = middle / 2
+  let negative = -middle / 2
+  alter vsearchp dc = $&positive
+  alter vsearchn dc = $&negative
+  let clock = clock + 1
+  resume
 end
+
+* Read the input at the core just before the edge of each comparator's last step
+let input = v(xquant.qp) - v(xquant.qn)
+let upper_at = upper_clock * $&period - 0.5n
+let lower_at = lower_clock * $&period - 0.5n
+meas tran trip_upper_input find input at=$&upper_at
+meas tran trip_lower_input find input at=$&lower_at
+let trip_upper_mv = trip_upper_input * 1e3
+let trip_lower_mv = trip_lower_input * 1e3
+let gain_upper = trip_upper_input / trip_upper
+let gain_lower = trip_lower_input / trip_lower
+setplot const
+destroy all
+alter vsearchp dc = 0
+alter vsearchn dc = 0
 
 * Step across each trip point to 5 mV of overdrive at the core input
 * The delay runs to the last crossing of the held decision, because a held output that glitches
