@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists loop cosim layout test check signoff sine sine-corners decision-sweep crossed clean
+.PHONY: all setup netlists loop cosim layout test check signoff sine sine-corners decision-sweep testmode-exit crossed clean
 
 all: netlists loop cosim layout
 
@@ -92,6 +92,10 @@ decision-sweep: all
 	signoff sim signoff/puffer.toml decision_path_whole --corner tt,ss_cold,ff_hot --out build/decision_sweep & \
 	signoff sim crossed/puffer_crossed.toml decision_path_whole --corner ss_hot_lowrc --out build/decision_crossed; \
 	status=$$?; wait $$! || status=1; exit $$status
+
+# Leave test mode with a DC input on transistors at typical, recorded outside CI
+testmode-exit: all
+	signoff sim signoff/puffer.toml testmode_exit --corner tt --out build/testmode_exit
 
 # Run every block and the whole modulator at the crossed corners, recorded outside CI
 crossed: all
