@@ -25,8 +25,10 @@ xcompp1 dacc_p1 qp vss loop_resistor w={sum_rc_w} l={sum_rc_l}
 xcompp2 dacc_p2 qp vss loop_resistor w={sum_rc_w} l={sum_rc_l}
 xcompn1 dacc_n1 qn vss loop_resistor w={sum_rc_w} l={sum_rc_l}
 xcompn2 dacc_n2 qn vss loop_resistor w={sum_rc_w} l={sum_rc_l}
-cquantp qp vss 80f
-cquantn qn vss 80f
+* The quantizer input node holds about 180 fF a side (sense-amplifier gates, test_mux and wire), from
+* its 1.6 ns time constant in the model's block run at tt.
+cquantp qp vss 180f
+cquantn qn vss 180f
 
 * DAC element nodes at code 0, each through 300 ohm standing for its dac_switch
 rswitch1p1 dac1p1 vrefp 300
