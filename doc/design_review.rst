@@ -308,3 +308,41 @@ doc/corners.rst.
      - minor
      - sa_regeneration is a bench of its own in signoff/qcore.toml only.
      - doc/cpu_time.rst.
+   * - 29
+     - The release of rst_n reached every register of the test logic
+       directly, so a release inside a register's recovery window could
+       leave loop_open a clock late or metastable half a clock before clkb
+       samples it (found while the test logic went through the flow).
+     - major
+     - A two-stage reset synchroniser: rst_n still clears at once, and its
+       release reaches the other registers two clock edges later. loop_open
+       and test_sel are both loaded from the second stage of the test_en
+       synchroniser, so they never disagree.
+     - logic_reset and logic_bench; flow (recovery and removal checks);
+       reset_release on transistors.
+   * - 30
+     - The quantizer input node holds about 180 fF a side, not the 80 fF of
+       the plan, so its time constant is 1.6 ns at tt and 2.2 ns at ss_cold
+       against the loop design's 0.7 ns and the plan's 1 ns bound (model
+       block run).
+     - minor
+     - The integrator loop benches load the summer with the measured 180 fF.
+       The loop is not refitted: the transistor sine record at tt reads
+       75.7 dB with it, and the model takes the measured time constant at
+       every corner and sample.
+     - int1_loop and int2_loop; the model row at every corner.
+   * - 31
+     - The loop design's DAC delay of 1.80 ns is the element node's, while
+       the element current lags it by another 0.3 ns of resistor line delay
+       (2.11 ns at tt, model block run).
+     - minor
+     - Not refitted, for the same reason as case 30; the model takes the
+       measured current delay.
+     - The model row at every corner.
+   * - 32
+     - With test_en held high through a reset, the loop closes for two
+       clocks after the release before test mode opens it again.
+     - minor
+     - Accepted: the integrators are reset again at once, and 32 settling
+       clocks come before any count.
+     - logic_bench (re-entry and reset inside a frame).

@@ -25,6 +25,8 @@ module test_ctrl (
     Shift
   } phase_t;
 
+  logic [1:0] reset_sync;
+  logic reset_n;
   logic [1:0] test_sync;
   logic test_on;
   phase_t phase;
@@ -33,26 +35,41 @@ module test_ctrl (
   logic [8:0] ones_lower;
   logic [ShiftBits-1:0] shifter;
 
-  // Synchronise test_en
+  // Release reset two clock edges after rst_n rises
+  // rst_n still acts at once. Its release reaches the registers below only through this
+  // synchroniser, so an asynchronous release never lands inside their recovery window.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) test_sync <= 2'b00;
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Synchronise test_en
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) test_sync <= 2'b00;
     else test_sync <= {test_sync[0], test_en};
   end
 
   assign test_on = test_sync[1];
-  assign test_sel = test_on;
   assign tdo = shifter[ShiftBits-1];
 
-  // Open the loop at once in reset, and close it only on a clock edge
-  // A release of rst_n close to clkb would otherwise free some DAC drives a gate earlier than others.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) loop_open <= 1'b1;
-    else loop_open <= test_sync[0];
+  // Open the loop at once in reset, and switch the loop and the test path only on a clock edge
+  // Both take the synchronised test_en from one register, so they never disagree, and a release
+  // of rst_n close to clkb cannot free some DAC drives a gate earlier than others.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      loop_open <= 1'b1;
+      test_sel <= 1'b0;
+    end else begin
+      loop_open <= test_on;
+      test_sel <= test_on;
+    end
   end
 
   // Settle, count and shift while test mode is on
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       phase <= Idle;
       step <= '0;
       ones_upper <= '0;

@@ -60,7 +60,7 @@ def test_reset_and_test_levels(smoke):
 
 
 def test_loop_opens_in_reset_and_closes_on_a_clock_edge(smoke):
-    # rst_n rises at 100 ns and 160 ns, and clk next rises at 109.4 ns and 171.9 ns
+    # rst_n rises at 100 ns and 160 ns, and clk rises the third time after each at 140.6 ns and 203.1 ns
     assert smoke["loop_open_before_edge"] == 1
     assert smoke["loop_open_after_edge"] == 0
     assert smoke["loop_open_in_pulse"] == 1

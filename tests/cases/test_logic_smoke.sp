@@ -44,12 +44,12 @@ let loop_open_in_test = open_in_test gt half
 let test_sel_in_test = select_in_test gt half
 print loop_open_in_reset test_sel_in_reset loop_open_in_test test_sel_in_test
 
-* check that the loop opens at once in reset and closes on the next rising clock edge
+* check that the loop opens at once in reset and closes on the third rising clock edge after release
 meas tran open_before_edge find v(loop_open) at=105n
-meas tran open_after_edge find v(loop_open) at=140n
+meas tran open_after_edge find v(loop_open) at=145n
 meas tran open_in_pulse find v(loop_open) at=151n
 meas tran open_after_pulse find v(loop_open) at=165n
-meas tran open_after_next_edge find v(loop_open) at=180n
+meas tran open_after_next_edge find v(loop_open) at=210n
 let loop_open_before_edge = open_before_edge gt half
 let loop_open_after_edge = open_after_edge gt half
 let loop_open_in_pulse = open_in_pulse gt half

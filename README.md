@@ -128,7 +128,7 @@ Three longer runs stay outside CI. Their results, failures too, are kept in
 | ibias1, ibias2 | in | 20 uA bias currents into OTA1 and OTA2 |
 | test_en | in | test mode enable, synchronised inside |
 | test_p, test_n | in | differential DC test level for the quantizer |
-| rst_n | in | reset, active low; holds the integrators in reset, opens the loop at once and clears the test logic; the loop closes on the first rising edge of clk after release |
+| rst_n | in | reset, active low; holds the integrators in reset, opens the loop at once and clears the test logic; its release is synchronised, and the loop closes on the third rising edge of clk after release |
 | upper, lower | out | thermometer code: 11 is +1, 01 is 0, 00 is -1 |
 | tdo, tvalid | out | serial test counts, upper count first, MSB first, 18 bits while tvalid is high |
 | vdd, vss | supply | 1.62 to 1.98 V |
