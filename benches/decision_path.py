@@ -1,12 +1,12 @@
 """Decision-path bench"""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from puffer import deck  # noqa: E402
 from puffer.measure import decision, waveform  # noqa: E402
 from puffer.measure.spectrum import MeasurementError  # noqa: E402
 
@@ -123,19 +123,6 @@ wrdata {output} {saves}
 """
 
 
-def inline(path, root):
-    """Text of a project SPICE file with its own includes written in place."""
-    lines = []
-    with open(os.path.join(root, path)) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 2 and fields[0].lower() == ".include":
-                lines.append(inline(fields[1], root))
-            else:
-                lines.append(line.rstrip("\n"))
-    return "\n".join(lines)
-
-
 def pwl(points):
     return " ".join(f"{time:.12e} {value}" for time, value in points)
 
@@ -164,9 +151,9 @@ class Bench:
         self.supply = float(os.environ["SIGNOFF_VDD"])
         root = os.getcwd()
         self.parts = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                      "quantizer": inline("spice/quantizer.spice", root),
-                      "clock": inline("spice/retime_clock.spice", root),
-                      "dacs": inline("spice/dacs.spice", root), "elements": element_loads()}
+                      "quantizer": deck.inline("spice/quantizer.spice", root),
+                      "clock": deck.inline("spice/retime_clock.spice", root),
+                      "dacs": deck.inline("spice/dacs.spice", root), "elements": element_loads()}
         self.timing = None
 
     def run(self, name, clocks):
@@ -195,17 +182,7 @@ class Bench:
                            sense=logic_pwl(sense, False), positive=pwl(positive), negative=pwl(negative),
                            hold=logic_pwl(hold, False), saves=" ".join(SAVES), step=PERIOD / 8,
                            finish=finish, output=os.path.join(self.folder, name + ".txt"), **self.parts)
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        log = os.path.join(self.folder, name + ".log")
-        print(f"decision_path: running {name}, {len(clocks)} clocks", flush=True)
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
-        with open(log) as handle:
-            failed = [line for line in handle if line.lower().startswith("error") or "aborted" in line]
-        if status.returncode != 0 or failed:
-            sys.exit(f"decision_path: {name} failed, see {log}")
+        deck.run(text, name, self.folder, "decision_path")
         return Record(waveform.read_table(os.path.join(self.folder, name + ".txt"), ["time"] + SAVES),
                       self.supply, clocks)
 
@@ -494,4 +471,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except deck.DeckError as error:
+        sys.exit(str(error))

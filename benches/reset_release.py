@@ -1,12 +1,12 @@
 """Reset-release bench"""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from puffer import deck  # noqa: E402
 from puffer.measure import decision, waveform  # noqa: E402
 from puffer.measure.spectrum import MeasurementError  # noqa: E402
 
@@ -16,7 +16,6 @@ RESET_CLOCKS = 4              # rst_n low before each release
 WATCH = 8                     # clocks compared after each release
 SPACING = 14                  # clocks from one release to the next
 LEVEL = 0.5                   # differential input, so that the codes leave 0 soon after each release
-COSIM = "build/cosim/test_ctrl.vvp"
 ELEMENTS = {name: [f"xdut.{name}{side}{index}" for side in "pn" for index in (1, 2)] for name in ("d1", "d2", "dc")}
 SAVES = ["clk", "xdut.clkb", "upper", "lower"] + [node for nodes in ELEMENTS.values() for node in nodes]
 
@@ -82,49 +81,13 @@ wrdata {output} {saves}
 """
 
 
-def inline(path, root):
-    """Text of a project SPICE file with its own includes written in place.
-
-    The run folder lies elsewhere, so project paths and $ROOT are resolved here
-    against the project root, and the compiled test logic is reached through a
-    link in the run folder.
-    """
-    lines = []
-    with open(os.path.join(root, path)) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 2 and fields[0].lower() == ".include":
-                lines.append(inline(fields[1], root))
-            else:
-                line = line.replace(f"$ROOT/{COSIM}", os.path.basename(COSIM))
-                lines.append(line.replace("$ROOT", root).rstrip("\n"))
-    return "\n".join(lines)
-
-
-def link_cosim(folder, root):
-    """Reach the compiled test logic through a lowercase link, since ngspice lowercases the netlist."""
-    link = os.path.join(folder, os.path.basename(COSIM))
-    if not os.path.lexists(link):
-        os.symlink(os.path.join(root, COSIM), link)
-
-
 def run(parts, folder, name, reset, clocks):
     finish = clocks * PERIOD
     text = DECK.format(title=name, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
                        positive=0.9 + LEVEL / 2, negative=0.9 - LEVEL / 2, reset=reset,
                        saves=" ".join(SAVES), step=PERIOD / 8, finish=finish,
                        output=os.path.join(folder, name + ".txt"), **parts)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    print(f"reset_release: running {name}, {clocks} clocks", flush=True)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        failed = [line for line in handle if line.lower().startswith("error") or "aborted" in line]
-    if status.returncode != 0 or failed:
-        sys.exit(f"reset_release: {name} failed, see {log}")
+    deck.run(text, name, folder, "reset_release")
     return waveform.read_table(os.path.join(folder, name + ".txt"), ["time"] + SAVES)
 
 
@@ -143,9 +106,9 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
     root = os.getcwd()
-    link_cosim(folder, root)
+    deck.link_cosim(folder, root)
     parts = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-             "modulator": inline("spice/modulator.spice", root)}
+             "modulator": deck.inline("spice/modulator.spice", root)}
 
     # Time clkb against the clock with the loop held open
     table = run(parts, folder, "clock", reset_pwl([]), 4)
@@ -186,4 +149,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except deck.DeckError as error:
+        sys.exit(str(error))

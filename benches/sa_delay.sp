@@ -148,8 +148,16 @@ end
 let input = v(xquant.qp) - v(xquant.qn)
 let upper_at = upper_clock * $&period - 0.5n
 let lower_at = lower_clock * $&period - 0.5n
+let trip_upper_input = -10
+let trip_lower_input = -10
 meas tran trip_upper_input find input at=$&upper_at
 meas tran trip_lower_input find input at=$&lower_at
+if trip_upper_input < -5
+  let failures = failures + 1
+end
+if trip_lower_input < -5
+  let failures = failures + 1
+end
 let trip_upper_mv = trip_upper_input * 1e3
 let trip_lower_mv = trip_lower_input * 1e3
 let gain_upper = trip_upper_input / trip_upper

@@ -6,11 +6,8 @@
 .param period=15.625n
 .param before=0 level=0 offset=0
 .param change={period + 4n}
-* Stop just before the second clock falls, where an undecided comparator would reset
-.param finish={2.5*period - 0.1n}
 .csparam vsupply={vdd}
 .csparam period={period}
-.csparam finish={finish}
 
 Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn upper lower upper_held lower_held
 + upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
@@ -29,9 +26,12 @@ Vcm cm 0 0.9
 
 * Second integrator output, stepped after the decision at the second edge
 * The step ends on level plus offset. alterparam passes six digits, so the small part near a
-* metastable point goes in offset and keeps its own six.
-Vx2p x2p_source 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+(level+offset)/2})
-Vx2n x2n_source 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-(level+offset)/2})
+* metastable point goes in offset and keeps its own six. The search sources in series are zero
+* except while the trip points are searched.
+Vx2p x2p_step 0 PWL(0 {0.9+before/2} {change} {0.9+before/2} {change+100p} {0.9+(level+offset)/2})
+Vx2n x2n_step 0 PWL(0 {0.9-before/2} {change} {0.9-before/2} {change+100p} {0.9-(level+offset)/2})
+Vsearchp x2p_source x2p_step dc 0
+Vsearchn x2n_source x2n_step dc 0
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
 
@@ -63,8 +63,6 @@ Clower_captured_b lower_captured_b 0 40f
 .control
 set num_threads=1
 let half = $&vsupply / 2
-let sample_time = 2 * $&period + 5n
-let input_time = 2 * $&period - 0.5n
 let failures = 0
 
 * Keep only what the measures read, so that every run stays in memory for the latch check at the end
@@ -85,64 +83,113 @@ end
 setplot const
 destroy all
 
-* Find each trip point in x2 by bisection
+* Find each trip point in x2 by bisection, one clock a step, upper comparator first
+* The run stops as each clock falls, once the decision of its rise is held, reads that decision and
+* moves the search sources, so that the next input settles for half a clock before the next rise.
+* Every vector the search sets is made in the const plot first, so that it outlives the run's plot.
 * Eleven halvings leave 0.06 mV, well inside the 0.5 mV span of the metastable search below.
-* Results are copied to the const plot before each new run, because every tran starts a plot of its own.
-foreach comparator 1 2
-  if $comparator = 1
-    set side = upper
-    let low = 0.04
-    let high = 0.16
-  else
-    set side = lower
-    let low = -0.16
-    let high = -0.04
+let steps = 11
+let clock = 1
+let at = 0
+let last = 0
+let decision = 0
+let upper_clock = 0
+let lower_clock = 0
+let trip_upper = 0
+let trip_lower = 0
+let trip_upper_mv = 0
+let trip_lower_mv = 0
+let gain_upper = 0
+let gain_lower = 0
+while clock <= 2 * steps
+  let at = (clock + 0.5) * $&period
+  stop when time = $&at
+  let clock = clock + 1
+end
+let low = 0.04
+let high = 0.16
+let floor = low
+let ceiling = high
+let middle = (low + high) / 2
+let positive = middle / 2
+let negative = -middle / 2
+alter vsearchp dc = $&positive
+alter vsearchn dc = $&negative
+let search_finish = (2 * steps + 0.75) * $&period
+tran 0.05n $&search_finish
+set run_plots = ( $run_plots $curplot )
+let clock = 1
+while clock <= 2 * steps
+
+  * Read the decision held at this clock's fall
+  * A run that did not stop at the fall, as after a failed time step, would read another
+  * instant, so it counts as a failure.
+  let last = length(time) - 1
+  let at = (clock + 0.5) * $&period
+  if abs(time[last] - at) > 10p
+    let failures = failures + 1
   end
-  let floor = low
-  let ceiling = high
-  repeat 11
-    let middle = (low + high) / 2
-    alterparam before = $&middle
-    alterparam level = $&middle
-    reset
-    tran 0.05n $&finish
-    set run_plots = ( $run_plots $curplot )
-    let decision = -10
-    meas tran decision find v({$side}_held) at=$&sample_time
-    let input = v(xquant.qp) - v(xquant.qn)
-    let input_now = -10
-    meas tran input_now find input at=$&input_time
-    set decision_value = "$&decision"
-    set input_value = "$&input_now"
-    setplot const
-    if $decision_value < -5
+  if clock <= steps
+    let decision = upper_held[last]
+  else
+    let decision = lower_held[last]
+  end
+  if decision > half
+    let high = middle
+  else
+    let low = middle
+  end
+
+  * Close each comparator's search and open the lower one's
+  if clock = steps or clock = 2 * steps
+    if low = floor
       let failures = failures + 1
     end
-    if $decision_value > half
-      let high = middle
-    else
-      let low = middle
+    if high = ceiling
+      let failures = failures + 1
     end
   end
-  if $input_value < -5
-    let failures = failures + 1
-  end
-  if low = floor
-    let failures = failures + 1
-  end
-  if high = ceiling
-    let failures = failures + 1
-  end
-  if $comparator = 1
+  if clock = steps
     let trip_upper = middle
-    let trip_upper_mv = $input_value * 1e3
-    let gain_upper = $input_value / middle
-  else
-    let trip_lower = middle
-    let trip_lower_mv = $input_value * 1e3
-    let gain_lower = $input_value / middle
+    let upper_clock = clock
+    let low = -0.16
+    let high = -0.04
+    let floor = low
+    let ceiling = high
   end
+  if clock = 2 * steps
+    let trip_lower = middle
+    let lower_clock = clock
+  end
+
+  * Set the next input and run to the next fall
+  let middle = (low + high) / 2
+  let positive = middle / 2
+  let negative = -middle / 2
+  alter vsearchp dc = $&positive
+  alter vsearchn dc = $&negative
+  let clock = clock + 1
+  resume
 end
+
+* Read the input at the core just before the edge of each comparator's last step
+let input = v(xquant.qp) - v(xquant.qn)
+let upper_at = upper_clock * $&period - 0.5n
+let lower_at = lower_clock * $&period - 0.5n
+let upper_input = -10
+let lower_input = -10
+meas tran upper_input find input at=$&upper_at
+meas tran lower_input find input at=$&lower_at
+if upper_input < -5 or lower_input < -5
+  let failures = failures + 1
+end
+let trip_upper_mv = upper_input * 1e3
+let trip_lower_mv = lower_input * 1e3
+let gain_upper = upper_input / trip_upper
+let gain_lower = lower_input / trip_lower
+setplot const
+alter vsearchp dc = 0
+alter vsearchn dc = 0
 
 * Find each metastable point after a decision of 1 and of 0, then time decisions around it
 * These runs have one edge of history. The input sits 5 mV beyond the trip point until the first

@@ -1,12 +1,10 @@
 """Test-mode bench"""
 
 import os
-import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
+from puffer import deck  # noqa: E402
 from puffer.measure import power, testmode, trip, waveform  # noqa: E402
 
 PERIOD = 15.625e-9
@@ -193,54 +191,6 @@ Clower_captured_b lower_captured_b 0 40f
 """ + RECORD
 
 
-COSIM = "build/cosim/test_ctrl.vvp"
-
-
-def inline(path, root):
-    """Text of a project SPICE file with its own includes written in place.
-
-    The run folder lies elsewhere, so project paths and $ROOT are resolved
-    here against the project root.
-    """
-    lines = []
-    with open(os.path.join(root, path)) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 2 and fields[0].lower() == ".include":
-                lines.append(inline(fields[1], root))
-            else:
-                line = line.replace(f"$ROOT/{COSIM}", os.path.basename(COSIM))
-                lines.append(line.replace("$ROOT", root).rstrip("\n"))
-    return "\n".join(lines)
-
-
-def link_cosim(folder, root):
-    """Reach the compiled test logic through a link in the run folder.
-
-    ngspice lowercases the netlist, so a project path with capitals would not
-    find the file named in sim_args.
-    """
-    link = os.path.join(folder, os.path.basename(COSIM))
-    if not os.path.lexists(link):
-        os.symlink(os.path.join(root, COSIM), link)
-
-
-def run_deck(text, name, folder):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    print(f"testmode: running {name}", flush=True)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line]
-    if status.returncode != 0 or failed:
-        sys.exit(f"testmode: {name} failed, see {log}")
-
-
 def ramp_deck(environment, folder, name, centres, span, clocks):
     """Ramp the test level slowly across both trip points on the quantizer level."""
     first = 4 * PERIOD
@@ -279,7 +229,7 @@ def search(environment, folder):
     centres = (THRESHOLD, -THRESHOLD)
     for name, span, clocks in (("coarse", COARSE_SPAN, COARSE_CLOCKS), ("fine", FINE_SPAN, FINE_CLOCKS)):
         text, windows = ramp_deck(environment, folder, name, centres, span, clocks)
-        run_deck(text, name, folder)
+        deck.run(text, name, folder, "testmode")
         trips = trip_points(folder, name, windows)
         centres = (trips["upper"], trips["lower"])
         print(f"testmode: {name} trip points {1e3 * trips['upper']:.3f} and {1e3 * trips['lower']:.3f} mV",
@@ -328,15 +278,15 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
     header = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-    link_cosim(folder, os.getcwd())
-    environment = dict(header, modulator=inline("spice/modulator.spice", os.getcwd()))
-    quantizer = dict(header, quantizer=inline("spice/quantizer.spice", os.getcwd()),
-                     clock=inline("spice/retime_clock.spice", os.getcwd()))
+    deck.link_cosim(folder, os.getcwd())
+    environment = dict(header, modulator=deck.inline("spice/modulator.spice", os.getcwd()))
+    quantizer = dict(header, quantizer=deck.inline("spice/quantizer.spice", os.getcwd()),
+                     clock=deck.inline("spice/retime_clock.spice", os.getcwd()))
 
     # Measure the mid-rail switches
     output = os.path.join(folder, "switches.txt")
-    run_deck(SWITCH_DECK.format(header=environment["header"], netlist=environment["netlist"],
-                                output=output), "switches", folder)
+    deck.run(SWITCH_DECK.format(header=environment["header"], netlist=environment["netlist"],
+                                output=output), "switches", folder, "testmode")
     resistances = testmode.switch_resistances(power.read_currents(output), 1e-3)
     print(f"mux_ohm = {max(value for name, value in resistances.items() if name.startswith('mux')):.1f}")
     print(f"reset_ohm = {resistances['reset']:.1f}")
@@ -350,7 +300,7 @@ def main():
     keys = [("upper", "above"), ("upper", "below"), ("lower", "above"), ("lower", "below")]
     levels = [trips[name] + (STEP if side == "above" else -STEP) for name, side in keys]
     text, phases = count_deck(environment, folder, levels)
-    run_deck(text, "counts", folder)
+    deck.run(text, "counts", folder, "testmode")
     frames = dict(zip(keys, read_frames(folder, supply, phases)))
     for (name, side), (upper, lower) in frames.items():
         print(f"count_{name}_{side} = {upper if name == 'upper' else lower}")
@@ -359,4 +309,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except deck.DeckError as error:
+        sys.exit(str(error))
