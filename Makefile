@@ -5,9 +5,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists loop cosim layout test check signoff sine sine-corners decision-sweep testmode-exit crossed clean
+.PHONY: all setup netlists loop cosim model layout test check signoff sine sine-corners decision-sweep testmode-exit crossed clean
 
-all: netlists loop cosim layout
+all: netlists loop cosim model layout
 
 # Netlist leaf cells
 # xschem exits with no netlist when HOME has no .xschem folder, so one is made first.
@@ -31,6 +31,29 @@ cosim: build/cosim/test_ctrl.vvp
 build/cosim/test_ctrl.vvp: rtl/test_ctrl.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $<
+
+# Compile the real-number model and its testbenches
+# Verilator runs the long records; the Icarus build serves the cross-check and the logic benches.
+# Each executable is renamed into place, because a run still using the old one blocks a copy over it.
+MODEL_SOURCES = model/parameters.sv model/timebase.sv model/input_noise.sv model/integrator.sv \
+	model/quantizer_input.sv model/quantizer.sv model/dac1.sv model/dac_fixed.sv \
+	model/modulator_model.sv rtl/test_ctrl.sv
+VERILATOR_FLAGS = --binary --timing -O3 -Wno-ZERODLY --build-jobs 2 -MAKEFLAGS OPT_FAST=-O2
+
+model: build/model/model_bench build/model/pulse_bench build/model/model_bench.vvp build/model/nominal.txt
+
+build/model/%_bench: model/%_bench.sv $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module $*_bench -Mdir build/model/$*_bench.obj -o $*_bench \
+	  $(MODEL_SOURCES) $< > build/model/$*_bench.log 2>&1 || { tail -20 build/model/$*_bench.log; exit 1; }
+	cp build/model/$*_bench.obj/$*_bench $@.new && mv -f $@.new $@
+
+build/model/model_bench.vvp: model/model_bench.sv $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s model_bench -o $@ $(MODEL_SOURCES) $<
+
+build/model/nominal.txt: build/loop/values.spice puffer/model/nominal.py puffer/model/parameters.py
+	$(PYTHON) -m puffer.model.nominal --loop build/loop/values.json --out $@
 
 # Draw the quantizer core
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
