@@ -5,7 +5,7 @@ set -euo pipefail
 # Check the tools that the machine image provides
 echo "setup: checking the simulation and sign-off tools"
 missing=0
-for tool in ngspice xschem iverilog vvp magic netgen klayout signoff python3; do
+for tool in ngspice xschem iverilog vvp verilator openroad yosys magic netgen klayout signoff python3; do
   if command -v "$tool" >/dev/null; then
     echo "setup:   $tool $(command -v "$tool")"
   else
@@ -15,6 +15,7 @@ for tool in ngspice xschem iverilog vvp magic netgen klayout signoff python3; do
 done
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT"; missing=1; }
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim"; missing=1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: no OpenROAD flow scripts under FLOW_HOME"; missing=1; }
 [ "$missing" = 0 ] || exit 1
 
 # Install Debian packages
