@@ -69,13 +69,16 @@ let input_time = 2 * $&period - 0.5n
 let delay_start = 2 * $&period
 let failures = 0
 
-* Find each trip point in x2 by bisection, one clock a step, upper comparator first
+* Find each trip point in x2 by bisection, two clocks a step, upper comparator first
 * Every result is made in the const plot first, so that it outlives the runs' own plots.
-* The run stops at every clock's fall, once the decision of its rise is held, reads that decision and
-* sets the next input, which then settles for half a clock before the next rise. Eleven halvings of
-* the 120 mV span leave 0.06 mV, about a hundredth of the 5 mV step.
+* The run stops at every clock's fall. At the fall of each second clock it reads the decision of that
+* clock's rise and sets the next input, which then settles for a clock and a half, because at ss_cold
+* half a clock leaves about 3% of each step on the core input. Eleven halvings of the 120 mV span
+* leave 0.06 mV, about a hundredth of the 5 mV step.
 let steps = 11
 let clock = 1
+let search = 1
+let settling = 1
 let last = 0
 let decision = 0
 let upper_clock = 0
@@ -86,7 +89,7 @@ let trip_upper_mv = 0
 let trip_lower_mv = 0
 let gain_upper = 0
 let gain_lower = 0
-while clock <= 2 * steps
+while clock <= 4 * steps
   let at = (clock + 0.5) * $&period
   stop when time = $&at
   let clock = clock + 1
@@ -98,48 +101,56 @@ let positive = middle / 2
 let negative = -middle / 2
 alter vsearchp dc = $&positive
 alter vsearchn dc = $&negative
-let search_finish = (2 * steps + 0.75) * $&period
+let search_finish = (4 * steps + 0.75) * $&period
 tran 0.1n $&search_finish
 let clock = 1
-while clock <= 2 * steps
-  let last = length(upper_held) - 1
-  if clock <= steps
-    let decision = upper_held[last]
+let search = 1
+let settling = 1
+while clock <= 4 * steps
+  if settling = 1
+    let settling = 0
   else
-    let decision = lower_held[last]
-  end
-  if decision > half
-    let high = middle
-  else
-    let low = middle
-  end
-  if clock = steps
-    if low = 0.04
-      let failures = failures + 1
+    let settling = 1
+    let last = length(upper_held) - 1
+    if search <= steps
+      let decision = upper_held[last]
+    else
+      let decision = lower_held[last]
     end
-    if high = 0.16
-      let failures = failures + 1
+    if decision > half
+      let high = middle
+    else
+      let low = middle
     end
-    let trip_upper = middle
-    let upper_clock = clock
-    let low = -0.16
-    let high = -0.04
+    if search = steps
+      if low = 0.04
+        let failures = failures + 1
+      end
+      if high = 0.16
+        let failures = failures + 1
+      end
+      let trip_upper = middle
+      let upper_clock = clock
+      let low = -0.16
+      let high = -0.04
+    end
+    if search = 2 * steps
+      if low = -0.16
+        let failures = failures + 1
+      end
+      if high = -0.04
+        let failures = failures + 1
+      end
+      let trip_lower = middle
+      let lower_clock = clock
+    end
+    let middle = (low + high) / 2
+    let positive = middle / 2
+    let negative = -middle / 2
+    alter vsearchp dc = $&positive
+    alter vsearchn dc = $&negative
+    let search = search + 1
   end
-  if clock = 2 * steps
-    if low = -0.16
-      let failures = failures + 1
-    end
-    if high = -0.04
-      let failures = failures + 1
-    end
-    let trip_lower = middle
-    let lower_clock = clock
-  end
-  let middle = (low + high) / 2
-  let positive = middle / 2
-  let negative = -middle / 2
-  alter vsearchp dc = $&positive
-  alter vsearchn dc = $&negative
   let clock = clock + 1
   resume
 end

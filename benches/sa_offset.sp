@@ -65,42 +65,51 @@ Clower_captured_b lower_captured_b 0 40f
 set num_threads=1
 save clk xquant.qp xquant.qn xquant.thp xquant.thn upper_held lower_held
 
-* Search each trip point by successive approximation, one clock a step, upper comparator first
-* The run stops at every clock's fall, once the decision of its rise is held, reads that decision and
-* sets the next input, which then settles for half a clock before the next rise.
+* Search each trip point by successive approximation, two clocks a step, upper comparator first
+* The run stops at every clock's fall. At the fall of each second clock it reads the decision of that
+* clock's rise and sets the next input, which then settles for a clock and a half, because at ss_cold
+* half a clock leaves about 3% of each step on the quantizer input.
 let steps = 12
 let clock = 1
-while clock <= 2 * steps
+while clock <= 4 * steps
   let at = (clock + 0.5) * $&period
   stop when time = $&at
   let clock = clock + 1
 end
-let finish = (2 * steps + 1.75) * $&period
+let finish = (4 * steps + 1.75) * $&period
 let level = $&upper_centre
 let step = $&span / 2
 tran 0.9765625n $&finish
 let clock = 1
-while clock <= 2 * steps
-  let last = length(upper_held) - 1
-  if clock <= steps
-    let decision = upper_held[last]
+let search = 1
+let settling = 1
+while clock <= 4 * steps
+  if settling = 1
+    let settling = 0
   else
-    let decision = lower_held[last]
+    let settling = 1
+    let last = length(upper_held) - 1
+    if search <= steps
+      let decision = upper_held[last]
+    else
+      let decision = lower_held[last]
+    end
+    if decision > $&half_supply
+      let level = level - step
+    else
+      let level = level + step
+    end
+    let step = step / 2
+    if search = steps
+      let level = $&lower_centre
+      let step = $&span / 2
+    end
+    let positive = 0.9 + level / 2
+    let negative = 0.9 - level / 2
+    alter vx2p dc = $&positive
+    alter vx2n dc = $&negative
+    let search = search + 1
   end
-  if decision > $&half_supply
-    let level = level - step
-  else
-    let level = level + step
-  end
-  let step = step / 2
-  if clock = steps
-    let level = $&lower_centre
-    let step = $&span / 2
-  end
-  let positive = 0.9 + level / 2
-  let negative = 0.9 - level / 2
-  alter vx2p dc = $&positive
-  alter vx2n dc = $&negative
   let clock = clock + 1
   resume
 end

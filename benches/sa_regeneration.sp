@@ -83,13 +83,16 @@ end
 setplot const
 destroy all
 
-* Find each trip point in x2 by bisection, one clock a step, upper comparator first
-* The run stops as each clock falls, once the decision of its rise is held, reads that decision and
-* moves the search sources, so that the next input settles for half a clock before the next rise.
+* Find each trip point in x2 by bisection, two clocks a step, upper comparator first
+* The run stops as each clock falls. At the fall of each second clock it reads the decision of that
+* clock's rise and moves the search sources, so that the next input settles for a clock and a half,
+* because at ss_cold half a clock leaves about 3% of each step on the core input.
 * Every vector the search sets is made in the const plot first, so that it outlives the run's plot.
 * Eleven halvings leave 0.06 mV, well inside the 0.5 mV span of the metastable search below.
 let steps = 11
 let clock = 1
+let search = 1
+let settling = 1
 let at = 0
 let last = 0
 let decision = 0
@@ -101,7 +104,7 @@ let trip_upper_mv = 0
 let trip_lower_mv = 0
 let gain_upper = 0
 let gain_lower = 0
-while clock <= 2 * steps
+while clock <= 4 * steps
   let at = (clock + 0.5) * $&period
   stop when time = $&at
   let clock = clock + 1
@@ -115,11 +118,11 @@ let positive = middle / 2
 let negative = -middle / 2
 alter vsearchp dc = $&positive
 alter vsearchn dc = $&negative
-let search_finish = (2 * steps + 0.75) * $&period
+let search_finish = (4 * steps + 0.75) * $&period
 tran 0.05n $&search_finish
 set run_plots = ( $run_plots $curplot )
 let clock = 1
-while clock <= 2 * steps
+while clock <= 4 * steps
 
   * Read the decision held at this clock's fall
   * A run that did not stop at the fall, as after a failed time step, would read another
@@ -129,45 +132,53 @@ while clock <= 2 * steps
   if abs(time[last] - at) > 10p
     let failures = failures + 1
   end
-  if clock <= steps
-    let decision = upper_held[last]
+  if settling = 1
+    let settling = 0
   else
-    let decision = lower_held[last]
-  end
-  if decision > half
-    let high = middle
-  else
-    let low = middle
+    let settling = 1
+    if search <= steps
+      let decision = upper_held[last]
+    else
+      let decision = lower_held[last]
+    end
+    if decision > half
+      let high = middle
+    else
+      let low = middle
+    end
+
+    * Close each comparator's search and open the lower one's
+    if search = steps or search = 2 * steps
+      if low = floor
+        let failures = failures + 1
+      end
+      if high = ceiling
+        let failures = failures + 1
+      end
+    end
+    if search = steps
+      let trip_upper = middle
+      let upper_clock = clock
+      let low = -0.16
+      let high = -0.04
+      let floor = low
+      let ceiling = high
+    end
+    if search = 2 * steps
+      let trip_lower = middle
+      let lower_clock = clock
+    end
+
+    * Set the next input
+    let middle = (low + high) / 2
+    let positive = middle / 2
+    let negative = -middle / 2
+    alter vsearchp dc = $&positive
+    alter vsearchn dc = $&negative
+    let search = search + 1
   end
 
-  * Close each comparator's search and open the lower one's
-  if clock = steps or clock = 2 * steps
-    if low = floor
-      let failures = failures + 1
-    end
-    if high = ceiling
-      let failures = failures + 1
-    end
-  end
-  if clock = steps
-    let trip_upper = middle
-    let upper_clock = clock
-    let low = -0.16
-    let high = -0.04
-    let floor = low
-    let ceiling = high
-  end
-  if clock = 2 * steps
-    let trip_lower = middle
-    let lower_clock = clock
-  end
-
-  * Set the next input and run to the next fall
-  let middle = (low + high) / 2
-  let positive = middle / 2
-  let negative = -middle / 2
-  alter vsearchp dc = $&positive
-  alter vsearchn dc = $&negative
+  * Run to the next fall
   let clock = clock + 1
   resume
 end
