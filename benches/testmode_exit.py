@@ -16,30 +16,7 @@ AFTER_CLOCKS = 560            # clocks recorded after test_en falls, two 256-clo
 SAMPLE_PHASE = 0.9
 
 DECK = """* Test-mode exit
-.include {header}
-.include {netlist}
-{modulator}
-
-Xdut inp inn clk vcm vrefp vrefn ibias1 ibias2 test_en test_p test_n rst_n upper lower tdo tvalid
-+ vdd vss modulator
-
-* Supply, references and bias
-Vvdd vdd 0 {{vdd}}
-Vvss vss 0 0
-Vrefp vrefp_source 0 1.4
-Rrefp vrefp_source vrefp 10
-Crefp vrefp 0 100p
-Vrefn vrefn_source 0 0.4
-Rrefn vrefn_source vrefn 10
-Crefn vrefn 0 100p
-Vcm vcm_source 0 0.9
-Rcm vcm_source vcm 10
-Ccm vcm 0 100p
-Ibias1 vdd ibias1 20u
-Rbias1 vdd ibias1 10meg
-Ibias2 vdd ibias2 20u
-Rbias2 vdd ibias2 10meg
-
+""" + deck.MODULATOR + """
 * Input held at a DC level, test level at mid-rail
 Vinp inp_source 0 {positive}
 Rinp inp_source inp 50

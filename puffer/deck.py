@@ -5,6 +5,33 @@ import subprocess
 
 COSIM = "build/cosim/test_ctrl.vvp"
 
+# The modulator with its supply, references, common mode and bias, for str.format with header,
+# netlist and modulator (the inlined level)
+MODULATOR = """.include {header}
+.include {netlist}
+{modulator}
+
+Xdut inp inn clk vcm vrefp vrefn ibias1 ibias2 test_en test_p test_n rst_n upper lower tdo tvalid
++ vdd vss modulator
+
+* Supply, references and bias
+Vvdd vdd 0 {{vdd}}
+Vvss vss 0 0
+Vrefp vrefp_source 0 1.4
+Rrefp vrefp_source vrefp 10
+Crefp vrefp 0 100p
+Vrefn vrefn_source 0 0.4
+Rrefn vrefn_source vrefn 10
+Crefn vrefn 0 100p
+Vcm vcm_source 0 0.9
+Rcm vcm_source vcm 10
+Ccm vcm 0 100p
+Ibias1 vdd ibias1 20u
+Rbias1 vdd ibias1 10meg
+Ibias2 vdd ibias2 20u
+Rbias2 vdd ibias2 10meg
+"""
+
 
 class DeckError(RuntimeError):
     pass
