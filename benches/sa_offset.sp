@@ -6,12 +6,25 @@
 .param period=15.625n
 .param alpha={sum_rc_ohm / 2 / (sum_rx_ohm + sum_rc_ohm / 2)}
 .param threshold=83.3m
-* The search spans 36 mV either side at the second integrator, about 31 mV at the quantizer input,
-* past six sigma of offset beside the few millivolts that the drawn core shifts every trip point.
-.param span=36m
+* The coarse ramps reach about 31 mV either side at the quantizer input, past six sigma of offset
+* beside the few millivolts that the drawn core shifts every trip point.
+.param coarse_span=36m coarse_clocks=18
+.param fine_span=4m fine_clocks=16
 .param upper_centre={threshold/alpha} lower_centre={-threshold/alpha}
-.csparam period={period} half_supply={vdd/2} span={span}
-.csparam upper_centre={upper_centre} lower_centre={lower_centre}
+.param upper_start={upper_centre - coarse_span} upper_stop={upper_centre + coarse_span}
+.param lower_start={lower_centre - coarse_span} lower_stop={lower_centre + coarse_span}
+.param ramp_start={2*period}
+.param coarse_stop={ramp_start + coarse_clocks*period} coarse_jump={coarse_stop + 3*period}
+.param coarse_finish={coarse_jump + coarse_clocks*period + period}
+.param fine_stop={ramp_start + fine_clocks*period} fine_jump={fine_stop + 3*period}
+.param fine_finish={fine_jump + fine_clocks*period + period}
+.csparam period={period} half_supply={vdd/2} ramp_start={ramp_start}
+.csparam coarse_span={coarse_span} coarse_clocks={coarse_clocks} coarse_step={2*coarse_span/coarse_clocks}
+.csparam upper_start={upper_start} lower_start={lower_start} fine_span={fine_span}
+.csparam coarse_stop={coarse_stop} coarse_jump={coarse_jump} coarse_finish={coarse_finish}
+.csparam fine_stop={fine_stop} fine_hold={fine_stop + period/2} fine_turn={fine_stop + 5*period/8}
+.csparam fine_jump={fine_jump}
+.csparam fine_end={fine_finish - period} fine_finish={fine_finish}
 
 Xquant x2p x2n cp1 cp2 cn1 cn2 testp testn test_sel clk clkc clkc_n clkb clkb_n vrefp vrefn upper lower upper_held lower_held
 + upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
@@ -28,9 +41,16 @@ Rrefn vrefn_source vrefn 10
 Crefn vrefn 0 1n
 Vcm cm 0 0.9
 
-* Second integrator output through the OTA output impedance, set before each clock by the search
-Vx2p x2p_source 0 dc {0.9+upper_centre/2}
-Vx2n x2n_source 0 dc {0.9-upper_centre/2}
+* Second integrator output, slow differential ramps through the OTA output impedance
+* The coarse ramps are set here, and the fine ramps by the control section. Each jump between
+* the ramps runs from half a clock to five eighths of a clock after an edge, once the decision of
+* that edge is held, so that no decision sees an input moving fast.
+Vx2p x2p_source 0 PWL(0 {0.9+upper_start/2} {ramp_start} {0.9+upper_start/2} {coarse_stop} {0.9+upper_stop/2}
++ {coarse_stop+period/2} {0.9+upper_stop/2} {coarse_stop+5*period/8} {0.9+lower_start/2} {coarse_jump} {0.9+lower_start/2} {coarse_finish-period} {0.9+lower_stop/2}
++ {coarse_finish} {0.9+lower_stop/2})
+Vx2n x2n_source 0 PWL(0 {0.9-upper_start/2} {ramp_start} {0.9-upper_start/2} {coarse_stop} {0.9-upper_stop/2}
++ {coarse_stop+period/2} {0.9-upper_stop/2} {coarse_stop+5*period/8} {0.9-lower_start/2} {coarse_jump} {0.9-lower_start/2} {coarse_finish-period} {0.9-lower_stop/2}
++ {coarse_finish} {0.9-lower_stop/2})
 Rx2p x2p_source x2p 100
 Rx2n x2n_source x2n 100
 
@@ -58,63 +78,56 @@ Cupper_captured_b upper_captured_b 0 30f
 Clower_captured lower_captured 0 30f
 Clower_captured_b lower_captured_b 0 40f
 
-* Solve with KLU
-.options klu
-
 .control
 set num_threads=1
 save clk xquant.qp xquant.qn xquant.thp xquant.thn upper_held lower_held
 
-* Search each trip point by successive approximation, two clocks a step, upper comparator first
-* The run stops at every clock's fall. At the fall of each second clock it reads the decision of that
-* clock's rise and sets the next input, which then settles for a clock and a half, because at ss_cold
-* half a clock leaves about 3% of each step on the quantizer input.
-let steps = 12
-let clock = 1
-while clock <= 4 * steps
-  let at = (clock + 0.5) * $&period
-  stop when time = $&at
-  let clock = clock + 1
-end
-let finish = (4 * steps + 1.75) * $&period
-let level = $&upper_centre
-let step = $&span / 2
-tran 0.9765625n $&finish
-let clock = 1
-let search = 1
-let settling = 1
-while clock <= 4 * steps
-  if settling = 1
-    let settling = 0
-  else
-    let settling = 1
-    let last = length(upper_held) - 1
-    if search <= steps
-      let decision = upper_held[last]
-    else
-      let decision = lower_held[last]
-    end
-    if decision > $&half_supply
-      let level = level - step
-    else
-      let level = level + step
-    end
-    let step = step / 2
-    if search = steps
-      let level = $&lower_centre
-      let step = $&span / 2
-    end
-    let positive = 0.9 + level / 2
-    let negative = 0.9 - level / 2
-    alter vx2p dc = $&positive
-    alter vx2n dc = $&negative
-    let search = search + 1
+* Find the first clock that trips each comparator on the coarse ramps
+* Each decision is read in the middle of its clock, because a held output can glitch past half
+* supply on an input close to the trip point and fall back.
+tran 0.9765625n $&coarse_finish
+let upper_clock = -1
+let lower_clock = -1
+let clock = 0
+while clock < $&coarse_clocks
+  let upper_at = $&ramp_start + (clock + 0.5) * $&period
+  let lower_at = $&coarse_jump + (clock + 0.5) * $&period
+  meas tran upper_decision find v(upper_held) at=$&upper_at
+  meas tran lower_decision find v(lower_held) at=$&lower_at
+  if upper_clock < 0 and upper_decision > $&half_supply
+    let upper_clock = clock
+  end
+  if lower_clock < 0 and lower_decision > $&half_supply
+    let lower_clock = clock
   end
   let clock = clock + 1
-  resume
 end
 
-* Record every clock, 16 points a clock, enough to find each edge and the decision held after it
+* Centre each fine ramp half a coarse step below the input of that clock
+* A comparator that never trips leaves its clock at -1, so its fine ramp misses the trip point and
+* the measurement fails.
+let upper_fine = $&upper_start + (upper_clock - 0.5) * $&coarse_step
+let lower_fine = $&lower_start + (lower_clock - 0.5) * $&coarse_step
+echo "coarse trip clocks $&upper_clock $&lower_clock, fine ramp centres $&upper_fine $&lower_fine V at x2"
+
+* Set the fine ramps on both sides
+let upper_low = upper_fine - $&fine_span
+let upper_high = upper_fine + $&fine_span
+let lower_low = lower_fine - $&fine_span
+let lower_high = lower_fine + $&fine_span
+let p1 = 0.9 + upper_low/2
+let p2 = 0.9 + upper_high/2
+let p3 = 0.9 + lower_low/2
+let p4 = 0.9 + lower_high/2
+let n1 = 0.9 - upper_low/2
+let n2 = 0.9 - upper_high/2
+let n3 = 0.9 - lower_low/2
+let n4 = 0.9 - lower_high/2
+alter @vx2p[pwl] = [ 0 $&p1 $&ramp_start $&p1 $&fine_stop $&p2 $&fine_hold $&p2 $&fine_turn $&p3 $&fine_jump $&p3 $&fine_end $&p4 $&fine_finish $&p4 ]
+alter @vx2n[pwl] = [ 0 $&n1 $&ramp_start $&n1 $&fine_stop $&n2 $&fine_hold $&n2 $&fine_turn $&n3 $&fine_jump $&n3 $&fine_end $&n4 $&fine_finish $&n4 ]
+
+* Record the fine ramps, 16 points a clock, enough to find each edge and the decision held after it
+tran 0.9765625n $&fine_finish
 linearize
 let input = v(xquant.qp) - v(xquant.qn)
 let threshold = v(xquant.thp) - v(xquant.thn)

@@ -485,3 +485,82 @@ Layout fault no longer caught
    Fix: the strap is 800 um long. It reads 3.18 ns at ss, 1.62 V, 125 C
    with two of four corners above 3 ns (``signoff run signoff/qcore.toml
    --only faults`` on dfb39f7, and again in the CI run of c5cbbb8).
+
+Trip search of one clock a step biased at ss_cold
+   Cause: the trip searches of sa_offset, sa_delay and sa_regeneration were
+   made one transient, one clock a bisection step, with the input set at
+   each clock's fall. Half a clock is about 3.5 time constants of the
+   quantizer input at ss_cold, so about 3% of each step was still on the
+   core input at the next edge, and the jump from the upper search to the
+   lower one carried the lower trip point to -84.93 mV in place of
+   -82.06 mV. sa_regeneration then failed 8 of its checks (CI run of
+   f6eef08, ss_cold).
+   Fix: each step takes two clocks and reads the decision of the second,
+   so the input settles for a clock and a half. sa_delay then reads 82.511
+   and -82.055 mV at ss_cold and sa_regeneration 82.603 and -82.046 mV
+   with no failure (``signoff sim signoff/qcore.toml`` on the work tree of
+   d439f42).
+
+Successive approximation in the offset bench
+   Cause: sa_offset's trip estimator takes the share of zeros among the
+   decisions sorted by the core input before each edge, and refuses a
+   change of decision between two inputs more than ten times the median
+   spacing apart. A bisection puts its last inputs within about 0.05 mV of
+   the trip point, where a decision depends on the one before it, so a
+   zero above a one left the change in a gap to the next input above.
+   12 of 90 samples failed so in the CI run of f6eef08, and 2 of 30 at
+   ss_cold with two clocks a step (``signoff sim signoff/puffer.toml
+   sa_offset --corner ss_cold`` on the work tree of 25e07f5).
+   Fix: sa_offset keeps its coarse and fine ramps, whose evenly spaced
+   inputs the estimator was written for.
+
+Test logic
+----------
+
+Reset released straight into every register
+   Cause: rst_n cleared and released all 52 registers of test_ctrl
+   directly. A release inside a register's recovery window could leave
+   loop_open a clock late or metastable half a clock before clkb samples
+   it, and loop_open and test_sel were loaded by two registers from the
+   first synchroniser stage, so they could disagree for a clock (seen
+   while the logic went through the OpenROAD flow).
+   Fix: a two-stage reset synchroniser, whose release reaches the other
+   registers two edges later, and one register stage after the test_en
+   synchroniser for both loop_open and test_sel. The loop now closes on the
+   third rising edge of clk after rst_n rises. At tt the transistor test
+   mode read 256 and 0 and reset_release 0 split clocks with it
+   (``signoff sim signoff/puffer.toml reset_release testmode --corner tt``
+   on the work tree of 04f779f).
+
+Real-number model
+-----------------
+
+Decision-delay step short of its overdrive at ss_cold
+   Cause: the model's block run stepped straight from 5 mV below the upper
+   trip point to 5 mV below the lower one. With the quantizer input's 2.2 ns
+   time constant at ss_cold, the 166 mV jump left about 1 mV of residue at
+   the next edge, and one mismatch sample read -3.99 mV of overdrive, which
+   the bench refuses (``signoff sim signoff/puffer.toml model`` on the work
+   tree of 04f779f, ss_cold sample 5).
+   Fix: one more edge, well inside the lower trip point, takes the long jump.
+   The five ss_cold samples then read 1.43 to 1.52 ns and SNDR 68.4 to
+   71.8 dB.
+
+A DAC1 element 3% long moves no figure of the model's loop
+   Cause: dac_rotate alternates DAC1's element pair at every code-0
+   decision, so the error of one long element is shaped out of band. In the
+   model at tt, one element 3% long read SNDR 74.7 dB and HD2 -94.9 dBc
+   against 73.7 dB and -91.4 dBc without it; with a fixed pair it read
+   51.5 dB and HD2 -51.5 dBc (scratch runs of the model with the block
+   parameters of tt, 65536 clocks).
+   Fix: the planted fault that must move a model figure is a different
+   slip, the ladder's threshold taps one unit outward, which reads about
+   59 dB at tt. The block runs' trip search spans twice the nominal trip
+   point so that such a ladder is measured, not refused.
+
+Open-loop step clipped by the OTA swing
+   Cause: once the integrator outputs were held at the OTAs' measured
+   swing, the model's open-loop step response, which grows without bound,
+   no longer matched the loop design's.
+   Fix: the test of the pulse and step responses lifts the swing to 1 kV;
+   a test of its own holds a 1.2 FS overload at the swing.
