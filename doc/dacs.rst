@@ -422,6 +422,9 @@ Each record is 32 settling clocks, 256 counting clocks and 18 shift clocks,
 and the records repeat while ``test_en`` stays high. ``tdo`` and ``tvalid``
 change on the rising edge of ``clk``, so you should sample ``tdo`` on the
 falling edge. The first bit is the most significant bit of the upper count.
+The release of ``rst_n`` is synchronised, and the loop closes on the third
+rising edge of ``clk`` after it. ``doc/test_logic.rst`` describes the logic,
+its benches and its flow.
 
 ``spice/test_logic.spice`` senses its inputs at half the supply and drives its
 outputs with 100 ps edges. The model names the compiled file as

@@ -91,7 +91,8 @@ or not built yet stands in `signoff/pending` with its reason.
 ## Quick start
 
 You need the machine image that carries ngspice 45 (with d_cosim and ivlng),
-xschem, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 PDK under
+xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts, Magic,
+Netgen, KLayout, the SKY130 PDK under
 `$PDK_ROOT` and `signoff`, the
 project's sign-off tool, which judges every figure against the locked limits.
 Run these two commands from the project root:
@@ -108,7 +109,7 @@ hours, which is more than CI may take (pending list).
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Three longer runs stay outside CI. Their results, failures too, are kept in
+Four longer runs stay outside CI. Their results, failures too, are kept in
 `doc/corners.rst`.
 
 | Command | What it does |
@@ -116,6 +117,7 @@ Three longer runs stay outside CI. Their results, failures too, are kept in
 | `make sine-corners` | runs the transistor sine at ss_cold and ff_hot, and the crossed configuration's sine at ss_hot_lowrc, each printing its share of late decisions beside SNDR |
 | `make decision-sweep` | runs the decision-path bench's whole 20 ps sweep, bisected to 0.01 ps, at tt, ss_cold, ff_hot and ss_hot_lowrc |
 | `make crossed` | runs `signoff run crossed/puffer_crossed.toml`: each block's shortest bench at six crossed corners, offsets at sf and fs, and the whole modulator at the crossing with the slowest switches and the highest integrator gain |
+| `make testmode-exit` | runs the whole modulator on transistors at tt through 40 clocks of test mode and 560 clocks after it, at a DC input of 0.25 FS, and prints the clocks until its 256-clock mean is back within 1% of full scale |
 
 ## Ports
 
@@ -162,17 +164,22 @@ loop reaches the netlists through `make`.
 | DACs | `spice/dacs.spice` | hold gating, the four retiming flip-flops and the switch sides of DAC1, DAC2 and the compensation DAC |
 | retiming clock | `spice/retime_clock.spice` | clkc and clkc_n for the decision capture, and clkb and clkb_n, a delay D later, for every flip-flop |
 | quantizer | `spice/quantizer.spice` | summer, test_mux, ladder, qcore, and the kickback cancellation on the quantizer input |
-| test logic | `rtl/test_ctrl.sv`, `spice/test_logic.spice` | SystemVerilog test controller, run in ngspice through d_cosim (Icarus) |
+| test logic | `rtl/test_ctrl.sv`, `spice/test_logic.spice`, `flow/` | SystemVerilog test controller, run in ngspice through d_cosim (Icarus), and its OpenROAD flow on sky130hd |
+| real-number model | `model/`, `puffer/model/`, `benches/model/` | SystemVerilog model of the modulator, compiled by Verilator, with the block simulations that give it its parameters |
 | modulator | `spice/modulator.spice` | the IP |
 
+`doc/datasheet.rst` is the datasheet: ports, modes, timing, every figure
+with its limit, source and run, the curves, area and power.
 `doc/design_review.rst` holds the review of the plan with the run that covers
 each case, `doc/design_notes.rst` each design failure with its cause and fix,
 `doc/corners.rst` the crossed corners and the transistor sine at both
 extremes, and `doc/cpu_time.rst` the measured CPU time of the benches. The
-block notes are `doc/integrators.rst`, `doc/quantizer.rst`, `doc/dacs.rst` and
-`doc/qcore_layout.rst`.
+block notes are `doc/integrators.rst`, `doc/quantizer.rst`, `doc/dacs.rst`,
+`doc/qcore_layout.rst`, `doc/model.rst` and `doc/test_logic.rst`.
 
 ## Packages
 
 Python 3 with numpy, scipy, matplotlib and pytest (`requirements.txt`), and make
-and git from Debian, all installed by `scripts/setup.sh`.
+and git from Debian, all installed by `scripts/setup.sh`. The machine image
+provides Verilator (the model), Yosys, OpenROAD and the OpenROAD flow scripts
+under `$FLOW_HOME` (the test logic's flow), which `scripts/setup.sh` checks.
