@@ -42,11 +42,14 @@ def main():
     print(f"hd3_dbc = {spectrum.harmonic_dbc(result.codes, run.TONE_BIN, 3):.2f}")
 
     # Leave test mode, and recover from an overload, each at a quarter of full scale
-    exit_run = run.run(path, folder, clocks=TEST_CLOCKS + AFTER_CLOCKS, dc=LEVEL_V, test_until=TEST_CLOCKS,
+    # They run in a folder of their own, so that the record's codes stay in the run folder.
+    modes = os.path.join(folder, "modes")
+    os.makedirs(modes, exist_ok=True)
+    exit_run = run.run(path, modes, clocks=TEST_CLOCKS + AFTER_CLOCKS, dc=LEVEL_V, test_until=TEST_CLOCKS,
                        quiet=True)
     print(f"test_exit_recovery_clocks = {agreement.recovery_clocks(exit_run.codes, TEST_CLOCKS, LEVEL_V)}")
     level, first, count = OVERLOAD
-    overload_run = run.run(path, folder, clocks=first + count + AFTER_CLOCKS, dc=LEVEL_V, overload=OVERLOAD,
+    overload_run = run.run(path, modes, clocks=first + count + AFTER_CLOCKS, dc=LEVEL_V, overload=OVERLOAD,
                            quiet=True)
     print(f"overload_peak_x1_v = {overload_run.first_peak_v:.4g}")
     print(f"overload_recovery_clocks = "
