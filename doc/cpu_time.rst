@@ -5,88 +5,91 @@ Current figures
 ---------------
 
 Every bench is a plain ngspice run on one thread, and the whole modulator
-dominates. The table gives the present cost of each bench, each from the run
-named beside it. Runs marked "beside others" shared the 8 cores with up to
-fourteen other runs, which inflates their CPU time a little.
+dominates. The table gives the cost of one run of each bench in the CI run of
+06eeb03, as the wall time from its run folder's first to its last file, with
+up to eight runs side by side on eight cores, so each figure is a little above
+its CPU time. The qcore configuration runs at nice 10 beside it and yields its
+processors, so its runs are given from separate runs.
 
-.. list-table:: CPU time of one run of each bench on the present design
+.. list-table:: One run of each bench
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU a run (s)
+     - Time a run (s)
      - Run
    * - sine, 2048 clocks
      - 1 (tt)
-     - about 2200 (tt), 36.8 minutes of wall time
-     - CI run of c5cbbb8
-   * - track
+     - 1968
+     - CI run of 06eeb03
+   * - agree (block runs, then the tracking deck and the model)
      - 3
-     - 810 on average, 14.5 minutes the longest
-     - CI run of c5cbbb8
+     - 709 on average, 788 the longest
+     - CI run of 06eeb03
    * - testmode
      - 3
-     - 549 (tt)
-     - ``signoff sim signoff/puffer.toml testmode --corner tt`` on dfb39f7, beside others
+     - 734 on average, 816 the longest
+     - CI run of 06eeb03
+   * - track
+     - 3
+     - 607 on average, 693 the longest
+     - CI run of 06eeb03
    * - decision_path (short)
      - 3
-     - 483 (tt)
-     - ``signoff sim ... decision_path --corner tt`` on 9a85dc5, beside others
+     - 613 on average, 736 the longest
+     - CI run of 06eeb03
    * - reset_release
      - 3
-     - 105 (tt)
-     - ``signoff sim ... reset_release --corner tt`` on dfb39f7, beside others
+     - 111 on average
+     - CI run of 06eeb03
+   * - model (block runs, 65536 clocks, mode changes)
+     - 15, and 15 more for the ladder fault
+     - 36 on average, 45 the longest
+     - CI run of 06eeb03
+   * - sa_offset
+     - 90
+     - 37 on average
+     - CI run of 06eeb03
    * - sa_delay, signoff/puffer.toml
      - 3
-     - 85 (tt)
-     - ``signoff sim ... sa_delay --corner tt`` on 9a85dc5, beside others
+     - 44
+     - CI run of 06eeb03
+   * - flow
+     - 1
+     - 149
+     - CI run of 06eeb03
+   * - logic_bench, logic_reset
+     - 1 each, and one logic_bench for the count-window fault
+     - 16 and under 1
+     - CI run of 06eeb03
    * - sa_delay, signoff/qcore.toml
      - 4, and 4 more for the layout fault
-     - 102 (tt)
-     - ``signoff sim signoff/qcore.toml sa_delay --corner tt`` on ca7dbe2, beside others
+     - 53 CPU s (tt and ss_cold, two side by side)
+     - ``signoff sim signoff/qcore.toml sa_delay`` on the work tree of d439f42
    * - sa_regeneration, signoff/qcore.toml
      - 4
-     - 299 (tt)
-     - ``signoff sim signoff/qcore.toml sa_regeneration --corner tt`` on ca7dbe2, beside others
-   * - sa_offset
-     - 90 (30 samples at three corners)
-     - 41 of wall time a sample on average
-     - CI run of c5cbbb8
-   * - decision_path_whole (``make decision-sweep``)
-     - none
-     - 2789 on average
-     - ``make decision-sweep`` on 7a70740, four corners, beside others
-   * - sine at ss_cold, ff_hot, ss_hot_lowrc (``make sine-corners``)
-     - none
-     - 2274 on average
-     - ``make sine-corners`` on 7a70740, beside others
+     - 228 CPU s (ss_cold)
+     - ``signoff sim signoff/qcore.toml sa_regeneration`` on the work tree of d439f42
 
-A whole ``.ci/run`` on a clean clone of c5cbbb8 (HOME empty, CI=true,
-nothing beside the clone) took 45 minutes 14 seconds of wall time and 250.0
-CPU-minutes (14877 s user and 124 s system, from ``/usr/bin/time -v``) on 8
-cores, with three sine records of ``make sine-corners`` beside it at nice 19.
-Both configurations ran side by side: qcore ended in SIGNOFF PASS and puffer
-in SIGNOFF OPEN with 19 of 26 spec items met. The CI run of ca7dbe2, the
-same benches with the former chain, took 55.7 minutes and 253.5
-CPU-minutes, with up to eight other runs beside it for its first 10
-minutes. The longest runs against their ``minutes`` were sine 36.8 of 90,
-testmode 17.1 of 75, track 14.5 of 45 and decision_path 13.7 of 90 (file
-times of the run folders of c5cbbb8). On two cores the 250 CPU-minutes
-would take about 125 minutes, past the two hours that CI has, so both CPU
-bars stay on the pending list. One modulator clock cost about 0.97 CPU s
-in that run: the sine run spanned 2206 s of wall time for its 2113 clocks
-(64 settling and 2048 recorded, and one more), and its ngspice process had
-used 93% of a core when it was sampled 21 minutes in. That is an estimate
-beside other runs, against 0.745 CPU s a clock alone before the decision
-capture; the present design was not timed alone.
+A whole ``.ci/run`` on a clean clone of 06eeb03 (HOME empty, CI=true, nothing
+beside the clone) took 53 minutes 23 seconds of wall time and 267.0
+CPU-minutes (15834 s user and 185 s system, from ``/usr/bin/time -v``) on 8
+cores, with nothing else running. Both configurations ended in SIGNOFF PASS.
+The sine run started 15 minutes in, after the model, agree and sa_offset
+runs, whose rows come first in the specification (folder times of the run),
+and ended 2 minutes before the whole run. On two
+cores the 267 CPU-minutes would take well over two hours, past what CI has,
+so both CPU bars stay on the pending list.
 
-What changed: the decision capture added the decision-path bench (three
-runs), the reset-release bench (three) and, in signoff/qcore.toml, the
-ss_hot corner and the regeneration bench (four runs). To pay for part of
-that, sa_delay and sa_regeneration bisect their trip points in 11 steps, not
-16, and the decision-path bench places its fine steps where the capture
-balances, which cut its run at tt from 725 to 483 CPU s. The sections below
-are the history of the CPU work, each naming its runs.
+What changed since the CI run of c5cbbb8 (45.2 minutes, 250.0 CPU-minutes):
+the model (15 runs and 15 more for its fault), the agree bench (three
+transistor runs of the tracking deck, as long as the track bench's), the
+logic bench, the reset test and the flow were added, about 60 CPU-minutes.
+To pay for part of that, sa_delay and sa_regeneration search their trip
+points in one transient (section below), which saved about 10 CPU-minutes. The
+first CI run with the model, on f6eef08, took 47.9 minutes and 251.4
+CPU-minutes and failed (its one-clock trip searches, doc/design_notes.rst);
+its sa_offset then ran the one-clock search at about 12 CPU s a sample.
 
 History
 -------
@@ -96,6 +99,27 @@ dominates. Its cost is the device evaluation of about 370 transistors (140 of
 them in the extracted core) at each of about 76 time points a clock in the
 sine deck and about 61 in the track and testmode decks, with about 5 Newton
 iterations at each (105-clock records of the modulator at tt).
+
+Trip searches in one transient
+------------------------------
+
+sa_delay and sa_regeneration found each trip point by eleven halvings, each
+a transient of its own with ``alterparam`` and ``reset``, 22 runs that took
+most of sa_delay's time. Both now run one transient that stops at every
+clock's fall (``stop when time``, then ``resume``), reads the held decision
+and moves a search source in series with the step source. With one clock a
+step, sa_delay at tt read the same trip points and delay in 36 CPU s against
+102 s, and sa_regeneration 226 against 267 s. That version read the lower
+trip point at ss_cold 2.9 mV low, because half a clock leaves about 3% of each
+step on the core input there, and sa_regeneration failed (CI run of f6eef08,
+doc/design_notes.rst). Each step now takes two clocks: sa_delay then took
+53 CPU s a run at tt and ss_cold (two side by side) and read 83.001 and
+-81.619 mV at tt and 82.511 and -82.055 mV at ss_cold, against 83.00 and
+-81.62, and 82.60 and -82.06 mV before.
+
+sa_offset tried the same search and went back to its ramps, whose evenly
+spaced inputs its estimator needs (doc/design_notes.rst). With one clock a
+step it took 11.0 CPU s a sample at tt against 24.9 s.
 
 Truncation tolerance under the test logic
 -----------------------------------------

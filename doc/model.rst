@@ -118,7 +118,85 @@ of full scale (``mean_gap_pct``). It shares no result with the track bench.
 Results
 -------
 
-RESULTS
+The parameters below are those of the agree bench, without mismatch, and the
+figures those of the model bench's five mismatch samples, all from the CI run
+of 06eeb03 (block runs on the extracted quantizer core and the other blocks'
+schematics).
+
+.. list-table:: Parameters without mismatch (agree bench, CI run of 06eeb03)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - int1_input_ohm, int1_cap_f
+     - 60.0 kohm, 1.279 pF
+     - 65.4 kohm, 1.437 pF
+     - 55.1 kohm, 1.130 pF
+   * - ota1_dc_gain, ota1_gbw_hz
+     - 1083, 172 MHz
+     - 1176, 340 MHz
+     - 609, 130 MHz
+   * - ota1_swing_v (differential)
+     - 1.77 V
+     - 1.42 V
+     - 1.94 V
+   * - DAC1 element to VREFP, to VREFN
+     - 120.29, 120.10 kohm
+     - 131.02, 130.80 kohm
+     - 110.52, 110.38 kohm
+   * - quantizer_tau_s
+     - 1.61 ns
+     - 2.20 ns
+     - 1.46 ns
+   * - dac_delay_s
+     - 2.11 ns
+     - 3.00 ns
+     - 1.63 ns
+   * - decision_delay_s
+     - 1.13 ns
+     - 1.50 ns
+     - 1.03 ns
+   * - upper_trip_v, lower_trip_v
+     - 82.96, -81.57 mV
+     - 82.63, -82.08 mV
+     - 83.49, -81.50 mV
+   * - input_noise_v_per_rthz (estimate from .noise)
+     - 70.1 nV/rtHz
+     - 63.7 nV/rtHz
+     - 78.7 nV/rtHz
+
+.. list-table:: Model figures, five mismatch samples a corner (model bench, CI run of 06eeb03)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR at -3 dBFS (dB)
+     - 74.3 to 75.9
+     - 68.4 to 71.8
+     - 72.6 to 73.8
+   * - HD2, HD3 at the first sample (dBc)
+     - -95.4, -79.8
+     - -88.6, -69.4
+     - -99.1, -77.8
+   * - Clocks to settle after test mode, after 100 clocks at 1.2 FS (first sample)
+     - 0, 17
+     - 0, 16
+     - 0, 15
+   * - Mean-output gap to the transistors (agree, % FS)
+     - 0.39
+     - 0.39
+     - 0.39
+
+The gap is one code of the 256-clock mean, the transistors' tracking error
+itself; the model's means sit on the input levels. ss_cold reads the lowest
+SNDR, through HD3, where the slower integrators and the 3.0 ns DAC delay
+leave the loop furthest from the delays that the compensation was fitted to
+(doc/design_review.rst, cases 30 and 31). One run of the model bench took
+36 s on average in that CI run, 6 to 8 CPU s of it the 65536-clock record.
 
 Tests
 -----

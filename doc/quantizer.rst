@@ -184,7 +184,7 @@ both comparators and both signs. sa_regeneration bisects onto each
 comparator's metastable point after a decision of 1 and of 0, times the
 decision at 1 mV, 10 uV and 1 uV on either side of it, and fits the
 regeneration time constant to their slope. Every figure below is on the
-extracted core and comes from the CI run of ``make check`` on c5cbbb8:
+extracted core and comes from the CI run of ``make check`` on 06eeb03:
 sa_offset from signoff/puffer.toml (merged extraction), the rest from
 signoff/qcore.toml (signoff's extraction), which alone has ss_hot (ss, 1.62 V,
 125 C, res and cap low). signoff/puffer.toml's sa_delay read within 0.02 ns
@@ -210,13 +210,13 @@ of these delays at its three corners.
      - 1.13
      - 1.52
      - 1.03
-     - 1.59
+     - 1.60
    * - Nominal trip points (mV)
      - sa_delay
      - 83.00, -81.62
-     - 82.60, -82.06
-     - 83.51, -81.51
-     - 84.90, -80.23
+     - 82.51, -82.05
+     - 83.41, -81.51
+     - 85.00, -80.33
    * - Decision time at 1 mV, 10 uV and 1 uV (ns)
      - sa_regeneration
      - 1.15, 1.64, 1.89
@@ -265,7 +265,7 @@ counts on the whole modulator.
 Open points
 -----------
 
-- The lower trip point at ss_hot sits 3.1 mV inside its threshold, past the
+- The lower trip point at ss_hot sits 3.0 mV inside its threshold, past the
   2 mV aim (pending list, quantizer_trip_points). The other trip points of
   the redrawn core lie within 1.8 mV.
 - The supply current of qcore has not been measured on its own.

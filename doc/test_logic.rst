@@ -104,4 +104,15 @@ falling edge, because the DAC retiming flip-flops take it through the hold
 gating on clkb.
 
 ``tests/faults/short_count_window.patch`` is the planted logic fault: a count
-window of 255 clocks. The logic bench reports 8 failed checks with it.
+window of 255 clocks. In the CI run of 06eeb03 the logic bench reported 8
+failed checks with it, and 0 without it.
+
+Leaving test mode
+-----------------
+
+``make testmode-exit`` runs the whole modulator on transistors at tt through
+40 clocks of test mode and 560 clocks after it at a DC input of 0.25 FS. On
+06eeb03 (extracted core) the mean of the 256 codes from the fall of test_en
+read 0.2461, within 1% of full scale at once, so its recovery figure is 0
+clocks, the same as the model's at every corner (``doc/model.rst``).
+

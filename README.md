@@ -22,71 +22,45 @@ the quantizer and counts each comparator's ones over 256 clocks.
 
 ## Results
 
-Every figure below comes from the CI run of `make check` on a clean clone of
-commit c5cbbb8 (`signoff run` on `signoff/qcore.toml` and `signoff/puffer.toml`),
-by the bench named in the first column, except the sine records at ss_cold,
-ff_hot and ss_hot_lowrc, which `make sine-corners` made on the same commit
-(`doc/corners.rst`). Rows marked extracted simulate the drawn quantizer core
-as Magic extracts it (flattened, capacitance only; in `signoff/puffer.toml`
-with the halves of each pair merged, see `doc/qcore_layout.rst`) with the
-other blocks as schematics, and the rest simulate schematics with junction
-areas and estimated wire loads. Since the drawn core is part of the
-modulator, the modulator rows (sine, track, testmode, decision_path,
-reset_release) run on the extracted core too. Offsets are the sigma of 30
-fixed-seed mismatch samples. ss_hot is ss at 1.62 V and 125 C with
-resistors and capacitors low, a corner of `signoff/qcore.toml` alone.
-Nothing here comes from the real-number model, which is not built yet.
+Both sign-off configurations end in `SIGNOFF PASS` in the CI run of
+`make check` on a clean clone of commit 06eeb03 (26 of 26 rows and 3 of 3
+planted faults in `signoff/puffer.toml`, 4 of 4 rows and the layout fault in
+`signoff/qcore.toml`). `doc/datasheet.rst` holds every row with its figure at
+each corner, its margin and its source, and the curves, area and power. The
+main figures of that run:
 
-| Figure (bench) | Limit | tt | ss_cold | ff_hot | ss_hot | Source |
-|---|---|---|---|---|---|---|
-| SNDR of a 2048-clock record at -3 dBFS, dB (sine) | at least 62, tt | 75.7 | 74.0 | 76.0 | 68.9 (ss_hot_lowrc) | extracted |
-| Power, mW (sine) | at most 5.5, tt | 2.28 | 2.00 | 2.70 |  | extracted |
-| DC tracking error, % FS (track) | at most 1 | 0 | 0 | 0.39 |  | extracted |
-| Integrator headroom to a rail, mV (track) | at least 250 | 682 | 539 | 660 |  | extracted |
-| Upper offset sigma, mV (sa_offset) | at most 6 | 4.27 | 4.06 | 4.74 | | extracted |
-| Lower offset sigma, mV (sa_offset) | at most 6 | 3.83 | 3.61 | 4.37 | | extracted |
-| Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | 1.13 | 1.52 | 1.03 | 1.59 | extracted |
-| Decision delay at 5 mV, ns (sa_delay, signoff/puffer.toml) | at most 3 | 1.13 | 1.51 | 1.03 |  | extracted, merged |
-| OTA1 DC gain with its loads, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.5 |  | schematic |
-| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 |  | schematic |
-| Integrator 1 CMFB phase margin, deg (int1_loop) | at least 45 | 79.6 | 89.1 | 72.3 |  | schematic |
-| Integrator 2 phase margin, deg (int2_loop) | at least 45 | 85.6 | 95.8 | 75.9 |  | schematic |
-| Integrator 2 CMFB phase margin, deg (int2_loop) | at least 45 | 80.3 | 89.8 | 73.1 |  | schematic |
-| OTA output common-mode error after start-up, mV (startup) | at most 20 | 0.52 | 0.55 | 0.34 |  | schematic |
-| Test-mode count 2 mV above each trip point (testmode) | at least 256 | 256 | 256 | 256 |  | extracted |
-| Test-mode count 2 mV below each trip point (testmode) | at most 0 | 0 | 0 | 0 |  | extracted |
-| test_mux on-resistance at 0.9 V, ohm (testmode) | at most 10 k | 550 | 4480 | 328 |  | schematic |
-| int_reset on-resistance at 0.9 V, ohm (testmode) | at most 6 k | 812 | 4140 | 500 |  | schematic |
-| Clocks whose DAC and output codes differ (decision_path, project row) | 0 | 0 | 0 | 0 | 0 (ss_hot_lowrc, whole sweep on 7a70740) | extracted |
-| Element nodes mid-swing 1 ns after clkb (decision_path, project row) | 0 | 0 | 0 | 0 | 0 (ss_hot_lowrc, whole sweep on 7a70740) | extracted |
-| Setup slack of the flip-flop masters, ns (decision_path, project row) | at least 0 | 0.80 | 0.90 | 0.51 | | extracted |
-| Clocks whose codes differ after the reset release (reset_release, project row) | 0 | 0 | 0 | 0 |  | extracted |
-| Regeneration runs with both SR latch inputs low (sa_regeneration, project row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Regeneration runs undecided at clk fall (sa_regeneration, project row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| qcore DRC, LVS (signoff/qcore.toml) | clean, matched | clean, matched | | | | layout |
-| qcore area, um² (signoff/qcore.toml) | none | 8968 | | | | layout |
-| Model SNDR, model agreement, logic bench and flow | see the specification | not built yet | | | | |
+| Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SNDR at -3 dBFS, five mismatch samples, dB (model) | at least 62 | 74.3 to 75.9 | 68.4 to 71.8 | 72.6 to 73.8 | model |
+| Model against transistors, % FS (agree) | at most 1 | 0.39 | 0.39 | 0.39 | model, extracted |
+| Offset sigma upper, lower, mV (sa_offset) | at most 6 | 4.27, 3.83 | 4.06, 3.61 | 4.74, 4.37 | extracted |
+| Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | 1.13 | 1.52 | 1.03 | extracted |
+| OTA1 DC gain, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.5 | schematic |
+| Integrator 1 phase margin, deg (int1_loop) | at least 55 | 80.7 | 85.2 | 70.3 | schematic |
+| Test-mode counts above and below (testmode) | 256 and 0 | 256, 0 | 256, 0 | 256, 0 | extracted |
+| Power, mW (sine) | at most 5.5 | 2.28 | | | extracted |
+| SNDR of a 2048-clock transistor record, dB (sine) | at least 62 | 79.9 | | | extracted |
+| DC tracking error, % FS (track) | at most 1 | 0.39 | 0.39 | 0.39 | extracted |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
+| Setup and hold slack, 5% derate, ns; route violations (flow) | at least 0; 0 | 0.313, 0.109; 0 | | | routed |
 
-The tt sine record reads HD2 at -80.4 dBc and HD3 at -76.1 dBc, and its latest decision came 1.59 ns after clk. One record's SNDR
-scatters by about 2 dB between runs from the same sources (`doc/cpu_time.rst`).
-It holds no device noise, because ngspice's devices are silent in transient,
-so its SNDR is that of quantization and distortion alone. The trip points of
-the extracted core sit at 83.00 and -81.62 mV (tt), 82.60 and -82.06 mV
-(ss_cold), 83.51 and -81.51 mV (ff_hot) and 84.90 and -80.23 mV (ss_hot)
-against the ladder's 83.3 mV (sa_delay in `signoff/qcore.toml`); the lower
-one at ss_hot, 3.1 mV inside, stands on the pending list. The crossed sine record at ss_hot_lowrc misses
-the 72 dB aim by 3.1 dB and stands on the pending list; no decision in the
-three slow and fast records came later than 2.5 ns, and the whole decision-path sweep on 7a70740,
-with the former chain, found no split clock at any of its four corners
-(`doc/corners.rst`). A tracking
-error of 0.39% FS is one code of the 256-clock mean.
+At ss, 1.62 V, 125 C (signoff/qcore.toml alone) the decision delay reads
+1.60 ns. The stretch row, 68 dB on the model, reads 68.4 dB at its worst
+sample (ss_cold) and is printed only. The transistor sine record holds no
+device noise, because ngspice's devices are silent in transient, and its SNDR
+scatters by a few dB between runs; the model carries the first integrator's
+input noise as an estimate from .noise. "Extracted" means the drawn quantizer
+core as Magic extracts it, with every other block a schematic with junction
+areas and estimated wire loads. The crossed corners and the transistor sine at
+both extremes stay outside CI and are kept in `doc/corners.rst`.
 
-The spectrum of the tt sine record of that CI run (`make sine` writes it again):
+The spectrum of the tt sine record of the CI run of c5cbbb8 (`make sine` writes
+it again):
 
 ![Spectrum of the sine bench at tt](doc/spectrum.png)
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. Every row that is not met
-or not built yet stands in `signoff/pending` with its reason.
+Only `SIGNOFF PASS` from `signoff run` is signed off. Every row or item that
+is not met stands in `signoff/pending` with its reason.
 
 ## Quick start
 
@@ -103,9 +77,9 @@ Run these two commands from the project root:
 | `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
-On eight cores the whole of `.ci/run` took 45.2 minutes and 250 CPU-minutes
-in the CI run of c5cbbb8 (`doc/cpu_time.rst`); on two cores expect about two
-hours, which is more than CI may take (pending list).
+On eight cores the whole of `.ci/run` took 53.4 minutes and 267 CPU-minutes
+in the CI run of 06eeb03 (`doc/cpu_time.rst`); on two cores expect well over
+two hours, which is more than CI may take (pending list).
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
