@@ -5,8 +5,8 @@ Before any circuit was designed, the plan was read against the requirements
 with hand calculations and short behavioural runs of the loop. No circuit was
 simulated in that round. A second reading of the plan added case 8. The table keeps each
 failing case, its severity, the fix that the design carries and the test or run
-that now covers it. A case whose run is not built yet says so and stands on
-the pending list (signoff/pending).
+that now covers it. A case that is still open stands on the pending list
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ the pending list (signoff/pending).
        150 kHz so that their harmonics fall in band.
      - tests/test_loop.py: pulse response within 1% for n = 1 to 8, the
        ideal K0 shown to miss, and behavioural runs at integrator gains 0.76
-       and 1.32 with tones at 81 and 147 kHz over 65536 clocks. The model
-       row at every corner is not built yet (pending).
+       and 1.32 with tones at 81 and 147 kHz over 65536 clocks; the model
+       bench's sndr row at every corner and sample.
    * - 2
      - Switches that pass 0.9 V (test_mux, int_reset) made of standard
        devices are nearly off at ss_cold, so the quantizer input settles
@@ -41,16 +41,16 @@ the pending list (signoff/pending).
      - major
      - Both use nfet_01v8_lvt and pfet_01v8_lvt, sized for at most
        10 kohm (mux) and 6 kohm (reset) at ss_cold.
-     - The testmode bench prints both on-resistances at each corner. The
-       model's quantizer-input step and the transistor sine at ss_cold are
-       not built yet (pending).
+     - The testmode bench prints both on-resistances at each corner; the
+       model's quantizer-input step (quantizer_tau_s) at every corner, and
+       ``make sine-corners`` at ss_cold.
    * - 3
      - A fixed DAC1 element pair for code 0 turns element mismatch into
        second harmonic (about -62 dBc for a 0.7 um element at 2.5 sigma).
      - major
      - dac_rotate alternates the element pair at each code-0 decision.
-     - The sine bench prints hd2_dbc. The model's five mismatch samples
-       with HD2 are not built yet (pending).
+     - The sine bench prints hd2_dbc, and the model bench HD2 at five
+       mismatch samples a corner.
    * - 4
      - The lower comparator marked code -1, so its count above its trip
        point read 0, the opposite of the test-mode rows.
@@ -58,7 +58,7 @@ the pending list (signoff/pending).
      - Both comparators output 1 when q lies above their threshold, a
        thermometer code.
      - testmode at both trip points (ones_above, ones_below);
-       tests/test_testmode.py. logic_bench is not built yet (pending).
+       tests/test_testmode.py; logic_bench.
    * - 5
      - The kit lumps a poly resistor's capacitance into two halves, so a
        long element shows no line delay in simulation and loads the virtual
@@ -67,15 +67,15 @@ the pending list (signoff/pending).
      - DAC2, compensation and summer elements are 0.35 um wide, and every
        loop resistor is four series segments.
      - The segments stand in the integrator and quantizer levels
-       (build/loop/values.spice). The model's clkb-to-DAC-current run is not
-       built yet (pending).
+       (build/loop/values.spice); the model's clkb-to-DAC-current run
+       (dac_delay_s) at every corner.
    * - 6
      - A DAC1 switch in series with its 120 kohm element adds gain error,
        and the 256-clock mean already truncates by up to one count.
      - minor
      - The dac_switch on-resistance is held under 480 ohm at every corner.
-     - track at every corner (dc_tracking). The model's DC run of element
-       and switch is not built yet (pending).
+     - track at every corner (dc_tracking); the model's DC run of each
+       element with its switch at every corner and sample.
    * - 7
      - The CPU table left out the planted faults, the analog configuration
        of qcore and the length of a test-mode run.
@@ -159,7 +159,7 @@ These cases came from that reading. Each names the run that now covers it.
        estimate, since ngspice has no periodic noise analysis.
      - checked, no fault
      - None.
-     - The model's .noise block run, which is not built yet (pending).
+     - The model's .noise block run at every corner and sample.
    * - 14
      - No run crossed the corners.
      - major
@@ -195,7 +195,7 @@ These cases came from that reading. Each names the run that now covers it.
        sine-corners``). Its ss_cold record read 73.2 dB on signoff's
        extraction and 56.0 dB on the merged one, through the split decision
        of case 16, not the loop.
-     - doc/corners.rst. The model's SNDR row is not built yet (pending).
+     - doc/corners.rst; the model bench's sndr row.
 
 Decision capture and the slow corners
 -------------------------------------
@@ -257,8 +257,8 @@ doc/corners.rst.
      - loop_open is set at once when rst_n falls and cleared by a flip-flop
        on a rising edge of clk.
      - reset_release at tt, ss_cold and ff_hot (row reset_split_clocks);
-       tests/test_test_logic.py. Random release phases in the Icarus reset
-       test are not built yet (pending, logic_reset).
+       tests/test_test_logic.py; logic_reset and logic_bench. The release
+       of rst_n is now synchronised (case 29).
    * - 22
      - In the first plan D was shorter than the longest drive path (held
        decision to DAC1's master 1.19 ns at ss_cold).
