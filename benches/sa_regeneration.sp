@@ -65,7 +65,8 @@ set num_threads=1
 let half = $&vsupply / 2
 let failures = 0
 
-* Keep only what the measures read, so that every run stays in memory for the latch check at the end
+* Keep only what the measures read, so that the runs stay in memory for the latch check at the end
+* ngspice drops this list at the first alterparam and reset, so the metastable runs keep every vector.
 save clk upper_held lower_held xquant.qp xquant.qn
 + xquant.xq.upper_set_b xquant.xq.upper_reset_b xquant.xq.lower_set_b xquant.xq.lower_reset_b
 set run_plots = ( )

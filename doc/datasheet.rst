@@ -407,7 +407,9 @@ build/ci_run_06eeb03/spec``, with that run's folders linked there), and
 .. figure:: dc_transfer.png
 
    DC transfer of the model at tt with the agree bench's parameters, 512
-   clocks a level. One code in 512 clocks moves the mean by 0.2% FS.
+   clocks a level. One code in 512 clocks moves the mean by 0.2% FS. At
+   +-1 FS the mean code is exactly +-1, so the plot cannot show where the
+   integrators begin to saturate.
 
 .. figure:: offset_histogram.png
 

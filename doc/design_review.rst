@@ -346,3 +346,14 @@ doc/corners.rst.
      - Accepted: the integrators are reset again at once, and 32 settling
        clocks come before any count.
      - logic_bench (re-entry and reset inside a frame).
+   * - 33
+     - The loop design treats each OTA as a lag alone and leaves out the
+       gain that an active-RC integrator loses with a finite-bandwidth OTA,
+       about 4% for the first integrator and 8% for the second near
+       100 MHz; with a 99.5 MHz OTA the model's pulse response reads 10 to
+       12% below the behavioural one.
+     - minor
+     - Not refitted: the model takes each OTA's measured gain and
+       bandwidth at every corner and sample, and reads 68.4 dB at its worst
+       sample against 62.
+     - The model bench's sndr row.

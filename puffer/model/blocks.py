@@ -235,8 +235,9 @@ def noise_density(frequency, output_noise, gain_frequency, gain, band):
 
     output_noise is the output density of .noise and gain the signal gain to the
     same output, on its own frequencies and interpolated on log-log axes. The
-    power density is integrated against log frequency, which is exact for white
-    and for 1/f noise between points.
+    power density is integrated against log frequency, which is exact for 1/f
+    noise between points and reads white noise about 0.05% high at 20 points a
+    decade.
     """
     frequency = np.asarray(frequency, dtype=float)
     output_noise = np.asarray(output_noise, dtype=float)
