@@ -79,7 +79,10 @@ The sine run started 15 minutes in, after the model, agree and sa_offset
 runs, whose rows come first in the specification (folder times of the run),
 and ended 2 minutes before the whole run. On two
 cores the 267 CPU-minutes would take well over two hours, past what CI has,
-so both CPU bars stay on the pending list.
+so both CPU bars stay on the pending list. The CI run of d152640, which
+changed only documents and comments, took 57 minutes 35 seconds and 265.6
+CPU-minutes (15746 s user and 192 s system) and ended in SIGNOFF PASS on both
+configurations; its sine run started 14 minutes in and took 38 minutes.
 
 What changed since the CI run of c5cbbb8 (45.2 minutes, 250.0 CPU-minutes):
 the model (15 runs and 15 more for its fault), the agree bench (three

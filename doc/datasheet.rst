@@ -126,7 +126,10 @@ Performance
 
 Every figure below comes from one whole ``.ci/run`` on a clean clone of
 commit 06eeb03 (``signoff run`` on ``signoff/puffer.toml`` and
-``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. Each row holds at
+``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. The CI run of
+d152640, which changed only documents and comments, passed too; its figures
+differ by at most a code of the 256-clock means, 4 mV of headroom and the
+transistor SNDR (74.4 dB). Each row holds at
 every corner it names: tt is typical at 1.8 V and 27 C, ss_cold slow at
 1.62 V and -40 C with high RC, ff_hot fast at 1.98 V and 125 C with low RC.
 The margin is the distance of the worst figure from its limit. "Extracted"
@@ -355,7 +358,7 @@ extracted_core_label).
 
 The transistor sine record at tt read HD2 at -84.9 dBc and HD3 at -80.1 dBc.
 Its SNDR scatters by a few dB between runs from the same sources (75.7 dB in
-the CI run of c5cbbb8), and it holds no device noise, because ngspice's
+the CI run of c5cbbb8, 74.4 dB in that of d152640), and it holds no device noise, because ngspice's
 devices are silent in transient. The model at the first sample of each corner
 read HD2 at -95.4, -88.6 and -99.1 dBc and HD3 at -79.8, -69.4 and -77.8 dBc
 (tt, ss_cold, ff_hot). The trip points of the extracted core read 83.00 and

@@ -22,12 +22,14 @@ the quantizer and counts each comparator's ones over 256 clocks.
 
 ## Results
 
-Both sign-off configurations end in `SIGNOFF PASS` in the CI run of
-`make check` on a clean clone of commit 06eeb03 (26 of 26 rows and 3 of 3
-planted faults in `signoff/puffer.toml`, 4 of 4 rows and the layout fault in
-`signoff/qcore.toml`). `doc/datasheet.rst` holds every row with its figure at
+Both sign-off configurations end in `SIGNOFF PASS` in the CI runs of
+`make check` on clean clones of commits 06eeb03 and d152640 (the latter
+changed only documents and comments): 26 of 26 rows and 3 of 3 planted
+faults in `signoff/puffer.toml`, 4 of 4 rows and the layout fault in
+`signoff/qcore.toml`. `doc/datasheet.rst` holds every row with its figure at
 each corner, its margin and its source, and the curves, area and power. The
-main figures of that run:
+main figures of the run of 06eeb03 (the transistor SNDR read 74.4 dB in the
+later run):
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
