@@ -84,6 +84,13 @@ changed only documents and comments, took 57 minutes 35 seconds and 265.6
 CPU-minutes (15746 s user and 192 s system) and ended in SIGNOFF PASS on both
 configurations; its sine run started 14 minutes in and took 38 minutes.
 
+One modulator clock cost about 0.93 s in the CI run of 06eeb03: the sine run
+spanned 1968 s of wall time for its 2113 clocks (64 settling, 2048 recorded
+and one more) with up to seven other runs beside it, and about 1.08 s in that
+of d152640 (about 2280 s). Both are wall time of a single-threaded run beside
+others, so they bound its CPU time from above; the present design was not
+timed alone.
+
 What changed since the CI run of c5cbbb8 (45.2 minutes, 250.0 CPU-minutes):
 the model (15 runs and 15 more for its fault), the agree bench (three
 transistor runs of the tracking deck, as long as the track bench's), the
