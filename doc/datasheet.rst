@@ -108,12 +108,14 @@ Timing
    * - Quantizer decision
      - rising edge of clk
    * - Decision delay at 5 mV overdrive
-     - 1.13 ns at tt, 1.60 ns at ss, 1.62 V, 125 C (limit 3 ns)
+     - 1.13 ns at tt, 1.60 ns at ss, 1.62 V, 125 C (limit 3 ns; sa_delay in
+       signoff/qcore.toml, CI run of 06eeb03, extracted)
    * - Capture and retiming of the decision (clkb)
      - 1.1 to 2.0 ns after clk falls, at ff_hot and ss_cold (retiming clock
-       D, decision-path bench)
+       D, decision-path bench, CI run of c5cbbb8, extracted)
    * - DAC1 element current at half its step
-     - 2.11 ns after clk falls at tt, 1.63 ns at ff_hot, 3.00 ns at ss_cold (model block runs)
+     - 2.11 ns after clk falls at tt, 1.63 ns at ff_hot, 3.00 ns at ss_cold (the
+       model's block runs in the agree bench, CI run of 06eeb03, extracted core)
    * - upper, lower change
      - after clkb rises; sample them on the rising edge of clk
    * - tdo, tvalid change
