@@ -84,6 +84,14 @@ changed only documents and comments, took 57 minutes 35 seconds and 265.6
 CPU-minutes (15746 s user and 192 s system) and ended in SIGNOFF PASS on both
 configurations; its sine run started 14 minutes in and took 38 minutes.
 
+The CI run of 3c73e57, the same design with only documents changed, took
+34 minutes 33 seconds and 179.9 CPU-minutes (10650 s user and 143 s system)
+and ended in SIGNOFF PASS on both configurations. Its sine run started 12
+minutes in and took 1133 s of wall time, 0.54 s a modulator clock, against
+1968 s in the run of 06eeb03. Nothing in the decks changed between them, so
+the machine itself ran this one faster; the same project's whole run has
+spread from 34.5 to 57.6 minutes on this machine.
+
 One modulator clock cost about 0.93 s in the CI run of 06eeb03: the sine run
 spanned 1968 s of wall time for its 2113 clocks (64 settling, 2048 recorded
 and one more) with up to seven other runs beside it, and about 1.08 s in that
