@@ -3,7 +3,10 @@ Integrator start-up after a supply ramp
 .include spice/integrator.spice
 .csparam vsupply={vdd}
 
-* both integrators, reset released, first driving the second
+* Ramp time, whether rst follows the supply up, and when rst falls
+.param ramp=1u held=1 release=5u
+
+* both integrators, first driving the second
 xint1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 x1p x1n vcm ibias1 rst vdd1 vss integrator1
 xint2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 x2p x2n vcm ibias2 rst vdd2 vss integrator2
 
@@ -36,12 +39,12 @@ vinput input 0 0.9
 rinputp input inp 50
 rinputn input inn 50
 
-* reset released
-vreset resetsource 0 0
+* Hold rst with the supply as loop_open does while rst_n is low, then release it with a 1 ns edge
+vreset resetsource 0 pwl(0 0 {ramp} {held*vdd} {release} {held*vdd} {release+1n} 0)
 rreset resetsource rst 50
 
 * supply ramp, references and bias
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vsense1 vdd vdd1 0
 vsense2 vdd vdd2 0
 vground vss 0 0
@@ -62,20 +65,64 @@ rbias2 vdd ibias2 10meg
 .control
 set num_threads=1
 save x1p x1n x2p x2n vcm vsense1#branch vsense2#branch
-* start from an unpowered circuit
+
+* Hold reset through a 1 us ramp, then release it at 5 us
+* Each run starts from an unpowered circuit.
+tran 2n 9u uic
+let offset1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
+let offset2 = (v(x2p) + v(x2n)) / 2 - v(vcm)
+meas tran held_fast1 find offset1 at=5u
+meas tran held_fast2 find offset2 at=5u
+meas tran released1 find offset1 at=9u
+meas tran released2 find offset2 at=9u
+
+* Keep the figures as variables, because the next run starts a new plot
+set held_fast_ota1 = $&held_fast1
+set held_fast_ota2 = $&held_fast2
+set released_ota1 = $&released1
+set released_ota2 = $&released2
+
+* Hold reset through a 100 us ramp
+alterparam ramp=100u
+alterparam release=110u
+reset
+tran 20n 104u uic
+let offset1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
+let offset2 = (v(x2p) + v(x2n)) / 2 - v(vcm)
+meas tran held_slow1 find offset1 at=104u
+meas tran held_slow2 find offset2 at=104u
+
+* Keep the figures
+set held_slow_ota1 = $&held_slow1
+set held_slow_ota2 = $&held_slow2
+
+* Keep reset low through a 1 us ramp
+alterparam ramp=1u
+alterparam held=0
+reset
 tran 2n 5u uic
 let offset1 = (v(x1p) + v(x1n)) / 2 - v(vcm)
 let offset2 = (v(x2p) + v(x2n)) / 2 - v(vcm)
-meas tran cm1 find offset1 at=5u
-meas tran cm2 find offset2 at=5u
+meas tran low1 find offset1 at=5u
+meas tran low2 find offset2 at=5u
 
-* take the worse of the two OTAs
-let error1 = abs(cm1)
-let error2 = abs(cm2)
-let cm_error_mv = 1000 * error1
-if error2 > error1
-  let cm_error_mv = 1000 * error2
-end
+* Print the worse OTA of each case, in mV, 4 us after its ramp or release
+compose held_fast values ($held_fast_ota1) ($held_fast_ota2)
+compose held_slow values ($held_slow_ota1) ($held_slow_ota2)
+compose released values ($released_ota1) ($released_ota2)
+compose reset_low values ($&low1) ($&low2)
+let held_fast_mv = 1000 * vecmax(abs(held_fast))
+let held_slow_mv = 1000 * vecmax(abs(held_slow))
+let released_mv = 1000 * vecmax(abs(released))
+let reset_low_mv = 1000 * vecmax(abs(reset_low))
+echo "held_fast_mv = $&held_fast_mv"
+echo "held_slow_mv = $&held_slow_mv"
+echo "released_mv = $&released_mv"
+echo "reset_low_mv = $&reset_low_mv"
+
+* Take the worst case
+compose cases values ($&held_fast_mv) ($&held_slow_mv) ($&released_mv) ($&reset_low_mv)
+let cm_error_mv = vecmax(cases)
 echo "cm_error_mv = $&cm_error_mv"
 
 * idle supply current of each integrator, OTA and reset switch, bias input excluded
