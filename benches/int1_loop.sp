@@ -5,7 +5,7 @@ First integrator loop gain, differential and common mode
 
 * first integrator, opened at the OTA outputs
 xota1 vg1p vg1n ota1p ota1n vcm ibias1 vdd vss cm1sense cm1gate ota
-xnetwork1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 vg1p vg1n x1p x1n rst vdd vss integrator1_network
+xnetwork1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 vg1p vg1n x1p x1n rst vcm vdd vss integrator1_network
 
 * loop probes, positive side on the network
 vprobep x1p ota1p dc 0 ac 1
@@ -49,7 +49,7 @@ vinput input 0 0.9
 rinputp input inp 50
 rinputn input inn 50
 
-* reset released
+* reset, released or held by the control section
 vreset resetsource 0 0
 rreset resetsource rst 50
 
@@ -74,40 +74,57 @@ rbias2 vdd ibias2 10meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let output_cm = (v(x1p) + v(x1n)) / 2
-print output_cm v(x2p) v(x2n)
 
-* differential loop, voltage then current injection (Tian)
-ac dec 20 1k 10g
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-ac dec 20 1k 10g
-let injected = ac1.v(ota1p) - ac1.v(ota1n)
-let returned = ac1.v(x1p) - ac1.v(x1n)
-let voltage_ratio = -injected / returned
-let probe_current = i(vprobep) - i(vproben)
-let current_ratio = -(2 + probe_current) / probe_current
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_real = real(loop)
-let loop_imag = imag(loop)
-wrdata loopgain_differential.txt loop_real loop_imag
+* Run every loop with the integrators running, then held in reset
+foreach held 0 1
+  set state = running
+  if $held
+    set state = reset
+  end
+  alter @vreset[dc] = $held * vsupply
+  op
+  let output_cm = (v(x1p) + v(x1n)) / 2
+  print output_cm v(x2p) v(x2n)
 
-* common-mode feedback loop, voltage then current injection (Tian)
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobecm[acmag]=1
-ac dec 20 1k 10g
-alter @vprobecm[acmag]=0
-alter @iprobecm[acmag]=1
-ac dec 20 1k 10g
-let voltage_ratio = -ac3.v(cm1sense) / ac3.v(cm1gate)
-let current_ratio = -(1 + i(vprobecm)) / i(vprobecm)
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_real = real(loop)
-let loop_imag = imag(loop)
-wrdata loopgain_common.txt loop_real loop_imag
+  * differential loop, voltage then current injection (Tian)
+  alter @vprobep[acmag]=1
+  alter @vproben[acmag]=1
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=0
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @vprobep[acmag]=0
+  alter @vproben[acmag]=0
+  alter @iprobep[acmag]=1
+  alter @iproben[acmag]=1
+  ac dec 20 1k 10g
+  let injected = {$voltage_plot}.v(ota1p) - {$voltage_plot}.v(ota1n)
+  let returned = {$voltage_plot}.v(x1p) - {$voltage_plot}.v(x1n)
+  let voltage_ratio = -injected / returned
+  let probe_current = i(vprobep) - i(vproben)
+  let current_ratio = -(2 + probe_current) / probe_current
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_real = real(loop)
+  let loop_imag = imag(loop)
+  wrdata loopgain_differential_{$state}.txt loop_real loop_imag
+
+  * common-mode feedback loop, voltage then current injection (Tian)
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=1
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=1
+  ac dec 20 1k 10g
+  let voltage_ratio = -{$voltage_plot}.v(cm1sense) / {$voltage_plot}.v(cm1gate)
+  let current_ratio = -(1 + i(vprobecm)) / i(vprobecm)
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_real = real(loop)
+  let loop_imag = imag(loop)
+  wrdata loopgain_common_{$state}.txt loop_real loop_imag
+end
 .endc
 .end

@@ -8,7 +8,7 @@ xint1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 x1p x1n vcm ibias1 rst vdd vss integra
 
 * second integrator, opened at the OTA outputs
 xota2 vg2p vg2n ota2p ota2n vcm ibias2 vdd vss cm2sense cm2gate ota
-xnetwork2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 vg2p vg2n x2p x2n rst vdd vss integrator2_network
+xnetwork2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 vg2p vg2n x2p x2n rst vcm vdd vss integrator2_network
 
 * loop probes, positive side on the network
 vprobep x2p ota2p dc 0 ac 1
@@ -51,7 +51,7 @@ vinput input 0 0.9
 rinputp input inp 50
 rinputn input inn 50
 
-* reset released
+* reset, released or held by the control section
 vreset resetsource 0 0
 rreset resetsource rst 50
 
@@ -76,40 +76,57 @@ rbias2 vdd ibias2 10meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let output_cm = (v(x2p) + v(x2n)) / 2
-print output_cm v(x1p) v(x1n)
 
-* differential loop, voltage then current injection (Tian)
-ac dec 20 1k 10g
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-ac dec 20 1k 10g
-let injected = ac1.v(ota2p) - ac1.v(ota2n)
-let returned = ac1.v(x2p) - ac1.v(x2n)
-let voltage_ratio = -injected / returned
-let probe_current = i(vprobep) - i(vproben)
-let current_ratio = -(2 + probe_current) / probe_current
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_real = real(loop)
-let loop_imag = imag(loop)
-wrdata loopgain_differential.txt loop_real loop_imag
+* Run every loop with the integrators running, then held in reset
+foreach held 0 1
+  set state = running
+  if $held
+    set state = reset
+  end
+  alter @vreset[dc] = $held * vsupply
+  op
+  let output_cm = (v(x2p) + v(x2n)) / 2
+  print output_cm v(x1p) v(x1n)
 
-* common-mode feedback loop, voltage then current injection (Tian)
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobecm[acmag]=1
-ac dec 20 1k 10g
-alter @vprobecm[acmag]=0
-alter @iprobecm[acmag]=1
-ac dec 20 1k 10g
-let voltage_ratio = -ac3.v(cm2sense) / ac3.v(cm2gate)
-let current_ratio = -(1 + i(vprobecm)) / i(vprobecm)
-let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-let loop_real = real(loop)
-let loop_imag = imag(loop)
-wrdata loopgain_common.txt loop_real loop_imag
+  * differential loop, voltage then current injection (Tian)
+  alter @vprobep[acmag]=1
+  alter @vproben[acmag]=1
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=0
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @vprobep[acmag]=0
+  alter @vproben[acmag]=0
+  alter @iprobep[acmag]=1
+  alter @iproben[acmag]=1
+  ac dec 20 1k 10g
+  let injected = {$voltage_plot}.v(ota2p) - {$voltage_plot}.v(ota2n)
+  let returned = {$voltage_plot}.v(x2p) - {$voltage_plot}.v(x2n)
+  let voltage_ratio = -injected / returned
+  let probe_current = i(vprobep) - i(vproben)
+  let current_ratio = -(2 + probe_current) / probe_current
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_real = real(loop)
+  let loop_imag = imag(loop)
+  wrdata loopgain_differential_{$state}.txt loop_real loop_imag
+
+  * common-mode feedback loop, voltage then current injection (Tian)
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
+  alter @vprobecm[acmag]=1
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @vprobecm[acmag]=0
+  alter @iprobecm[acmag]=1
+  ac dec 20 1k 10g
+  let voltage_ratio = -{$voltage_plot}.v(cm2sense) / {$voltage_plot}.v(cm2gate)
+  let current_ratio = -(1 + i(vprobecm)) / i(vprobecm)
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+  let loop_real = real(loop)
+  let loop_imag = imag(loop)
+  wrdata loopgain_common_{$state}.txt loop_real loop_imag
+end
 .endc
 .end

@@ -114,7 +114,7 @@ SWITCH_DECK = """* Mid-rail switch resistance
 * Mux on the summer path, mux on the test path, reset switch closed
 Xsummer vss ap an bp bn yp yn vdd vss test_mux
 Xtest vdd ap2 an2 bp2 bn2 yp2 yn2 vdd vss test_mux
-Xreset vdd ra rb vdd vss int_reset
+Xreset vdd ra rb rc vdd vss int_reset
 Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
 
@@ -133,6 +133,7 @@ Vyp2 yp2 0 0.9
 Vyn2 yn2 0 0.9
 Vra ra 0 0.901
 Vrb rb 0 0.9
+Vrc rc 0 0.9
 
 .control
 set num_threads=1

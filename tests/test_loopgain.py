@@ -127,21 +127,38 @@ def test_missing_file_raises(tmp_path):
         loopgain.read_sweep(tmp_path / "absent.txt")
 
 
-def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
-    print("post script on a run folder")
-    write_sweep(tmp_path / "loopgain_differential.txt", FREQUENCY, two_pole_loop(FREQUENCY, 1e4, 1e4, 1e8))
-    write_sweep(tmp_path / "loopgain_common.txt", FREQUENCY, two_pole_loop(FREQUENCY, 1e4, 1e4, 3e8))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def write_states(folder, stem, running_pole, reset_pole):
+    write_sweep(folder / f"{stem}_running.txt", FREQUENCY, two_pole_loop(FREQUENCY, 1e4, 1e4, running_pole))
+    write_sweep(folder / f"{stem}_reset.txt", FREQUENCY, two_pole_loop(FREQUENCY, 1e4, 1e4, reset_pole))
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     loopgain.main()
     printed = capsys.readouterr().out.splitlines()
-    lines = dict(line.split(" = ") for line in printed if " = " in line)
-    assert float(lines["phase_margin_deg"]) == pytest.approx(two_pole_margin(1e4, 1e4, 1e8), abs=0.3)
-    assert float(lines["cmfb_phase_margin_deg"]) == pytest.approx(two_pole_margin(1e4, 1e4, 3e8), abs=0.3)
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed if " = " in line)}
 
 
-def test_main_fails_without_common_mode_sweep(tmp_path, monkeypatch):
-    print("post script with one sweep missing")
-    write_sweep(tmp_path / "loopgain_differential.txt", FREQUENCY, two_pole_loop(FREQUENCY, 1e4, 1e4, 1e8))
+@pytest.mark.parametrize("running_pole, reset_pole", [(1e8, 3e8), (3e8, 1e8)])
+def test_main_takes_the_worse_state(tmp_path, monkeypatch, capsys, running_pole, reset_pole):
+    print(f"post script, running pole {running_pole:.0e} Hz, reset pole {reset_pole:.0e} Hz")
+    write_states(tmp_path, "loopgain_differential", running_pole, reset_pole)
+    write_states(tmp_path, "loopgain_common", 3e7, 1e9)
+    lines = run_main(tmp_path, monkeypatch, capsys)
+    worse = two_pole_margin(1e4, 1e4, min(running_pole, reset_pole))
+    assert lines["phase_margin_deg"] == pytest.approx(worse, abs=0.3)
+    assert lines["phase_margin_running_deg"] == pytest.approx(two_pole_margin(1e4, 1e4, running_pole), abs=0.3)
+    assert lines["phase_margin_reset_deg"] == pytest.approx(two_pole_margin(1e4, 1e4, reset_pole), abs=0.3)
+    assert lines["cmfb_phase_margin_deg"] == pytest.approx(two_pole_margin(1e4, 1e4, 3e7), abs=0.3)
+    assert lines["cmfb_phase_margin_reset_deg"] == pytest.approx(two_pole_margin(1e4, 1e4, 1e9), abs=0.3)
+
+
+@pytest.mark.parametrize("absent", ["loopgain_common_running.txt", "loopgain_differential_reset.txt"])
+def test_main_fails_with_one_sweep_missing(tmp_path, monkeypatch, absent):
+    print(f"post script without {absent}")
+    write_states(tmp_path, "loopgain_differential", 1e8, 1e8)
+    write_states(tmp_path, "loopgain_common", 1e8, 1e8)
+    (tmp_path / absent).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         loopgain.main()

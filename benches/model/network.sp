@@ -6,9 +6,9 @@
 * Both integrator networks, inputs 100 mV above their virtual grounds
 * The DAC element ends sit on the virtual grounds, so each ground source carries the input resistor's
 * current alone at DC and the integrating capacitor's alone in AC.
-xnetwork1 in1p in1n ground1p ground1p ground1n ground1n ground1p ground1n out1p out1n reset vdd vss
+xnetwork1 in1p in1n ground1p ground1p ground1n ground1n ground1p ground1n out1p out1n reset common vdd vss
 + integrator1_network
-xnetwork2 in2p in2n ground2p ground2p ground2n ground2n ground2p ground2n out2p out2n reset vdd vss
+xnetwork2 in2p in2n ground2p ground2p ground2n ground2n ground2p ground2n out2p out2n reset common vdd vss
 + integrator2_network
 vground1p ground1p 0 dc 0.9 ac 0
 vground1n ground1n 0 dc 0.9 ac 0
@@ -64,9 +64,11 @@ vsump sump 0 0.9
 vsumn sumn 0 0.9
 
 * Reset switch closed, 1 mV across at mid-rail
-xreset closed reset_a reset_b vdd vss int_reset
+* Its clamp to vcm carries current from reset_a alone, so the current into reset_b is the switch's.
+xreset closed reset_a reset_b common vdd vss int_reset
 vreset_a reset_a 0 0.901
 vreset_b reset_b 0 0.9
+vcommon common 0 0.9
 
 * Inputs and outputs through 50 ohm, the outputs driven in AC
 vinput1p input1p 0 1.0

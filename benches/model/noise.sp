@@ -7,9 +7,9 @@
 
 * First integrator with DAC1 at code 0, driving the second, both built from their parts
 xota1 ground1p ground1n x1p x1n vcm ibias1 vdd vss cm1 cm1 ota
-xnetwork1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 ground1p ground1n x1p x1n reset vdd vss integrator1_network
+xnetwork1 inp inn dac1p1 dac1p2 dac1n1 dac1n2 ground1p ground1n x1p x1n reset vcm vdd vss integrator1_network
 xota2 ground2p ground2n x2p x2n vcm ibias2 vdd vss cm2 cm2 ota
-xnetwork2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 ground2p ground2n x2p x2n reset vdd vss integrator2_network
+xnetwork2 x1p x1n dac2p1 dac2p2 dac2n1 dac2n2 ground2p ground2n x2p x2n reset vcm vdd vss integrator2_network
 
 * Quantizer with its summer as load of the second integrator, clock held low
 Xquant x2p x2n dacc_p1 dacc_p2 dacc_n1 dacc_n2 vcm vcm select clk clkc clkc_n clkb clkb_n vrefp vrefn

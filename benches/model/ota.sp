@@ -8,14 +8,14 @@
 * First OTA, loaded by its integrator network and the second integrator's input resistors
 xota1 in1p in1n out1p out1n vcm ibias1 vdd_ota1 vss cm1 cm1 ota
 vsupply1 vdd vdd_ota1 0
-xnetwork1 vcm vcm vcm vcm vcm vcm load1p load1n out1p out1n reset vdd vss integrator1_network
+xnetwork1 vcm vcm vcm vcm vcm vcm load1p load1n out1p out1n reset vcm vdd vss integrator1_network
 xnext1p out1p vcm vss loop_resistor w={{int2_rin_w}} l={{int2_rin_l}}
 xnext1n out1n vcm vss loop_resistor w={{int2_rin_w}} l={{int2_rin_l}}
 
 * Second OTA, loaded by its integrator network and the quantizer with its summer
 xota2 in2p in2n out2p out2n vcm ibias2 vdd_ota2 vss cm2 cm2 ota
 vsupply2 vdd vdd_ota2 0
-xnetwork2 vcm vcm vcm vcm vcm vcm load2p load2n out2p out2n reset vdd vss integrator2_network
+xnetwork2 vcm vcm vcm vcm vcm vcm load2p load2n out2p out2n reset vcm vdd vss integrator2_network
 Xquant out2p out2n cp1 cp2 cn1 cn2 vcm vcm select clk clkc clkc_n clkb clkb_n vrefp vrefn
 + upper lower upper_held lower_held upper_captured upper_captured_b lower_captured lower_captured_b vdd vss quantizer
 Xclock clk clkc clkc_n clkb clkb_n vdd vss retime_clock

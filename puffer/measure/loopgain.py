@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-# Files written by the loop benches and the figure each one gives
+# Figures and the stem of the files that give each, one file for each state of the integrators
 FIGURES = {
-    "loopgain_differential.txt": "phase_margin_deg",
-    "loopgain_common.txt": "cmfb_phase_margin_deg",
+    "phase_margin_deg": "loopgain_differential",
+    "cmfb_phase_margin_deg": "loopgain_common",
 }
+STATES = ("running", "reset")
 
 
 def read_sweep(path):
@@ -71,15 +72,29 @@ def _is_number(text):
     return True
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading loop gains in {folder}", file=sys.stderr)
-    for name, figure in FIGURES.items():
-        frequency, loop_gain = read_sweep(folder / name)
+def state_margins(folder, stem):
+    """Return the phase margin of each state's sweep, keyed by state."""
+    margins = {}
+    for state in STATES:
+        name = f"{stem}_{state}.txt"
+        frequency, loop_gain = read_sweep(Path(folder) / name)
         margin = phase_margin(frequency, loop_gain)
         if not math.isfinite(margin):
             raise ValueError(f"{name}: margin is not finite")
-        print(f"{figure} = {margin:.2f}")
+        margins[state] = margin
+    return margins
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading loop gains in {folder}", file=sys.stderr)
+    for figure, stem in FIGURES.items():
+        margins = state_margins(folder, stem)
+
+        # Print each state, then the worse of the two as the figure
+        for state, margin in margins.items():
+            print(f"{figure.replace('_deg', f'_{state}_deg')} = {margin:.2f}")
+        print(f"{figure} = {min(margins.values()):.2f}")
 
 
 if __name__ == "__main__":
