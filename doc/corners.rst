@@ -235,6 +235,12 @@ also passed; against it the delays and trip points moved by
 at most 0.02 ns and 0.2 mV, the offsets at sf and fs by at most 0.05 mV (the
 offset search changed), and the block rows not at all.
 
+The loop and startup rows below were made again on commit 8c505a0, after
+the clamp from each virtual ground to vcm was added to int_reset, by
+``signoff sim crossed/puffer_crossed.toml`` with int1_loop, int2_loop and
+startup at each crossing. Each loop row is the worse of the running and
+reset margins, and the startup row is the worst of the bench's five cases.
+
 .. list-table:: Blocks at the crossed corners (schematic)
    :header-rows: 1
 
@@ -253,40 +259,40 @@ offset search changed), and the block rows not at all.
      - 60.7
      - 59.7
    * - Integrator 1 phase margin, deg (int1_loop), at least 55
-     - 71.5
-     - 79.9
-     - 77.1
-     - 85.1
-     - 84.2
-     - 76.3
-   * - Integrator 1 CMFB phase margin, deg (int1_loop), at least 45
-     - 70.3
-     - 87.3
-     - 76.8
-     - 84.2
-     - 82.3
-     - 75.5
-   * - Integrator 2 phase margin, deg (int2_loop), at least 45
-     - 76.8
-     - 92.6
+     - 71.1
      - 81.4
-     - 91.0
-     - 88.6
-     - 81.3
+     - 76.5
+     - 84.8
+     - 83.6
+     - 75.8
+   * - Integrator 1 CMFB phase margin, deg (int1_loop), at least 45
+     - 69.8
+     - 86.9
+     - 76.3
+     - 83.7
+     - 81.8
+     - 75.0
+   * - Integrator 2 phase margin, deg (int2_loop), at least 45
+     - 77.4
+     - 94.8
+     - 81.8
+     - 91.5
+     - 88.7
+     - 81.9
    * - Integrator 2 CMFB phase margin, deg (int2_loop), at least 45
-     - 71.8
-     - 87.6
-     - 77.3
-     - 84.9
-     - 82.7
-     - 76.4
+     - 70.9
+     - 86.5
+     - 76.3
+     - 83.8
+     - 81.6
+     - 75.4
    * - Common-mode error after start-up, mV (startup), at most 20
-     - 0.27
-     - 2.40
-     - 1.38
-     - 2.15
+     - 0.35
+     - 2.39
+     - 1.45
+     - 2.16
      - 1.22
-     - 0.16
+     - 0.20
    * - Decision delay at 5 mV, ns (sa_delay), at most 3
      - 2.04
      - 0.90

@@ -589,7 +589,8 @@ Its testmode runs took 12.0 to 12.4 minutes and its track runs 10.3 to 11.2.
      - 1.8
    * - ota1_ac, int1_loop, int2_loop, startup
      - 3 each
-     - under 0.1
+     - under 0.1 (startup 0.11 at ss_cold with its five cases, on commit
+       8c505a0)
      - 30
      - under 0.1
 

@@ -87,8 +87,9 @@ Modes
      - The loop runs, and upper and lower carry one code a clock.
    * - Reset
      - rst_n low
-     - The loop opens at once: every DAC holds code 0, the integrators are
-       shorted, and the test logic clears. The loop closes on the third
+     - The loop opens at once: every DAC holds code 0, each integrating
+       capacitor is shorted with its virtual ground tied to vcm, and the test
+       logic clears. The loop closes on the third
        rising edge of clk after rst_n rises.
    * - Test
      - test_en high
@@ -459,8 +460,8 @@ Nothing but qcore is drawn, so treat the total as a planning figure.
      - 1728
      - 4319
    * - dac_switch (12), dac_retime (4), dac_rotate, test_mux, int_reset (4)
-     - 575
-     - 1438
+     - 1027
+     - 2566
    * - qcore, drawn
      -
      - 8968
@@ -469,7 +470,7 @@ Nothing but qcore is drawn, so treat the total as a planning figure.
      - 5510
    * - total
      -
-     - about 70000 (0.07 mm²)
+     - about 71000 (0.07 mm²)
 
 Power
 -----

@@ -300,6 +300,29 @@ Start-up error read as a missing unit
    20 mV limit for one printed without its unit prefix.
    Fix: the startup bench lists cm_error_mv in as_printed.
 
+Outputs at vss with the integrators in reset
+   Cause: in reset, int_reset joined each OTA output to the opposite virtual
+   ground, so the input pair took its common mode from the outputs. With rst
+   high through the supply ramp, as loop_open is while rst_n is low, both
+   OTAs settled with their outputs near vss. The input pair was off, the
+   fixed loads held the first stage at VDD, the drivers were off and the
+   sinks held the outputs low. The common-mode loop steers only the
+   first-stage loads, so it could not leave that state. The startup bench,
+   which had held rst low, read 887.7, 890.7 and 882.5 mV at tt, ss_cold and
+   ff_hot once it held rst high (schematic), and the same state at ss_hot_lowrc
+   and ff_cold_highrc.
+   Fix: int_reset also ties the virtual ground to vcm while rst is high.
+   A clamp of the capacitor switch's size (3/0.15 and 6/0.35 um) still left
+   ss_cold 342 mV off 4 us after a 1 us ramp. At 12/0.15 um every ramp
+   started, but the common-mode loop through the reset network kept a return
+   ratio of 1.15 at ss_cold (scratch run with vcm held stiff), so the
+   common-mode margin in reset was not defined. Clamping the outputs as well
+   cut that ratio but took the differential loop gain in reset below one at
+   tt. The clamp is now 48/0.15 and 96/0.35 um alone. The ratio is at most
+   0.31 over the locked and crossed corners, the startup bench reads at most
+   0.58 mV at the locked corners and 2.4 mV at the crossings, and both loop
+   benches also measure every margin with the integrators in reset.
+
 Quantizer
 ---------
 

@@ -357,3 +357,9 @@ doc/corners.rst.
        bandwidth at every corner and sample, and reads 68.4 dB at its worst
        sample against 62.
      - The model bench's sndr row.
+   * - 34
+     - With rst high through a supply ramp, both OTAs settle with their
+       outputs near vss.
+     - major
+     - In reset, int_reset also ties each virtual ground to vcm.
+     - The startup row, and int1_loop and int2_loop in reset.

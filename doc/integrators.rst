@@ -14,6 +14,13 @@ The fixed part is 2.875 units rather than three. The input tail runs 2% short of
 
 The Miller capacitors (0.66 pF) and the 1.9 kohm nulling resistors set the differential loop. The steered loads and the common-mode diodes are 12/0.75 um, so that the ``cmfb`` node carries little gate capacitance and its pole stays above 100 MHz, well beyond the common-mode crossover.
 
+Reset
+-----
+
+While ``rst`` is high (``loop_open`` from the test logic, from rst_n low until the loop closes and throughout test mode), each ``int_reset`` closes a low-threshold transmission gate across its integrating capacitor and a second one from the virtual ground to ``vcm``. The capacitor gate (3/0.15 and 6/0.35 um) joins the output to the opposite virtual ground, so the integrator is held at the OTA's offset. The clamp gate (48/0.15 and 96/0.35 um) is 16 times wider. It holds each virtual ground near ``vcm``, so the input pair takes its common mode from ``vcm`` and not from the outputs. Without it, the reset makes a second operating point with both outputs near vss, in which the input pair is off and the common-mode loop, which steers only the first-stage loads, cannot pull the outputs up.
+
+The clamp carries common-mode current alone, because the OTA holds the two virtual grounds together, so the differential reset is the capacitor gate's. With ``vcm`` held stiff, the common-mode loop through the reset network has a return ratio of at most 0.31 (ss_cold) over the locked and crossed corners, so no common-mode loop in reset regenerates, and the loop benches measure the common-mode margin in reset as well as running (scratch runs of the int1_loop and int2_loop decks with the common-mode feedback held at DC).
+
 .. list-table:: Ports of ``ota``
    :header-rows: 1
 
@@ -129,25 +136,29 @@ The Miller capacitors (0.66 pF) and the 1.9 kohm nulling resistors set the diffe
 Results
 -------
 
-Every figure in this section is from the schematic. The figures at the three corners of the specification were made by ``signoff sim signoff/puffer.toml ota1_ac int1_loop int2_loop startup --corner tt,ss_cold,ff_hot`` in the run folder ``wt_ota_runs/final1``. The aim column holds the design target of 20% margin on each limit, which every figure meets.
+Every figure in this section is from the schematic. The OTA1 rows were made by ``signoff sim signoff/puffer.toml ota1_ac --corner tt,ss_cold,ff_hot`` in the run folder ``wt_ota_runs/final1``. The loop and startup rows were made by ``signoff sim signoff/puffer.toml int1_loop``, ``int2_loop`` and ``startup`` at each corner on commit 8c505a0. Each loop bench runs every loop with the integrators running and again with them in reset, and its row takes the worse. The startup row is the worst of five cases, each read 4 us after its ramp or release: rst held high through a 1 us and a 100 us supply ramp, rst held while every reference, the input and both bias currents ramp with the supply over 100 us, rst released after the 1 us case, and rst low through a 1 us ramp. The aim column holds the design target of 20% margin on each limit, which every figure meets.
 
-=====================================  =========  =======  =======  =======  ========  ========
-Figure                                 Bench      tt       ss_cold  ff_hot   Limit     Aim
-=====================================  =========  =======  =======  =======  ========  ========
-OTA1 DC gain (dB)                      ota1_ac    60.6     61.3     55.6     min 50    min 52
-OTA1 GBW with its loads (MHz)          ota1_ac    172      345      130      none      min 100
-Integrator 1 phase margin (deg)        int1_loop  80.7     85.2     70.3     min 55    min 66
-Integrator 1 CMFB phase margin (deg)   int1_loop  79.6     89.1     72.3     min 45    min 54
-Integrator 2 phase margin (deg)        int2_loop  85.4     95.6     75.6     min 45    min 54
-Integrator 2 CMFB phase margin (deg)   int2_loop  80.2     89.7     72.9     min 45    min 54
-Output common-mode error (mV)          startup    0.52     0.55     0.34     max 20    max 16
-=====================================  =========  =======  =======  =======  ========  ========
+=============================================  =========  =======  =======  =======  ========  ========
+Figure                                         Bench      tt       ss_cold  ff_hot   Limit     Aim
+=============================================  =========  =======  =======  =======  ========  ========
+OTA1 DC gain (dB)                              ota1_ac    60.6     61.3     55.6     min 50    min 52
+OTA1 GBW with its loads (MHz)                  ota1_ac    172      345      130      none      min 100
+Integrator 1 phase margin, running (deg)       int1_loop  80.1     86.3     70.0     min 55    min 66
+Integrator 1 phase margin, in reset (deg)      int1_loop  110.9    105.9    166.3    min 55    min 66
+Integrator 1 CMFB phase margin, running (deg)  int1_loop  79.1     88.6     71.8     min 45    min 54
+Integrator 1 CMFB phase margin, in reset (deg) int1_loop  85.6     83.4     93.6     min 45    min 54
+Integrator 2 phase margin, running (deg)       int2_loop  85.7     97.0     76.3     min 45    min 54
+Integrator 2 phase margin, in reset (deg)      int2_loop  110.4    99.9     165.6    min 45    min 54
+Integrator 2 CMFB phase margin, running (deg)  int2_loop  79.1     88.6     71.9     min 45    min 54
+Integrator 2 CMFB phase margin, in reset (deg) int2_loop  86.8     86.9     94.0     min 45    min 54
+Output common-mode error (mV)                  startup    0.52     0.58     0.34     max 20    max 16
+=============================================  =========  =======  =======  =======  ========  ========
 
 The gbw_mhz figure is the unity-gain frequency of the loaded open-loop gain. At ss_cold it includes the lift from the left-half-plane zero of the nulling resistor, so it reads higher than gm1/Cc.
 
-The unity crossing of the differential loop gain, read by a scratch script from the loop-gain files of the same runs, is 126, 200 and 100 MHz for integrator 1 and 100, 141 and 79 MHz for integrator 2 at tt, ss_cold and ff_hot. It sets each integrator's lag, 1.6 ns at 100 MHz. Integrator 2 lags up to 2.0 ns at ff_hot, as it did before this resizing.
+The unity crossing of the running differential loop gain, read by a scratch script from the loop-gain files of the ``wt_ota_runs/final1`` runs, before the clamp, is 126, 200 and 100 MHz for integrator 1 and 100, 141 and 79 MHz for integrator 2 at tt, ss_cold and ff_hot. It sets each integrator's lag, 1.6 ns at 100 MHz. Integrator 2 lags up to 2.0 ns at ff_hot, as it did before this resizing.
 
-The startup bench also prints the idle supply current of each integrator (``ota1_supply_ua`` and ``ota2_supply_ua``). It is averaged from 4.5 to 5 us of the transient through a zero-volt source in each integrator's supply. It covers the OTA and the leakage of the reset switch, and leaves out the 20 uA bias input. No row judges it.
+The startup bench also prints the idle supply current of each integrator (``ota1_supply_ua`` and ``ota2_supply_ua``). It is averaged from 4.5 to 5 us of the case with rst low, through a zero-volt source in each integrator's supply. The runs on commit 8c505a0 read the same figures to 0.1 uA. It covers the OTA and the leakage of the reset switch, and leaves out the 20 uA bias input. No row judges it.
 
 ========================  =====  =======  =======
 Supply current (uA)       tt     ss_cold  ff_hot
@@ -161,9 +172,9 @@ This is 0.45 mA for each OTA against a budget of 0.60 mA for OTA1 and 0.50 mA fo
 Crossed corners
 ---------------
 
-The same four benches were run once at six crossed corners from a scratch configuration outside the project (a copy of signoff/puffer.toml and its limits with these corners added). The run folder is ``wt_ota_runs/crossed1``. These runs are not part of CI.
+The same four benches were run at six crossed corners. The OTA1 and supply rows come from a scratch configuration outside the project (a copy of signoff/puffer.toml and its limits with these corners added), run folder ``wt_ota_runs/crossed1``. The loop and startup rows were made by ``signoff sim crossed/puffer_crossed.toml int1_loop``, ``int2_loop`` and ``startup`` at each crossing on commit 8c505a0, and each loop row is the worse of the running and reset margins. These runs are not part of CI.
 
-.. list-table:: Crossed corners, run folder ``wt_ota_runs/crossed1``
+.. list-table:: Crossed corners
    :header-rows: 1
 
    * - Figure
@@ -188,40 +199,40 @@ The same four benches were run once at six crossed corners from a scratch config
      - 182
      - 161
    * - Integrator 1 phase margin (deg)
-     - 71.5
-     - 79.9
-     - 77.1
-     - 85.1
-     - 84.2
-     - 76.3
-   * - Integrator 1 CMFB phase margin (deg)
-     - 70.3
-     - 87.3
-     - 76.8
-     - 84.2
-     - 82.3
-     - 75.5
-   * - Integrator 2 phase margin (deg)
-     - 76.8
-     - 92.6
+     - 71.1
      - 81.4
-     - 91.0
-     - 88.6
-     - 81.3
+     - 76.5
+     - 84.8
+     - 83.6
+     - 75.8
+   * - Integrator 1 CMFB phase margin (deg)
+     - 69.8
+     - 86.9
+     - 76.3
+     - 83.7
+     - 81.8
+     - 75.0
+   * - Integrator 2 phase margin (deg)
+     - 77.4
+     - 94.8
+     - 81.8
+     - 91.5
+     - 88.7
+     - 81.9
    * - Integrator 2 CMFB phase margin (deg)
-     - 71.8
-     - 87.6
-     - 77.3
-     - 84.9
-     - 82.7
-     - 76.4
+     - 70.9
+     - 86.5
+     - 76.3
+     - 83.8
+     - 81.6
+     - 75.4
    * - Output common-mode error (mV)
-     - 0.27
-     - 2.40
-     - 1.38
-     - 2.15
+     - 0.35
+     - 2.39
+     - 1.45
+     - 2.16
      - 1.22
-     - 0.16
+     - 0.20
    * - ota1_supply_ua
      - 451.7
      - 451.4
@@ -249,7 +260,7 @@ Noise and what was not run
 
 A scratch ``.noise`` deck of the first integrator (OTA1, input resistors, DAC1 parked through 300 ohm, integrating capacitors, the second integrator's input resistors as load) gave an input-referred 49.8, 45.3 and 55.8 uV rms from 1 kHz to 500 kHz at tt, ss_cold and ff_hot. The same deck on the previous sizes gave 49.2, 44.6 and 55.3 uV rms, so the shorter steered loads add about 1%. The deck is not a bench of the project.
 
-The reset switch measures 758 ohm at tt, 3.62 kohm at ss_cold and 410 ohm at ff_hot with both terminals at 0.9 V (a scratch run on the previous OTA, not a bench of the project).
+The capacitor gate of int_reset measures 758 ohm at tt, 3.62 kohm at ss_cold and 410 ohm at ff_hot with both terminals at 0.9 V (a scratch run on the previous OTA, not a bench of the project).
 
 Not yet run: the output swing at 1.62 V, any mismatch run, and the GBW of OTA2 with its own load (int2_loop covers its stability).
 

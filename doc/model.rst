@@ -33,9 +33,11 @@ Blocks
      - An active-RC integrator with a single-pole OTA,
        A(s) = A0 / (1 + s A0 / (2 pi GBW)), its input and DAC resistors and
        capacitor, solved exactly over each step by a matrix exponential. The
-       reset switch closes across the capacitor while loop_open is high. The
-       output is held at the OTA's measured swing, while the virtual ground
-       keeps its linear solution, so an overload is an approximation.
+       reset switch closes across the capacitor while loop_open is high. Its
+       clamp of the virtual ground to vcm carries common-mode current alone,
+       so the model leaves it out. The output is held at the OTA's measured
+       swing, while the virtual ground keeps its linear solution, so an
+       overload is an approximation.
    * - dac1
      - ``model/dac1.sv``
      - Four elements, each with its own resistance to VREFP and to VREFN,

@@ -129,7 +129,7 @@ loop reaches the netlists through `make`.
 | Block | Source | Role |
 |---|---|---|
 | ota | `xschem/ota.sch` | two-stage Miller OTA, NMOS input, resistive-sense CMFB; its sense output and common-mode gate are ports (cmsense, cmgate) so that the loop benches can open the common-mode loop |
-| int_reset | `xschem/int_reset.sch` | low-threshold transmission gate across an integrating capacitor |
+| int_reset | `xschem/int_reset.sch` | low-threshold transmission gates across an integrating capacitor and from its virtual ground to vcm, so the integrator in reset has one operating point |
 | qcore | `xschem/qcore.sch`, `layout/qcore.tcl`, `layout/extract.tcl` | sense clock buffers, two StrongARM sense amplifiers, NAND SR latches (held decisions, upper_held and lower_held), one capture latch for each held decision (upper_captured, lower_captured and their complements, the only source of the DACs and the output), output flip-flops on clkb (upper, lower); drawn and extracted in Magic |
 | ladder | `xschem/ladder.sch` | 24 res_high_po units between the references, bypassed taps |
 | test_mux | `xschem/test_mux.sch` | low-threshold transmission gates, summer or test pins to qcore |
