@@ -92,6 +92,13 @@ minutes in and took 1133 s of wall time, 0.54 s a modulator clock, against
 the machine itself ran this one faster; the same project's whole run has
 spread from 34.5 to 57.6 minutes on this machine.
 
+The CI run of efab0a0, with the reset clamp in int_reset, the startup
+bench's five cases and the loop benches' reset pass, took 39 minutes 16
+seconds and 198.8 CPU-minutes (11769 s user and 159 s system, from
+``/usr/bin/time -v``) on 8 cores and ended in SIGNOFF PASS on both
+configurations. Its sine run started 11 minutes in and took 1408 s of wall
+time, about 0.67 s a modulator clock with other runs beside it.
+
 One modulator clock cost about 0.93 s in the CI run of 06eeb03: the sine run
 spanned 1968 s of wall time for its 2113 clocks (64 settling, 2048 recorded
 and one more) with up to seven other runs beside it, and about 1.08 s in that

@@ -128,11 +128,8 @@ Performance
 -----------
 
 Every figure below comes from one whole ``.ci/run`` on a clean clone of
-commit 06eeb03 (``signoff run`` on ``signoff/puffer.toml`` and
-``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. The CI run of
-d152640, which changed only documents and comments, passed too; its figures
-differ by at most a code of the 256-clock means, 4 mV of headroom and the
-transistor SNDR (74.4 dB). Each row holds at
+commit efab0a0 (``signoff run`` on ``signoff/puffer.toml`` and
+``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. Each row holds at
 every corner it names: tt is typical at 1.8 V and 27 C, ss_cold slow at
 1.62 V and -40 C with high RC, ff_hot fast at 1.98 V and 125 C with low RC.
 The margin is the distance of the worst figure from its limit. "Extracted"
@@ -144,7 +141,7 @@ sample; its input noise is an estimate from .noise. The sign-off tool's own
 table calls the extracted rows "met on the schematic" (pending list,
 extracted_core_label).
 
-.. list-table:: Every row, CI run of 06eeb03
+.. list-table:: Every row, CI run of efab0a0
    :header-rows: 1
    :widths: 34 10 10 10 10 8 18
 
@@ -157,17 +154,17 @@ extracted_core_label).
      - Source
    * - SNDR at -3 dBFS in 500 kHz, five mismatch samples a corner, dB (sndr)
      - at least 62
-     - 74.3 to 75.9
-     - 68.4 to 71.8
-     - 72.6 to 73.8
-     - 6.4
+     - 73.9 to 74.8
+     - 68.7 to 72.3
+     - 72.5 to 73.2
+     - 6.7
      - model, block runs on the extracted core
    * - SNDR stretch, dB (sndr_stretch, printed, gates nothing)
      - at least 68
-     - 74.3 to 75.9
-     - 68.4 to 71.8
-     - 72.6 to 73.8
-     - 0.4
+     - 73.9 to 74.8
+     - 68.7 to 72.3
+     - 72.5 to 73.2
+     - 0.7
      - model, block runs on the extracted core
    * - Model against transistors, mean output at -0.5, 0, +0.5 FS, % FS (model_agreement)
      - at most 1
@@ -204,40 +201,40 @@ extracted_core_label).
      - 55.5
      - 5.5
      - schematic
-   * - First integrator phase margin, deg (int1_phase_margin)
+   * - First integrator phase margin, running or in reset, deg (int1_phase_margin)
      - at least 55
-     - 80.7
-     - 85.2
-     - 70.3
-     - 15.3
+     - 80.1
+     - 86.3
+     - 70.0
+     - 15.0
      - schematic
-   * - First integrator CMFB phase margin, deg (int1_cmfb_phase_margin)
+   * - First integrator CMFB phase margin, running or in reset, deg (int1_cmfb_phase_margin)
      - at least 45
-     - 79.6
-     - 89.1
-     - 72.2
-     - 27.2
+     - 79.1
+     - 83.4
+     - 71.8
+     - 26.8
      - schematic
-   * - Second integrator phase margin, deg (int2_phase_margin)
+   * - Second integrator phase margin, running or in reset, deg (int2_phase_margin)
      - at least 45
-     - 85.9
-     - 96.9
-     - 76.1
-     - 31.1
+     - 85.7
+     - 97.0
+     - 76.3
+     - 31.3
      - schematic
-   * - Second integrator CMFB phase margin, deg (int2_cmfb_phase_margin)
+   * - Second integrator CMFB phase margin, running or in reset, deg (int2_cmfb_phase_margin)
      - at least 45
-     - 79.5
-     - 89.1
-     - 72.2
-     - 27.2
+     - 79.1
+     - 86.9
+     - 71.9
+     - 26.9
      - schematic
-   * - OTA output common-mode error after a supply ramp, mV (startup)
+   * - OTA output common-mode error after a supply ramp, reset held or released, mV (startup)
      - at most 20
      - 0.52
-     - 0.55
+     - 0.58
      - 0.34
-     - 19.5
+     - 19.4
      - schematic
    * - Test-mode count 2 mV above each trip point (test_count_above)
      - at least 256
@@ -255,31 +252,31 @@ extracted_core_label).
      - extracted, logic through d_cosim
    * - Power at 1.8 V, 27 C, mW (power)
      - at most 5.5
-     - 2.28
+     - 2.29
      -
      -
-     - 3.22
+     - 3.21
      - extracted
    * - SNDR of a 2048-clock transistor record, no device noise, dB (transistor_sndr)
      - at least 62
-     - 79.9
+     - 75.1
      -
      -
-     - 17.9
+     - 13.1
      - extracted
    * - DC tracking error at -0.5, 0, +0.5 FS, % FS (dc_tracking)
      - at most 1
      - 0.39
      - 0.39
-     - 0.39
+     - 0.00
      - 0.61
      - extracted
    * - Integrator headroom to a rail while tracking, mV (integrator_headroom)
      - at least 250
-     - 682
-     - 531
-     - 662
-     - 281
+     - 687
+     - 543
+     - 617
+     - 293
      - extracted
    * - Failed checks of the logic bench (logic_bench)
      - at most 0
@@ -359,18 +356,18 @@ extracted_core_label).
      - 0
      - extracted
 
-The transistor sine record at tt read HD2 at -84.9 dBc and HD3 at -80.1 dBc.
-Its SNDR scatters by a few dB between runs from the same sources (75.7 dB in
-the CI run of c5cbbb8, 74.4 dB in that of d152640), and it holds no device noise, because ngspice's
-devices are silent in transient. The model at the first sample of each corner
-read HD2 at -95.4, -88.6 and -99.1 dBc and HD3 at -79.8, -69.4 and -77.8 dBc
-(tt, ss_cold, ff_hot). The trip points of the extracted core read 83.00 and
+The transistor sine record at tt read HD2 at -80.8 dBc and HD3 at -75.9 dBc.
+Its SNDR scatters by a few dB between runs from the same sources (79.9 and
+74.4 dB in the CI runs of 06eeb03 and d152640, before the reset clamp), and it
+holds no device noise, because ngspice's devices are silent in transient. The
+model at the first sample of each corner read HD2 at -94.7, -90.5 and -98.4
+dBc and HD3 at -84.1, -70.3 and -77.0 dBc (tt, ss_cold, ff_hot). The trip points of the extracted core read 83.00 and
 -81.62 mV at tt, 82.51 and -82.05 mV at ss_cold, 83.41 and -81.51 mV at
 ff_hot and 85.00 and -80.33 mV at ss_hot against the ladder's 83.3 mV
 (sa_delay, signoff/qcore.toml). The lower one at ss_hot, 3.0 mV inside, is on
 the pending list.
 
-.. list-table:: Mode changes, model, first mismatch sample of each corner (CI run of 06eeb03)
+.. list-table:: Mode changes, model, first mismatch sample of each corner (CI run of efab0a0)
    :header-rows: 1
 
    * - Event
@@ -383,14 +380,14 @@ the pending list.
      - 0
    * - Clocks after 100 clocks at 1.2 FS until the same holds
      - 17
-     - 16
+     - 17
      - 15
    * - Peak of the first integrator in that overload, V differential (the OTA swing)
      - 1.77
      - 1.43
      - 1.94
 
-The same test-mode exit on transistors (``make testmode-exit`` on 06eeb03, tt,
+The same test-mode exit on transistors (``make testmode-exit`` on 06eeb03, before the reset clamp, tt,
 extracted core) read 0 clocks too: the first 256 codes after test_en fell
 averaged 0.2461 against the 0.25 FS input (the loop closes three clocks
 after test_en falls), and the last 256 codes averaged 0.2500. No
@@ -400,7 +397,7 @@ Curves
 ------
 
 Each plot is made by ``scripts/datasheet_plots.py`` from the run folders of
-the CI run of 06eeb03 (``python3 scripts/datasheet_plots.py
+the CI run of 06eeb03, before the reset clamp (``python3 scripts/datasheet_plots.py
 build/ci_run_06eeb03/spec``, with that run's folders linked there), and
 ``scripts/layout_png.py`` draws the core.
 
@@ -479,6 +476,8 @@ Power is counted at VDD for every current that the IP draws, references and
 bias included. The total comes from the transistor sine record at tt, the
 OTAs' currents from their operating point in the model's block run at tt
 (agree bench), both in the CI run of 06eeb03, and the rest by difference.
+The reset clamp draws no current while the loop runs, and the CI run of
+efab0a0 read 2.29 mW for the row.
 
 .. list-table:: Power at tt, 1.8 V, 27 C
    :header-rows: 1
@@ -511,7 +510,7 @@ Planted faults
 Each fault is a patch under ``tests/faults/`` that the sign-off applies to a
 copy of the project; each must turn a passing row into a failing one.
 
-.. list-table:: Planted faults, CI run of 06eeb03
+.. list-table:: Planted faults, CI run of efab0a0
    :header-rows: 1
 
    * - Fault
@@ -519,10 +518,10 @@ copy of the project; each must turn a passing row into a failing one.
      - Caught by
    * - half_miller_capacitor
      - OTA Miller capacitors at half size
-     - int1_phase_margin, 39.98 deg at ff_hot against 55
+     - int1_phase_margin, 39.92 deg at ff_hot against 55
    * - outer_ladder_taps
      - the ladder's threshold taps one unit outward (taps 10 and 14)
-     - sndr on the model, 53.8 dB at worst (ss_cold sample 5), 10 of 15 runs under 62 dB
+     - sndr on the model, 54.0 dB at worst (ss_cold sample 5), 10 of 15 runs under 62 dB
    * - long_latch_output
      - an 800 um strap on a latch output of the drawn core
      - decision_delay in signoff/qcore.toml, 3.21 ns at ss_hot and 3.07 ns at ss_cold
