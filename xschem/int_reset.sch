@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Integrator reset switch} 0 -300 0 0 0.6 0.6 {}
+T {Integrator reset switch and virtual-ground clamp} 0 -300 0 0 0.6 0.6 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=rst}
 C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=a}
 C {devices/iopin.sym} -400 40 0 0 {name=p3 lab=b}
@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l17 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l19 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {about R/16 of the capacitor switch, so the virtual ground follows vcm and no common-mode loop through the reset regenerates; a on the inner diffusions} 50 540 0 0 0.2 0.2 {}
+T {clamp to vcm, 16 times the capacitor switch, so the input pair takes its common mode from vcm and no common-mode loop through the reset regenerates; node a on the shared inner diffusions} 50 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=Mclampp L=0.35 W=96.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l21 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l22 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l23 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {16 times the capacitor switch, as its NMOS} 450 540 0 0 0.2 0.2 {}
+T {clamp to vcm, 16 times the capacitor switch as the NMOS is} 450 540 0 0 0.2 0.2 {}
