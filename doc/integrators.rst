@@ -14,13 +14,6 @@ The fixed part is 2.875 units rather than three. The input tail runs 2% short of
 
 The Miller capacitors (0.66 pF) and the 1.9 kohm nulling resistors set the differential loop. The steered loads and the common-mode diodes are 12/0.75 um, so that the ``cmfb`` node carries little gate capacitance and its pole stays above 100 MHz, well beyond the common-mode crossover.
 
-Reset
------
-
-While ``rst`` is high (``loop_open`` from the test logic, from rst_n low until the loop closes and throughout test mode), each ``int_reset`` closes a low-threshold transmission gate across its integrating capacitor and a second one from the virtual ground to ``vcm``. The capacitor gate (3/0.15 and 6/0.35 um) joins the output to the opposite virtual ground, so the integrator is held at the OTA's offset. The clamp gate (48/0.15 and 96/0.35 um) is 16 times wider. It holds each virtual ground near ``vcm``, so the input pair takes its common mode from ``vcm`` and not from the outputs. Without it, the reset makes a second operating point with both outputs near vss, in which the input pair is off and the common-mode loop, which steers only the first-stage loads, cannot pull the outputs up.
-
-The clamp carries common-mode current alone, because the OTA holds the two virtual grounds together, so the differential reset is the capacitor gate's. With ``vcm`` held stiff, the common-mode loop through the reset network has a return ratio of at most 0.31 (ss_cold) over the locked and crossed corners, so no common-mode loop in reset regenerates, and the loop benches measure the common-mode margin in reset as well as running (scratch runs of the int1_loop and int2_loop decks with the common-mode feedback held at DC).
-
 .. list-table:: Ports of ``ota``
    :header-rows: 1
 
@@ -132,6 +125,13 @@ The clamp carries common-mode current alone, because the OTA holds the two virtu
      - 18/18
      - none
      - 0.66 pF Miller capacitors
+
+Reset
+-----
+
+While ``rst`` is high (``loop_open`` from the test logic, from rst_n low until the loop closes and throughout test mode), each ``int_reset`` closes a low-threshold transmission gate across its integrating capacitor and a second one from the virtual ground to ``vcm``. The capacitor gate (3/0.15 and 6/0.35 um) joins the output to the opposite virtual ground, so the integrator is held at the OTA's offset. The clamp gate (48/0.15 and 96/0.35 um) is 16 times wider. It holds each virtual ground near ``vcm``, so the input pair takes its common mode from ``vcm`` and not from the outputs. Without it, the reset makes a second operating point with both outputs near vss, in which the input pair is off and the common-mode loop, which steers only the first-stage loads, cannot pull the outputs up.
+
+The clamp carries common-mode current alone, because the OTA holds the two virtual grounds together, so the differential reset is the capacitor gate's. With ``vcm`` held stiff, the common-mode loop through the reset network has a return ratio of at most 0.31 (ss_cold) over the locked and crossed corners, so no common-mode loop in reset regenerates, and the loop benches measure the common-mode margin in reset as well as running (scratch runs of the int1_loop and int2_loop decks with the common-mode feedback held at DC).
 
 Results
 -------
