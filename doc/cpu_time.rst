@@ -99,6 +99,15 @@ seconds and 198.8 CPU-minutes (11769 s user and 159 s system, from
 configurations. Its sine run started 11 minutes in and took 1408 s of wall
 time, about 0.67 s a modulator clock with other runs beside it.
 
+The CI run of 8736fcd (the same netlists, later documents), run as CI runs
+it (``../shared`` copied beside a clean clone, HOME empty, CI=true), took 39
+minutes 2 seconds and 200.7 CPU-minutes (11888 s user and 154 s system, from
+``/usr/bin/time -v``) on 8 cores and ended in SIGNOFF PASS on both
+configurations, the lock check passing. Its sine run started 12 minutes in
+and took 1395 s of wall time. A sample of the ngspice process's own CPU time
+every 10 s read 1354 s four seconds before the run ended, so one modulator
+clock cost about 0.64 CPU s (2113 clocks) with other runs beside it.
+
 One modulator clock cost about 0.93 s in the CI run of 06eeb03: the sine run
 spanned 1968 s of wall time for its 2113 clocks (64 settling, 2048 recorded
 and one more) with up to seven other runs beside it, and about 1.08 s in that

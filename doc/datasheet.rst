@@ -128,8 +128,11 @@ Performance
 -----------
 
 Every figure below comes from one whole ``.ci/run`` on a clean clone of
-commit efab0a0 (``signoff run`` on ``signoff/puffer.toml`` and
-``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. Each row holds at
+commit 8736fcd (``signoff run`` on ``signoff/puffer.toml`` and
+``signoff/qcore.toml``), which ended in SIGNOFF PASS on both. The CI run of
+efab0a0, with the same netlists, also passed on both and read the same model
+and block figures; its transistor runs scattered (sine 75.1 dB and 2.29 mW,
+agreement and tracking 0.39% FS at tt, headroom 617 mV at ff_hot). Each row holds at
 every corner it names: tt is typical at 1.8 V and 27 C, ss_cold slow at
 1.62 V and -40 C with high RC, ff_hot fast at 1.98 V and 125 C with low RC.
 The margin is the distance of the worst figure from its limit. "Extracted"
@@ -141,7 +144,7 @@ sample; its input noise is an estimate from .noise. The sign-off tool's own
 table calls the extracted rows "met on the schematic" (pending list,
 extracted_core_label).
 
-.. list-table:: Every row, CI run of efab0a0
+.. list-table:: Every row, CI run of 8736fcd
    :header-rows: 1
    :widths: 34 10 10 10 10 8 18
 
@@ -168,7 +171,7 @@ extracted_core_label).
      - model, block runs on the extracted core
    * - Model against transistors, mean output at -0.5, 0, +0.5 FS, % FS (model_agreement)
      - at most 1
-     - 0.39
+     - 0.00
      - 0.39
      - 0.39
      - 0.61
@@ -252,31 +255,31 @@ extracted_core_label).
      - extracted, logic through d_cosim
    * - Power at 1.8 V, 27 C, mW (power)
      - at most 5.5
-     - 2.29
+     - 2.28
      -
      -
-     - 3.21
+     - 3.22
      - extracted
    * - SNDR of a 2048-clock transistor record, no device noise, dB (transistor_sndr)
      - at least 62
-     - 75.1
+     - 80.3
      -
      -
-     - 13.1
+     - 18.3
      - extracted
    * - DC tracking error at -0.5, 0, +0.5 FS, % FS (dc_tracking)
      - at most 1
-     - 0.39
+     - 0.00
      - 0.39
      - 0.00
      - 0.61
      - extracted
    * - Integrator headroom to a rail while tracking, mV (integrator_headroom)
      - at least 250
-     - 687
-     - 543
-     - 617
-     - 293
+     - 688
+     - 541
+     - 661
+     - 291
      - extracted
    * - Failed checks of the logic bench (logic_bench)
      - at most 0
@@ -356,9 +359,10 @@ extracted_core_label).
      - 0
      - extracted
 
-The transistor sine record at tt read HD2 at -80.8 dBc and HD3 at -75.9 dBc.
-Its SNDR scatters by a few dB between runs from the same sources (79.9 and
-74.4 dB in the CI runs of 06eeb03 and d152640, before the reset clamp), and it
+The transistor sine record at tt (extracted) read HD2 at -86.9 dBc and HD3 at
+-80.4 dBc. Its SNDR scatters by a few dB between runs from the same sources
+(75.1 dB in the CI run of efab0a0, and 79.9 and 74.4 dB in the CI runs of
+06eeb03 and d152640, before the reset clamp), and it
 holds no device noise, because ngspice's devices are silent in transient. The
 model at the first sample of each corner read HD2 at -94.7, -90.5 and -98.4
 dBc and HD3 at -84.1, -70.3 and -77.0 dBc (tt, ss_cold, ff_hot). The trip points of the extracted core read 83.00 and
@@ -367,7 +371,7 @@ ff_hot and 85.00 and -80.33 mV at ss_hot against the ladder's 83.3 mV
 (sa_delay, signoff/qcore.toml). The lower one at ss_hot, 3.0 mV inside, is on
 the pending list.
 
-.. list-table:: Mode changes, model, first mismatch sample of each corner (CI run of efab0a0)
+.. list-table:: Mode changes, model, first mismatch sample of each corner (CI run of 8736fcd)
    :header-rows: 1
 
    * - Event
@@ -477,7 +481,7 @@ bias included. The total comes from the transistor sine record at tt, the
 OTAs' currents from their operating point in the model's block run at tt
 (agree bench), both in the CI run of 06eeb03, and the rest by difference.
 The reset clamp draws no current while the loop runs, and the CI run of
-efab0a0 read 2.29 mW for the row.
+8736fcd read 2.28 mW for the row.
 
 .. list-table:: Power at tt, 1.8 V, 27 C
    :header-rows: 1
@@ -510,7 +514,7 @@ Planted faults
 Each fault is a patch under ``tests/faults/`` that the sign-off applies to a
 copy of the project; each must turn a passing row into a failing one.
 
-.. list-table:: Planted faults, CI run of efab0a0
+.. list-table:: Planted faults, CI run of 8736fcd
    :header-rows: 1
 
    * - Fault

@@ -23,31 +23,33 @@ the quantizer and counts each comparator's ones over 256 clocks.
 ## Results
 
 Both sign-off configurations end in `SIGNOFF PASS` in the CI run of
-`make check` on a clean clone of commit efab0a0: 26 of 26 rows and 3 of 3
+`make check` on a clean clone of commit 8736fcd: 26 of 26 rows and 3 of 3
 planted faults in `signoff/puffer.toml`, 4 of 4 rows and the layout fault in
 `signoff/qcore.toml`. `doc/datasheet.rst` holds every row with its figure at
 each corner, its margin and its source, and the curves, area and power. The
-main figures of that run:
+main figures of that run (the CI run of efab0a0, with the same netlists, read
+the same except the transistor runs, whose figures scatter between runs; its
+transistor SNDR was 75.1 dB):
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | SNDR at -3 dBFS, five mismatch samples, dB (model) | at least 62 | 73.9 to 74.8 | 68.7 to 72.3 | 72.5 to 73.2 | model |
-| Model against transistors, % FS (agree) | at most 1 | 0.39 | 0.39 | 0.39 | model, extracted |
+| Model against transistors, % FS (agree) | at most 1 | 0.00 | 0.39 | 0.39 | model, extracted |
 | Offset sigma upper, lower, mV (sa_offset) | at most 6 | 4.27, 3.83 | 4.06, 3.61 | 4.74, 4.37 | extracted |
 | Decision delay at 5 mV, ns (sa_delay, signoff/qcore.toml) | at most 3 | 1.13 | 1.52 | 1.03 | extracted |
 | OTA1 DC gain, dB (ota1_ac) | at least 50 | 60.6 | 61.3 | 55.5 | schematic |
 | Integrator 1 phase margin, running or in reset, deg (int1_loop) | at least 55 | 80.1 | 86.3 | 70.0 | schematic |
 | OTA common-mode error after a supply ramp, reset held or released, mV (startup) | at most 20 | 0.52 | 0.58 | 0.34 | schematic |
 | Test-mode counts above and below (testmode) | 256 and 0 | 256, 0 | 256, 0 | 256, 0 | extracted |
-| Power, mW (sine) | at most 5.5 | 2.29 | | | extracted |
-| SNDR of a 2048-clock transistor record, dB (sine) | at least 62 | 75.1 | | | extracted |
-| DC tracking error, % FS (track) | at most 1 | 0.39 | 0.39 | 0.00 | extracted |
+| Power, mW (sine) | at most 5.5 | 2.28 | | | extracted |
+| SNDR of a 2048-clock transistor record, dB (sine) | at least 62 | 80.3 | | | extracted |
+| DC tracking error, % FS (track) | at most 1 | 0.00 | 0.39 | 0.00 | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 | Setup and hold slack, 5% derate, ns; route violations (flow) | at least 0; 0 | 0.313, 0.109; 0 | | | routed |
 
-At ss, 1.62 V, 125 C (signoff/qcore.toml alone) the decision delay reads
-1.60 ns. The stretch row, 68 dB on the model, reads 68.7 dB at its worst
-sample (ss_cold) and is printed only. The transistor sine record holds no
+In the same run, at ss, 1.62 V, 125 C (signoff/qcore.toml alone, extracted)
+the decision delay reads 1.60 ns. The stretch row, 68 dB on the model, reads
+68.7 dB at its worst sample (ss_cold, model) and is printed only. The transistor sine record holds no
 device noise, because ngspice's devices are silent in transient, and its SNDR
 scatters by a few dB between runs; the model carries the first integrator's
 input noise as an estimate from .noise. "Extracted" means the drawn quantizer
@@ -55,8 +57,8 @@ core as Magic extracts it, with every other block a schematic with junction
 areas and estimated wire loads. The crossed corners and the transistor sine at
 both extremes stay outside CI and are kept in `doc/corners.rst`.
 
-The spectrum of the tt sine record of the CI run of c5cbbb8 (`make sine` writes
-it again):
+The spectrum of the tt sine record of the CI run of c5cbbb8, an earlier design
+with the extracted core (`make sine` writes it again):
 
 ![Spectrum of the sine bench at tt](doc/spectrum.png)
 
@@ -78,8 +80,8 @@ Run these two commands from the project root:
 | `make check` | builds everything (the layout of qcore too), runs the Python tests, then `signoff run` whole on `signoff/qcore.toml` and `signoff/puffer.toml` side by side (the lines of the first carry a `qcore:` prefix) |
 
 `make check` is what CI runs (`.ci/run`), after which it prints `signoff/pending`.
-On eight cores the whole of `.ci/run` took 39.3 minutes and 198.8 CPU-minutes
-in the CI run of efab0a0 (`doc/cpu_time.rst`); on two cores expect well over
+On eight cores the whole of `.ci/run` took 39.0 minutes and 200.7 CPU-minutes
+in the CI run of 8736fcd (`doc/cpu_time.rst`); on two cores expect well over
 two hours, which is more than CI may take (pending list).
 The last line of each `signoff run` is its verdict (for qcore, its last line
 with the prefix). Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
